@@ -2,8 +2,11 @@ CONFIG := signoff/trackhold.toml
 CORNER ?= tt
 BENCH ?= sfdr
 SAMPLES ?= 0
+PYTHON_EXE ?= python3
+CROSSINGS := ss_cold ff_low_hot ss_bcs ff_wcs
+CROSSING_BENCHES := swpair_track swpair_step holdsw_ron ota_ac ota_tran bias_op clkgen_tran startup step
 
-.PHONY: all bench unit test clean
+.PHONY: all bench layout crossings unit test clean
 
 all: bench
 
@@ -11,10 +14,24 @@ all: bench
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES) --out build/$(BENCH)_$(CORNER)
 
+layout: build/layout/swpair.gds
+
+build/layout/swpair.gds: layout/swpair.py
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/swpair.py $@
+
+# the crossing corners, outside CI; every figure goes to build/crossings/BENCH_CORNER/run.log
+crossings:
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim crossings/trackhold.toml $$bench --corner $$corner --out build/crossings/$${bench}_$$corner \
+	    > build/crossings/$${bench}_$$corner.log 2>&1 || echo "crossings: $$bench at $$corner failed"; \
+	done; done
+
 unit:
 	python3 -m pytest -q tests
 
-test: unit
+test: unit layout
 	signoff run $(CONFIG)
 
 clean:

@@ -24,7 +24,8 @@ xloadn outn 0 cap_cmim w=25.82u l=25.82u mm_ok=1
 * top level, opened at the ota outputs
 xclk clk phi1 phi1b phi1e phi1eb phi2 phi2b vdd 0 clkgen
 xbias vbp vbn vbcm vcmi vdd 0 bias
-xsw inp inn botp botn topp topn phi1 phi1b vdd 0 swpair
+xsw inp inn botp botn topp topn cbbotp cbbotn serp sern dnp dnn vdd 0 swpair
+xswt inp inn phi1 phi1b cbbotp cbbotn serp sern dnp dnn vdd 0 swtiming
 xhold botp botn topp topn outp outn vcmi phi1 phi1b phi1e phi1eb phi2 phi2b vdd 0 holdsw
 xota topn topp drvp drvn outp outn cm1d cm1 vbp vbn vbcm vcm phi1 phi1b phi2 phi2b vdd 0 ota
 xwtp topp 0 cparasitic c=15f

@@ -5,7 +5,8 @@ xclk clk phi1 phi1b phi1e phi1eb phi2 phi2b vdd vss clkgen
 xbias vbp vbn vbcm vcmi vdd vss bias
 
 * sampling network
-xsw inp inn botp botn topp topn phi1 phi1b vdd vss swpair
+xsw inp inn botp botn topp topn cbbotp cbbotn serp sern dnp dnn vdd vss swpair
+xswt inp inn phi1 phi1b cbbotp cbbotn serp sern dnp dnn vdd vss swtiming
 xhold botp botn topp topn outp outn vcmi phi1 phi1b phi1e phi1eb phi2 phi2b vdd vss holdsw
 
 * hold amplifier: topp feeds the inverting input, so outp follows inp; the cmfb senses

@@ -38,5 +38,5 @@ def test_loop_bench_is_the_top_level_opened_at_the_ota_outputs_and_first_stage_l
 def test_trackhold_instantiates_every_leaf_block_once():
     subckts, _ = parse(logical_lines(os.path.join(ROOT, "circuits", "trackhold.sp")))
     cells = [cell for _, _, cell in subckts["trackhold"]["instances"]]
-    for block in ("clkgen", "bias", "swpair", "holdsw", "ota"):
+    for block in ("clkgen", "bias", "swpair", "swtiming", "holdsw", "ota"):
         assert cells.count(block) == 1

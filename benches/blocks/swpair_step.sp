@@ -17,7 +17,8 @@ vtop vtop 0 0.3
 rtopp topp vtop 20
 rtopn topn vtop 20
 
-xdut inp inn botp botn topp topn phi1 phi1b vdd vss swpair
+xdut inp inn botp botn topp topn cbbotp cbbotn serp sern dnp dnn vdd vss swpair
+xtim inp inn phi1 phi1b cbbotp cbbotn serp sern dnp dnn vdd vss swtiming
 
 * every node is saved: the junction figure reads them all
 
@@ -38,7 +39,7 @@ echo "vgd_max_v = $&vgd"
 
 * turn-off timing
 meas tran gate_off trig v(phi1) val=$&half td=640n fall=1 targ v(xdut.gatep) val=0.3 td=640n fall=1
-meas tran pd_gap trig v(xdut.serp) val=$&half td=640n rise=1 targ v(xdut.pd) val=$&half td=640n rise=1
+meas tran pd_gap trig v(serp) val=$&half td=640n rise=1 targ v(xtim.pd) val=$&half td=640n rise=1
 let gate_off_ns = gate_off * 1e9
 let pd_gap_ps = pd_gap * 1e12
 echo "gate_off_ns = $&gate_off_ns"
@@ -54,22 +55,22 @@ let vd[3] = vecmax(abs(v(xdut.gatep) * (1 - sw)) * run)
 let vd[4] = vecmax(abs(v(xdut.gatep) - v(vdd)) * run)
 let vd[5] = vecmax(abs(v(xdut.cbtopp) - v(vdd)) * run)
 let vd[6] = vecmax(abs(v(xdut.gatep) - v(xdut.cbtopp)) * run)
-let vd[7] = vecmax(abs(v(xdut.serp) - v(xdut.cbtopp)) * run)
-let vd[8] = vecmax(abs(v(xdut.serp) - v(xdut.gatep)) * run)
-let vd[9] = vecmax(abs(v(xdut.gatep) - v(xdut.dnp)) * run)
-let vd[10] = vecmax(abs(v(vdd) - v(xdut.dnp)) * run)
-let vd[11] = vecmax(abs(v(xdut.dnp)) * run)
-let vd[12] = vecmax(abs(v(xdut.cbtopp) - v(xdut.cbbotp)) * run)
-let vd[13] = vecmax(abs(v(xdut.cbbotp) - v(inp)) * run)
-let vd[14] = vecmax(abs(v(xdut.trk) - v(inp)) * run)
-let vd[15] = vecmax(abs(v(xdut.trk) - v(xdut.cbbotp)) * run)
-let vd[16] = vecmax(abs(v(xdut.trkb) - v(inp)) * run)
-let vd[17] = vecmax(abs(v(xdut.trkb) - v(xdut.cbbotp)) * run)
-let vd[18] = vecmax(abs(v(xdut.serp) - v(xdut.cbbotp)) * run)
-let vd[19] = vecmax(abs(v(xdut.en) - v(xdut.serp)) * run)
-let vd[20] = vecmax(abs(v(xdut.enb) - v(xdut.cbbotp)) * run)
-let vd[21] = vecmax(abs(v(xdut.serp) - v(vdd)) * run)
-let vd[22] = vecmax(abs(v(xdut.clamp) - v(xdut.cbbotp)) * run)
+let vd[7] = vecmax(abs(v(serp) - v(xdut.cbtopp)) * run)
+let vd[8] = vecmax(abs(v(serp) - v(xdut.gatep)) * run)
+let vd[9] = vecmax(abs(v(xdut.gatep) - v(dnp)) * run)
+let vd[10] = vecmax(abs(v(vdd) - v(dnp)) * run)
+let vd[11] = vecmax(abs(v(dnp)) * run)
+let vd[12] = vecmax(abs(v(xdut.cbtopp) - v(cbbotp)) * run)
+let vd[13] = vecmax(abs(v(cbbotp) - v(inp)) * run)
+let vd[14] = vecmax(abs(v(xtim.trk) - v(inp)) * run)
+let vd[15] = vecmax(abs(v(xtim.trk) - v(cbbotp)) * run)
+let vd[16] = vecmax(abs(v(xtim.trkb) - v(inp)) * run)
+let vd[17] = vecmax(abs(v(xtim.trkb) - v(cbbotp)) * run)
+let vd[18] = vecmax(abs(v(serp) - v(cbbotp)) * run)
+let vd[19] = vecmax(abs(v(xtim.en) - v(serp)) * run)
+let vd[20] = vecmax(abs(v(xtim.enb) - v(cbbotp)) * run)
+let vd[21] = vecmax(abs(v(serp) - v(vdd)) * run)
+let vd[22] = vecmax(abs(v(xtim.clamp) - v(cbbotp)) * run)
 let vd[23] = vecmax(abs(v(topp) - v(botp)) * run)
 let vmax = vecmax(vd)
 echo "vmax_v = $&vmax"

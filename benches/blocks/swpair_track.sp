@@ -19,12 +19,13 @@ vtop vtop 0 0.3
 rtopp topp vtop 20
 rtopn topn vtop 20
 
-xdut inp inn botp botn topp topn phi1 phi1b vdd vss swpair
+xdut inp inn botp botn topp topn cbbotp cbbotn serp sern dnp dnn vdd vss swpair
+xtim inp inn phi1 phi1b cbbotp cbbotn serp sern dnp dnn vdd vss swtiming
 
 .save v(srcp) v(srcn) v(inp) v(inn) v(botp) v(botn) v(topp) v(topn) v(vdd) v(phi1)
-+ v(xdut.gatep) v(xdut.cbtopp) v(xdut.cbbotp) v(xdut.serp) v(xdut.dnp)
-+ v(xdut.gaten) v(xdut.cbtopn) v(xdut.cbbotn) v(xdut.sern) v(xdut.dnn)
-+ v(xdut.trk) v(xdut.trkb) v(xdut.en) v(xdut.enb) v(xdut.pd) v(xdut.clamp)
++ v(xdut.gatep) v(xdut.cbtopp) v(cbbotp) v(serp) v(dnp)
++ v(xdut.gaten) v(xdut.cbtopn) v(cbbotn) v(sern) v(dnn)
++ v(xtim.trk) v(xtim.trkb) v(xtim.en) v(xtim.enb) v(xtim.pd) v(xtim.clamp)
 
 .control
 tran 20p 1.3u 0 10p uic
@@ -63,8 +64,8 @@ let track_err = 1000 * vecmax(pair)
 echo "track_err_mv = $&track_err"
 
 * boost lag, bottom plate of cb against the input
-let lagp = abs(v(xdut.cbbotp) - v(inp)) * settled
-let lagn = abs(v(xdut.cbbotn) - v(inn)) * settled
+let lagp = abs(v(cbbotp) - v(inp)) * settled
+let lagn = abs(v(cbbotn) - v(inn)) * settled
 let pair[0] = vecmax(lagp)
 let pair[1] = vecmax(lagn)
 let gate_lag = 1000 * vecmax(pair)
@@ -93,22 +94,22 @@ let vd[3] = vecmax(abs(v(xdut.gatep) * (1 - sw)) * run)
 let vd[4] = vecmax(abs(v(xdut.gatep) - v(vdd)) * run)
 let vd[5] = vecmax(abs(v(xdut.cbtopp) - v(vdd)) * run)
 let vd[6] = vecmax(abs(v(xdut.gatep) - v(xdut.cbtopp)) * run)
-let vd[7] = vecmax(abs(v(xdut.serp) - v(xdut.cbtopp)) * run)
-let vd[8] = vecmax(abs(v(xdut.serp) - v(xdut.gatep)) * run)
-let vd[9] = vecmax(abs(v(xdut.gatep) - v(xdut.dnp)) * run)
-let vd[10] = vecmax(abs(v(vdd) - v(xdut.dnp)) * run)
-let vd[11] = vecmax(abs(v(xdut.dnp)) * run)
-let vd[12] = vecmax(abs(v(xdut.cbtopp) - v(xdut.cbbotp)) * run)
-let vd[13] = vecmax(abs(v(xdut.cbbotp) - v(inp)) * run)
-let vd[14] = vecmax(abs(v(xdut.trk) - v(inp)) * run)
-let vd[15] = vecmax(abs(v(xdut.trk) - v(xdut.cbbotp)) * run)
-let vd[16] = vecmax(abs(v(xdut.trkb) - v(inp)) * run)
-let vd[17] = vecmax(abs(v(xdut.trkb) - v(xdut.cbbotp)) * run)
-let vd[18] = vecmax(abs(v(xdut.serp) - v(xdut.cbbotp)) * run)
-let vd[19] = vecmax(abs(v(xdut.en) - v(xdut.serp)) * run)
-let vd[20] = vecmax(abs(v(xdut.enb) - v(xdut.cbbotp)) * run)
-let vd[21] = vecmax(abs(v(xdut.serp) - v(vdd)) * run)
-let vd[22] = vecmax(abs(v(xdut.clamp) - v(xdut.cbbotp)) * run)
+let vd[7] = vecmax(abs(v(serp) - v(xdut.cbtopp)) * run)
+let vd[8] = vecmax(abs(v(serp) - v(xdut.gatep)) * run)
+let vd[9] = vecmax(abs(v(xdut.gatep) - v(dnp)) * run)
+let vd[10] = vecmax(abs(v(vdd) - v(dnp)) * run)
+let vd[11] = vecmax(abs(v(dnp)) * run)
+let vd[12] = vecmax(abs(v(xdut.cbtopp) - v(cbbotp)) * run)
+let vd[13] = vecmax(abs(v(cbbotp) - v(inp)) * run)
+let vd[14] = vecmax(abs(v(xtim.trk) - v(inp)) * run)
+let vd[15] = vecmax(abs(v(xtim.trk) - v(cbbotp)) * run)
+let vd[16] = vecmax(abs(v(xtim.trkb) - v(inp)) * run)
+let vd[17] = vecmax(abs(v(xtim.trkb) - v(cbbotp)) * run)
+let vd[18] = vecmax(abs(v(serp) - v(cbbotp)) * run)
+let vd[19] = vecmax(abs(v(xtim.en) - v(serp)) * run)
+let vd[20] = vecmax(abs(v(xtim.enb) - v(cbbotp)) * run)
+let vd[21] = vecmax(abs(v(serp) - v(vdd)) * run)
+let vd[22] = vecmax(abs(v(xtim.clamp) - v(cbbotp)) * run)
 let vd[23] = vecmax(abs(v(topp) - v(botp)) * run)
 let vmax = vecmax(vd)
 echo "vmax_v = $&vmax"
@@ -118,9 +119,9 @@ print vd
 let fw = vector(6)
 let fw[0] = vecmax((v(xdut.gatep) - v(xdut.cbtopp)) * run)
 let fw[1] = vecmax((v(vdd) - v(xdut.cbtopp)) * run)
-let fw[2] = vecmax((v(xdut.serp) - v(vdd)) * run)
-let fw[3] = vecmax((v(xdut.cbbotp) - v(vdd)) * run)
-let fw[4] = vecmax(-v(xdut.cbbotp) * run)
+let fw[2] = vecmax((v(serp) - v(vdd)) * run)
+let fw[3] = vecmax((v(cbbotp) - v(vdd)) * run)
+let fw[4] = vecmax(-v(cbbotp) * run)
 let fw[5] = vecmax(-v(xdut.gatep) * run)
 let fwd = vecmax(fw)
 echo "junction_fwd_v = $&fwd"
