@@ -4,7 +4,7 @@ import argparse
 import os
 
 from measure import stress
-from measure.netlist import devices_of_deck
+from measure.netlist import read_deck
 from measure.waves import command, figure, read_raw, run_dir
 
 
@@ -15,8 +15,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = run_dir()
     waves = read_raw(os.path.join(folder, args.raw))
-    devices = devices_of_deck(os.path.join(folder, "run.sp"))
-    forward = stress.junction_report(devices, waves, args.after, name="junction")
+    deck = read_deck(os.path.join(folder, "run.sp"))
+    stress.switch_report(deck, name="junction")
+    forward = stress.junction_report(deck.devices, waves, args.after, name="junction")
     figure("vfwd_v", max(forward, 0.0))
 
 

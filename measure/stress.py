@@ -4,11 +4,12 @@ import sys
 
 import numpy as np
 
-from measure.netlist import devices_of_deck
+from measure.netlist import read_deck
 from measure.waves import MeasureError, figure
 
 # the only devices whose gate may rise above the supply, and only while they conduct
-SAMPLING_SWITCHES = ("xdut.xsw.xmsp", "xdut.xsw.xmsn")
+SWITCH_CELL = "swpair"
+SWITCH_SIDES = (("inp", "botp"), ("inn", "botn"))
 CHANNEL_ON_V = 0.3
 
 
@@ -23,7 +24,42 @@ def node_voltage(waves, node, length):
     raise MeasureError(f"node {node} was not saved")
 
 
-def worst_voltage(devices, waves, exempt=SAMPLING_SWITCHES):
+def sampling_switches(deck):
+    """The sampling NMOS of each side of the one switch pair, found by their connections.
+
+    An extracted switch pair has its devices renumbered while its nets keep the schematic's names,
+    so the devices are matched by gate and channel nets rather than by name.
+    """
+    pairs = [(path, ports) for path, cell, ports in deck.blocks if cell == SWITCH_CELL]
+    if len(pairs) != 1:
+        raise MeasureError(f"{len(pairs)} instances of {SWITCH_CELL} in the deck, one expected")
+    prefix, ports = pairs[0]
+    missing = [port for side in SWITCH_SIDES for port in side if port not in ports]
+    if missing:
+        raise MeasureError(f"{prefix}: {SWITCH_CELL} has no port {', '.join(missing)}")
+    inside, outside = prefix + ".", set(ports.values())
+    found = []
+    for input_port, plate_port in SWITCH_SIDES:
+        channel = {ports[input_port], ports[plate_port]}
+        candidates = [path for path, kind, nodes in deck.devices
+                      if kind == "n" and path.startswith(inside) and {nodes[0], nodes[2]} == channel
+                      and nodes[1].startswith(inside) and nodes[1] not in outside]
+        if len(candidates) != 1:
+            names = ", ".join(candidates) or "none"
+            raise MeasureError(f"{prefix}: {len(candidates)} sampling NMOS between {input_port} and "
+                               f"{plate_port} with a gate inside the pair ({names}), one expected")
+        found.append(candidates[0])
+    return tuple(found)
+
+
+def switch_report(deck, log=None, name="stress"):
+    """Find and log the sampling switches."""
+    switches = sampling_switches(deck)
+    print(f"{name}: sampling switches {' and '.join(switches)}", file=log or sys.stderr)
+    return switches
+
+
+def worst_voltage(devices, waves, exempt=()):
     """(value, device, pair, time) of the largest |V| over every pair of every device."""
     time = waves["time"]
     best = (-1.0, None, None, None)
@@ -71,18 +107,21 @@ def worst_junction(devices, waves, after):
     return best
 
 
-def junction_report(devices, waves, after, log=sys.stderr, name="stress"):
+def junction_report(devices, waves, after, log=None, name="stress"):
     """Log the worst forward junction and return its forward bias."""
     forward, path, terminal, instant = worst_junction(devices, waves, after)
-    print(f"{name}: worst junction {path} {terminal} {forward:.4f} V forward at {instant:.4e} s", file=log)
+    print(f"{name}: worst junction {path} {terminal} {forward:.4f} V forward at {instant:.4e} s",
+          file=log or sys.stderr)
     return forward
 
 
-def report(deck, waves, after, log=sys.stderr):
-    devices = devices_of_deck(deck)
-    value, path, pair, instant = worst_voltage(devices, waves)
+def report(deck, waves, after, log=None):
+    log = log or sys.stderr
+    circuit = read_deck(deck)
+    switches = switch_report(circuit, log)
+    value, path, pair, instant = worst_voltage(circuit.devices, waves, switches)
     print(f"stress: worst {path} {pair} {value:.4f} V at {instant:.4e} s", file=log)
-    return value, junction_report(devices, waves, after, log)
+    return value, junction_report(circuit.devices, waves, after, log)
 
 
 def figures(deck, waves, after):

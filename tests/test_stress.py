@@ -1,14 +1,25 @@
+import glob
+import io
 import os
 
 import numpy as np
 import pytest
 
-from conftest import CASES
+from conftest import CASES, copy_case
 from measure import stress
-from measure.netlist import devices_of_deck
+from measure.netlist import devices_of_deck, read_deck
 from measure.waves import MeasureError
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(CASES, "stress_deck.sp")
+BLOCK = "renumbered_block.sp"
+
+# track in the extracted block case, both gates boosted to 2 V
+TRACK = {
+    "vdd": 1.2, "inp": 0.85, "botp": 0.85, "inn": 0.85, "botn": 0.85, "cbbotp": 0.85, "cbbotn": 0.85,
+    "serp": 0.85, "sern": 0.85, "dnp": 1.2, "dnn": 1.2, "topp": 0.3, "topn": 0.3, "trk": 1.2,
+    "xdut.gatep": 2.0, "xdut.gaten": 2.0, "xdut.cbtopp": 2.0, "xdut.cbtopn": 2.0,
+}
 NODES = ["in", "out", "vdd", "xdut.xsw.boost", "xdut.xsw.xcore.g", "xdut.xsw.xcore.c", "xdut.xsw.xcore.s1"]
 
 
@@ -103,3 +114,89 @@ def test_unsaved_node_fails():
 def test_missing_deck_fails():
     with pytest.raises(MeasureError):
         devices_of_deck(os.path.join(CASES, "none.sp"))
+
+
+def held(devices, levels):
+    """Every node of the devices at a constant level, 0 V unless given."""
+    time = np.linspace(0, 10e-9, 11)
+    result = {"time": time}
+    for _, _, nodes in devices:
+        for node in nodes:
+            result[f"v({node})"] = np.full(time.size, levels.get(node, 0.0))
+    return result
+
+
+def schematic_deck(folder, bench):
+    """A bench after the schematics of every block, as run.sp holds them."""
+    with open(os.path.join(ROOT, bench)) as handle:
+        body = [line for line in handle.read().split("\n")[1:] if not line.lower().startswith(".include")]
+    includes = [f".include {path}" for path in sorted(glob.glob(os.path.join(ROOT, "circuits", "*.sp")))]
+    path = os.path.join(folder, "run.sp")
+    with open(path, "w") as handle:
+        handle.write("\n".join(["* schematic case", *includes, *body]))
+    return path
+
+
+@pytest.mark.parametrize("deck, expected", [
+    ("renumbered_block.sp", ("xdut.x7", "xdut.x3")),
+    ("renumbered_top.sp", ("xdut.xsw.x7", "xdut.xsw.x3")),
+])
+def test_switches_of_an_extracted_pair_are_found_by_their_nets(deck, expected):
+    assert stress.sampling_switches(read_deck(os.path.join(CASES, deck))) == expected
+
+
+@pytest.mark.parametrize("bench, expected", [
+    ("benches/blocks/swpair_step.sp", ("xdut.xmsp", "xdut.xmsn")),
+    ("benches/step.sp", ("xdut.xsw.xmsp", "xdut.xsw.xmsn")),
+])
+def test_switches_of_the_schematic_are_xmsp_and_xmsn(tmp_path, bench, expected):
+    assert stress.sampling_switches(read_deck(schematic_deck(tmp_path, bench))) == expected
+
+
+NOT_ONE = {
+    "gate_on_a_port": ("X7 botp gatep inp", "X7 botp serp inp", "0 sampling NMOS between inp and botp"),
+    "channel_elsewhere": ("X3 inn gaten botn", "X3 inn gaten topn", "0 sampling NMOS between inn and botn"),
+    "pmos_only": ("X7 botp gatep inp vss sg13_lv_nmos", "X7 botp gatep inp vss sg13_lv_pmos",
+                  "0 sampling NMOS between inp and botp"),
+    "dummy_on_the_gate": ("X9 botp vss inp", "X9 botp gatep inp", "2 sampling NMOS between inp and botp"),
+    "second_finger": ("Cw0 gatep", "X13 botn gaten inn vss sg13_lv_nmos w=2u l=0.13u\nCw0 gatep",
+                      "2 sampling NMOS between inn and botn"),
+    "two_pairs": ("xdut inp", "xpair inp inn botp botn topp topn cbbotp cbbotn serp sern dnp dnn vdd vss swpair\nxdut inp",
+                  "2 instances of swpair"),
+}
+
+
+@pytest.mark.parametrize("old, new, message", NOT_ONE.values(), ids=NOT_ONE.keys())
+def test_a_side_without_exactly_one_switch_fails(tmp_path, old, new, message):
+    deck = read_deck(copy_case(tmp_path, BLOCK, [(old, new)]))
+    with pytest.raises(MeasureError, match=message):
+        stress.sampling_switches(deck)
+
+
+def test_gate_bulk_exempt_for_the_found_switches_only_while_on():
+    deck = read_deck(os.path.join(CASES, BLOCK))
+    switches = stress.sampling_switches(deck)
+    value, path, pair, _ = stress.worst_voltage(deck.devices, held(deck.devices, TRACK), exempt=switches)
+    assert value == pytest.approx(1.2)
+    assert not (path in switches and pair == "gb")
+    value, path, pair, _ = stress.worst_voltage(deck.devices, held(deck.devices, TRACK), exempt=())
+    assert (path in switches, pair, value) == (True, "gb", pytest.approx(2.0))
+    # the p side boosted with its channel off
+    off = TRACK | {"xdut.gatep": 1.5, "inp": 1.4, "botp": 1.4}
+    value, path, pair, _ = stress.worst_voltage(deck.devices, held(deck.devices, off), exempt=switches)
+    assert (path, pair, value) == ("xdut.x7", "gb", pytest.approx(1.5))
+
+
+def test_gate_bulk_over_the_limit_beside_the_switches_is_reported():
+    deck = read_deck(os.path.join(CASES, BLOCK))
+    case = held(deck.devices, TRACK | {"trk": 2.0})
+    value, path, pair, _ = stress.worst_voltage(deck.devices, case, exempt=stress.sampling_switches(deck))
+    assert (path in ("xtgp", "xtgn"), pair, value) == (True, "gb", pytest.approx(2.0))
+
+
+def test_report_names_the_switches_it_exempts():
+    deck = os.path.join(CASES, BLOCK)
+    log = io.StringIO()
+    value, _ = stress.report(deck, held(read_deck(deck).devices, TRACK), after=0.0, log=log)
+    assert log.getvalue().split("\n")[0] == "stress: sampling switches xdut.x7 and xdut.x3"
+    assert value == pytest.approx(1.2)
