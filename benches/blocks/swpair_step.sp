@@ -1,4 +1,5 @@
 swpair step bench
+.include circuits/swtiming.sp
 
 * supply and clocks
 vsup vdd 0 pwl(0 0 50n {vdd})

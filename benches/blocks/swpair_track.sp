@@ -1,4 +1,5 @@
 swpair track bench
+.include circuits/swtiming.sp
 
 .param tper=100n tdel=200n fin=4.84meg
 
@@ -48,6 +49,8 @@ let pair[1] = vecmax(vgsn * settled)
 let vgs_hi = vecmax(pair)
 echo "vgs_min_v = $&vgs_lo"
 echo "vgs_max_v = $&vgs_hi"
+let vgs_frac = vgs_lo / vecmax(v(vdd))
+echo "vgs_min_vdd = $&vgs_frac"
 
 * input range seen in the settled windows
 let inlo = vecmin(v(inp) * settled + 9 * (1 - settled))
