@@ -20,7 +20,7 @@ build/layout/swpair.gds: layout/swpair.py
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/swpair.py $@
 
-# the crossing corners, outside CI; every figure goes to build/crossings/BENCH_CORNER/run.log
+# the crossing corners, outside CI; the figures of each run go to build/crossings/BENCH_CORNER.log
 crossings:
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
