@@ -4,7 +4,7 @@ BENCH ?= sfdr
 SAMPLES ?= 0
 PYTHON_EXE ?= python3
 CROSSINGS := ss_cold ff_low_hot ss_bcs ff_wcs
-CROSSING_BENCHES := swpair_track swpair_step holdsw_ron ota_ac ota_tran bias_op clkgen_tran startup step
+CROSSING_BENCHES := function swpair_track swpair_step holdsw_ron ota_ac ota_tran bias_op clkgen_tran startup step
 
 .PHONY: all bench layout crossings unit test clean
 

@@ -24,9 +24,9 @@ xvncb vncx vncx vss vss sg13_lv_nmos w=10u l=0.5u $ sets load vds, keeps xldp ou
 * The loop leaves the mirror master on cm1o and reaches the load gates on cm1i; the top level
 * ties the two, and the loop bench opens the loop there.
 xcmt t vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ two bias units, 20 uA
-xcmp cma o1p t t sg13_lv_pmos w=8u l=1u ng=2 $ half of the sense side
-xcmn cma o1n t t sg13_lv_pmos w=8u l=1u ng=2 $ half of the sense side
-xcmr cm1o vref t t sg13_lv_pmos w=16u l=1u ng=4 $ reference side, equal to both halves
+xcmp cma o1p t t sg13_lv_pmos w=16u l=0.5u ng=4 $ half of the sense side, wide and short for a low vsg, so xcmt keeps its vdsat at ss with bcs
+xcmn cma o1n t t sg13_lv_pmos w=16u l=0.5u ng=4 $ half of the sense side
+xcmr cm1o vref t t sg13_lv_pmos w=32u l=0.5u ng=8 $ reference side, equal to both halves
 xcma cma cma vss vss sg13_lv_nmos w=8u l=1u $ dummy diode, matches xcmf
 xcmf cm1o cm1o vss vss sg13_lv_nmos w=8u l=1u $ mirror master, 1:14 to xldp as xcmt is to the tail
 
