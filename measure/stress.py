@@ -25,10 +25,12 @@ def node_voltage(waves, node, length):
 
 
 def sampling_switches(deck):
-    """The sampling NMOS of each side of the one switch pair, found by their connections.
+    """The sampling NMOS of each side of the one switch pair, found by their connections, as a tuple
+    of each side's finger paths.
 
     An extracted switch pair has its devices renumbered while its nets keep the schematic's names,
-    so the devices are matched by gate and channel nets rather than by name.
+    so the devices are matched by gate and channel nets rather than by name. The extraction writes
+    a multi-finger device as parallel devices, which share gate, channel and bulk nets.
     """
     pairs = [(path, ports) for path, cell, ports in deck.blocks if cell == SWITCH_CELL]
     if len(pairs) != 1:
@@ -41,22 +43,25 @@ def sampling_switches(deck):
     found = []
     for input_port, plate_port in SWITCH_SIDES:
         channel = {ports[input_port], ports[plate_port]}
-        candidates = [path for path, kind, nodes in deck.devices
-                      if kind == "n" and path.startswith(inside) and {nodes[0], nodes[2]} == channel
-                      and nodes[1].startswith(inside) and nodes[1] not in outside]
-        if len(candidates) != 1:
-            names = ", ".join(candidates) or "none"
-            raise MeasureError(f"{prefix}: {len(candidates)} sampling NMOS between {input_port} and "
+        devices = {}
+        for path, kind, nodes in deck.devices:
+            if (kind == "n" and path.startswith(inside) and {nodes[0], nodes[2]} == channel
+                    and nodes[1].startswith(inside) and nodes[1] not in outside):
+                devices.setdefault((nodes[1], nodes[3]), []).append(path)
+        if len(devices) != 1:
+            names = ", ".join(fingers[0] for fingers in devices.values()) or "none"
+            raise MeasureError(f"{prefix}: {len(devices)} sampling NMOS between {input_port} and "
                                f"{plate_port} with a gate inside the pair ({names}), one expected")
-        found.append(candidates[0])
+        found.append(tuple(*devices.values()))
     return tuple(found)
 
 
 def switch_report(deck, log=None, name="stress"):
-    """Find and log the sampling switches."""
+    """Find and log the sampling switches; every finger path of both."""
     switches = sampling_switches(deck)
-    print(f"{name}: sampling switches {' and '.join(switches)}", file=log or sys.stderr)
-    return switches
+    names = [fingers[0] if len(fingers) == 1 else f"{fingers[0]} ({len(fingers)} fingers)" for fingers in switches]
+    print(f"{name}: sampling switches {' and '.join(names)}", file=log or sys.stderr)
+    return tuple(path for fingers in switches for path in fingers)
 
 
 def worst_voltage(devices, waves, exempt=()):

@@ -59,7 +59,7 @@ def test_extracted_pair_logs_its_switches_and_worst_junction(tmp_path, monkeypat
 
 
 def test_two_candidates_exit_non_zero(tmp_path):
-    run_folder(tmp_path, [("X9 botp vss inp", "X9 botp gatep inp")])
+    run_folder(tmp_path, [("X9 botp vss inp", "X9 botp gaten inp")])
     done = subprocess.run([sys.executable, "-m", "measure.junction", "--raw", "case.raw", "--after", "0"],
                           cwd=ROOT, env=os.environ | {"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
     assert done.returncode == 1

@@ -138,16 +138,16 @@ def schematic_deck(folder, bench):
 
 
 @pytest.mark.parametrize("deck, expected", [
-    ("renumbered_block.sp", ("xdut.x7", "xdut.x3")),
-    ("renumbered_top.sp", ("xdut.xsw.x7", "xdut.xsw.x3")),
+    ("renumbered_block.sp", (("xdut.x7",), ("xdut.x3",))),
+    ("renumbered_top.sp", (("xdut.xsw.x7",), ("xdut.xsw.x3",))),
 ])
 def test_switches_of_an_extracted_pair_are_found_by_their_nets(deck, expected):
     assert stress.sampling_switches(read_deck(os.path.join(CASES, deck))) == expected
 
 
 @pytest.mark.parametrize("bench, expected", [
-    ("benches/blocks/swpair_step.sp", ("xdut.xmsp", "xdut.xmsn")),
-    ("benches/step.sp", ("xdut.xsw.xmsp", "xdut.xsw.xmsn")),
+    ("benches/blocks/swpair_step.sp", (("xdut.xmsp",), ("xdut.xmsn",))),
+    ("benches/step.sp", (("xdut.xsw.xmsp",), ("xdut.xsw.xmsn",))),
 ])
 def test_switches_of_the_schematic_are_xmsp_and_xmsn(tmp_path, bench, expected):
     assert stress.sampling_switches(read_deck(schematic_deck(tmp_path, bench))) == expected
@@ -158,12 +158,23 @@ NOT_ONE = {
     "channel_elsewhere": ("X3 inn gaten botn", "X3 inn gaten topn", "0 sampling NMOS between inn and botn"),
     "pmos_only": ("X7 botp gatep inp vss sg13_lv_nmos", "X7 botp gatep inp vss sg13_lv_pmos",
                   "0 sampling NMOS between inp and botp"),
-    "dummy_on_the_gate": ("X9 botp vss inp", "X9 botp gatep inp", "2 sampling NMOS between inp and botp"),
-    "second_finger": ("Cw0 gatep", "X13 botn gaten inn vss sg13_lv_nmos w=2u l=0.13u\nCw0 gatep",
-                      "2 sampling NMOS between inn and botn"),
+    "two_gates": ("X9 botp vss inp", "X9 botp gaten inp", "2 sampling NMOS between inp and botp"),
     "two_pairs": ("xdut inp", "xpair inp inn botp botn topp topn cbbotp cbbotn serp sern dnp dnn vdd vss swpair\nxdut inp",
                   "2 instances of swpair"),
 }
+
+FINGERS = "\n".join(f"X{20 + index} {'inp gatep botp' if index % 2 else 'botp gatep inp'} vss sg13_lv_nmos w=2u l=0.13u"
+                     for index in range(7))
+
+
+@pytest.mark.parametrize("old, new, expected", [
+    ("X7 botp gatep inp vss sg13_lv_nmos w=16u l=0.13u ng=8", "X7 botp gatep inp vss sg13_lv_nmos w=2u l=0.13u\n" + FINGERS,
+     ("xdut.x7", *(f"xdut.x{20 + index}" for index in range(7)))),
+    ("X9 botp vss inp", "X9 botp gatep inp", ("xdut.x7", "xdut.x9")),
+], ids=["eight_fingers", "parallel_device_on_the_gate"])
+def test_parallel_devices_of_one_switch_are_its_fingers(tmp_path, old, new, expected):
+    switches = stress.sampling_switches(read_deck(copy_case(tmp_path, BLOCK, [(old, new)])))
+    assert switches == (expected, ("xdut.x3",))
 
 
 @pytest.mark.parametrize("old, new, message", NOT_ONE.values(), ids=NOT_ONE.keys())
@@ -176,21 +187,21 @@ def test_a_side_without_exactly_one_switch_fails(tmp_path, old, new, message):
 def test_gate_bulk_exempt_for_the_found_switches_only_while_on():
     deck = read_deck(os.path.join(CASES, BLOCK))
     switches = stress.sampling_switches(deck)
-    value, path, pair, _ = stress.worst_voltage(deck.devices, held(deck.devices, TRACK), exempt=switches)
+    value, path, pair, _ = stress.worst_voltage(deck.devices, held(deck.devices, TRACK), exempt=switches[0] + switches[1])
     assert value == pytest.approx(1.2)
-    assert not (path in switches and pair == "gb")
+    assert not (path in switches[0] + switches[1] and pair == "gb")
     value, path, pair, _ = stress.worst_voltage(deck.devices, held(deck.devices, TRACK), exempt=())
-    assert (path in switches, pair, value) == (True, "gb", pytest.approx(2.0))
+    assert (path in switches[0] + switches[1], pair, value) == (True, "gb", pytest.approx(2.0))
     # the p side boosted with its channel off
     off = TRACK | {"xdut.gatep": 1.5, "inp": 1.4, "botp": 1.4}
-    value, path, pair, _ = stress.worst_voltage(deck.devices, held(deck.devices, off), exempt=switches)
+    value, path, pair, _ = stress.worst_voltage(deck.devices, held(deck.devices, off), exempt=switches[0] + switches[1])
     assert (path, pair, value) == ("xdut.x7", "gb", pytest.approx(1.5))
 
 
 def test_gate_bulk_over_the_limit_beside_the_switches_is_reported():
     deck = read_deck(os.path.join(CASES, BLOCK))
     case = held(deck.devices, TRACK | {"trk": 2.0})
-    value, path, pair, _ = stress.worst_voltage(deck.devices, case, exempt=stress.sampling_switches(deck))
+    value, path, pair, _ = stress.worst_voltage(deck.devices, case, exempt=sum(stress.sampling_switches(deck), ()))
     assert (path in ("xtgp", "xtgn"), pair, value) == (True, "gb", pytest.approx(2.0))
 
 
