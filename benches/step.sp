@@ -10,12 +10,14 @@ rvcm vcmsrc vcm 100
 vclk clksrc 0 pulse(0 {vdd} {tclock} 200p 200p 49.8n {period})
 rclk clksrc clk 50
 
-* input flips sign in the middle of each hold, so every track starts with a full-scale jump
+* input flips sign in the middle of each hold, so every track starts with a full-scale jump.
+* the flip takes 10 ns: a 1 ns edge couples through the off switch's drain-source wiring and
+* leaves the held output 0.6 mV off for a few ns, which is feedthrough and not settling.
 vinpcm inpcm 0 pwl(0 0 {tramp} 0.35)
-vinpac inpsrc inpcm pulse(0 0.5 {tclock-100n} 1n 1n {period-1n} {2*period})
+vinpac inpsrc inpcm pulse(0 0.5 {tclock-100n} 10n 10n {period-10n} {2*period})
 rinp inpsrc inp 50
 vinncm inncm 0 pwl(0 0 {tramp} 0.85)
-vinnac innsrc inncm pulse(0 -0.5 {tclock-100n} 1n 1n {period-1n} {2*period})
+vinnac innsrc inncm pulse(0 -0.5 {tclock-100n} 10n 10n {period-10n} {2*period})
 rinn innsrc inn 50
 
 * adc load
