@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed (R1 to R10), and a second reading of the plan
-added three cases later (C1 to C3). Each finding below has its failing case, its severity, the fix
+The plan was reviewed before any circuit existed (R1 to R10), a second reading of the plan
+added three cases later (C1 to C3), and a review of the plan for the drawn core, the model and the
+hold-phase noise added D1 to D6. Each finding below has its failing case, its severity, the fix
 taken and the test or run of this project that covers it. Where no test covers a finding yet, the reason is given.
 
 .. list-table::
@@ -32,16 +33,17 @@ taken and the test or run of this project that covers it. Where no test covers a
        Cb never charges.
      - serious
      - Both Cb PMOS have their n-wells on Cb's top plate.
-     - Rows function_typ, junction and swpair_junction; planted fault nwell_on_vdd, which
-       swpair_junction catches.
+     - Rows function_typ, junction and swpair_junction; planted fault nwell_on_vdd, now in the
+       layout script (the wells tapped to vdd), which LVS of swpair catches.
    * - R4
      - Gate-bulk was exempted for every conducting device, which would hide an NMOS gated by the
        boosted node at about 2 V gate-bulk.
      - serious
      - Only the two sampling NMOS carry a gate above VDD. The stress script exempts those two
-       instances by name, and only while their channel is on.
-     - Rows stress and stress_step; unit test
-       ``test_gate_bulk_over_the_limit_on_another_device_is_reported``.
+       devices, found by their connections (D2), and only while their channel is on.
+     - Rows stress and stress_step; unit tests
+       ``test_gate_bulk_over_the_limit_on_another_device_is_reported`` and
+       ``test_gate_bulk_over_the_limit_beside_the_switches_is_reported``.
    * - R5
      - In the hold-state operating point the top plates and the CMFB control node touch only
        capacitors and open switches, so the loops are open at DC and the amplifier rails.
@@ -79,7 +81,8 @@ taken and the test or run of this project that covers it. Where no test covers a
      - Cb at ten times the gate node gives 0.84 VDD of boost at 1.08 V and misses the Ron budget.
      - moderate
      - Cb at least 17 times the gate node's grounded capacitance; Ron sized at the boost reached.
-     - Rows sfdr at ss_cold; the drawn switch pair's own row once it is drawn (not built yet).
+     - Rows sfdr at ss_cold; row boost of the drawn pair (swpair_track.vgs_min_vdd ≥ 0.85, 0.961
+       worst, at ff_hot, extracted, ``signoff run signoff/swpair.toml`` of 2026-12-25).
    * - C1
      - The SC-CMFB output has the wrong sign for the tail or the first-stage loads, so nothing sets
        the first-stage output common mode. Between two opposed current sources of about 63 kΩ each,
@@ -95,14 +98,16 @@ taken and the test or run of this project that covers it. Where no test covers a
        mismatch run.
    * - C2
      - Once the extracted switch pair replaces the schematic, no extracted cap_cmim carries mm_ok=1,
-       so every Cs and Cb unit has its nominal value in all 8 seeds and sfdr_mismatch can only
-       improve.
+       so every Cs and Cb unit might keep its nominal value in all 8 seeds, and sfdr_mismatch could
+       only improve.
      - serious
-     - The drawn switch pair is not built yet. Its extraction must give every cap_cmim mm_ok=1, and
-       the mismatch bench must fail unless the Cs and Cb values of the netlist simulated differ
-       between units and between seeds.
-     - Not built yet: on the pending list (key extracted-mismatch) until the switch pair is
-       drawn.
+     - The kit's mismatch library, which the mismatch run loads, defaults mm_ok to 1, so extracted
+       units draw mismatch without the parameter. Shown in one run rather than assumed.
+     - ``signoff sim signoff/trackhold.toml swpair_caps --corner tt --samples 2`` on the extracted
+       pair (2026-12-25): the unit values of each group differ (Cs of the p side spread 0.22 % in
+       seed 1 and 0.09 % in seed 2), and the same extracted unit reads 251.457 fF in seed 1 and
+       251.533 fF in seed 2. The bench's measurement fails when a group or a unit's value is
+       missing.
    * - C3
      - At the end of track the series PMOS opens with its gate at VDD while the switch gate is still
        near Cb's falling top plate, so the p+ on the switch gate sits about 0.47 V above its well,
@@ -113,3 +118,52 @@ taken and the test or run of this project that covers it. Where no test covers a
        is measured after start-up.
      - Rows junction (function.vfwd_v), junction_step (step.vfwd_v) and swpair_junction
        (swpair_step.vfwd_v), at most 0.3 V forward, at every corner; planted fault nwell_on_vdd.
+   * - D1
+     - The noise redesign priced at 1.9 mW leans on the zero resistor and on output capacitance; the
+       measured attempts show the zero is a small lever, and output capacitance alone would need
+       about four times the second-stage current, about 2.4 mW.
+     - serious
+     - First-stage loads to n_f ≤ 1.5 and 200 Ω flip switches first, then differential
+       capacitance with gm2 for 60° at ff_hot, class AB only if the power does not fit.
+     - Not built yet: the noise row and the split of the hold-phase noise by source group stand on
+       the pending list.
+   * - D2
+     - Extracted devices are renumbered, so an exemption held by instance name matches nothing, and
+       the sampling switches' 2 V gate-bulk in track fails the stress rows at every corner.
+     - serious
+     - The stress and junction scripts find each sampling NMOS by its connections (gate on a net
+       inside the pair, channel between inp and botp or inn and botn) and fail unless exactly one
+       device, with all its parallel fingers, is found on each side.
+     - Unit tests ``test_switches_of_an_extracted_pair_are_found_by_their_nets``,
+       ``test_parallel_devices_of_one_switch_are_its_fingers`` and
+       ``test_a_side_without_exactly_one_switch_fails`` on a renumbered netlist; rows stress and
+       stress_step on the extracted pair, whose logs name the two eight-finger switches.
+   * - D3
+     - Once swpair has its layout key, a patch to its schematic reaches no simulation, so the n-well
+       fault is no longer caught and a fault on a drawn device cannot move a model figure.
+     - serious
+     - The n-well fault is a patch to the layout script; the circuit fault moves into swtiming,
+       which stays schematic, and removes most of the boost.
+     - Fault nwell_on_vdd (tests/faults/nwell_layout.patch, caught by LVS of swpair); fault
+       clamp_phase (tests/faults/clamp_phase.patch, caught by the boost row: 0.21 VDD at ss_cold).
+       Its entry on the model's row is not built yet (pending list, model-fault).
+   * - D4
+     - Capacitance added to ground for noise also loads the CMFB loop and lowers its crossover, so
+       the 16 mV common-mode error at ss_cold grows to about 31 mV.
+     - moderate
+     - Added capacitance goes across the outputs or into the sense capacitors, never to ground.
+     - Not built yet: no capacitance has been added; the noise redesign stands on the pending list.
+       Rows vocm at every corner and vocm_mismatch will cover it.
+   * - D5
+     - The refresh capacitors hold the sense capacitors at vcm − vbcm, so replica offsets reach the
+       output one to one (about 3.3 mV rms), leaving little of a 10 mV target.
+     - moderate
+     - The vbcm and vref replicas about four times larger in area.
+     - Not built yet. Row vocm_mismatch (8 seeds at tt) reads 9.9 mV worst on the extracted pair
+       after the first-stage common-mode sense pair was widened (design notes).
+   * - D6
+     - Five Cb units per side cannot share the array's centre with p and n alternating.
+     - moderate
+     - Six Cb units per side (1.5 pF) in rows 2 and 3 of the 6 × 6 core.
+     - layout/swpair.py draws them so; DRC and LVS of swpair pass (``signoff run
+       signoff/swpair.toml``, 2026-12-25).

@@ -147,3 +147,41 @@ second-stage current to keep the margin, within the 2.2 mW at tt (0.96 mW now).
   1 GΩ, and the output stage multiplies that by its common-mode gain. The holders are now open in the
   transient, 1 kΩ for the operating point and 1 GΩ in the small-signal analyses (ngspice's `ac=`
   resistance), so the operating point reproduces the transient.
+
+## Drawn switch pair and crossings
+
+The switch pair was split into the drawn core (swpair) and the schematic sequencing chain
+(swtiming), and the core was drawn by layout/swpair.py. Figures below name their bench and corner;
+"extracted" means the whole circuit with the extracted pair, all on 2026-12-25.
+
+- After the split, the series PMOS's gate-source voltage became the worst device voltage: 1.3688 V
+  at ff_hot on the function bench (schematic), 1.2 mV under the limit. The core had lost its
+  estimated wire loads and Cb went from five units to six, so Cb's top plate rose further above
+  serp, which follows Cb's bottom plate through a weak gate. With the extracted pair the gate node
+  and Cb's top plate carry their real wiring (607.6 fF in all), the boost ratio falls, and the worst
+  is again a sequencing inverter (xc5n in swtiming, gate-drain 1.3602 V at ff_hot, step and function
+  benches, extracted). No change was made; the boost ratio is what moves this figure.
+- The first GDS left the sampling switch's gate bar 0.02 µm short of its poly fingers. Magic wrote an
+  infinite capacitance for the open gate into its extraction, and ext2spice ran for over 20 minutes.
+  The bar now overlaps every finger.
+- With the p and n row lines of the array alternating their slots from row to row, the couplings of
+  the two sides differed by about 6 fF. The p lines now take the lower slot in every row and the n
+  lines the upper one; the sides agree within 0.6 fF (signoff extract).
+- The extraction writes each multi-finger device as parallel devices (eight for a sampling switch),
+  so the stress and junction scripts, which require exactly one sampling NMOS on each side, stopped
+  the run. Parallel devices with the same gate, channel and bulk nets are now taken as the fingers of
+  one switch; two devices with different gates still fail.
+- The step bench read 97.7 ns of settling at tt with the extracted pair (18.0 ns on the schematic).
+  The input flips in the middle of every hold, and the layout couples 1.94 fF from inp to botp on
+  each side, beside the off switch's own capacitances. A 1 ns input edge moved the held output by
+  0.59 mV for about 8 ns, out of the 0.5 mV band at 97 ns. That is feedthrough, not settling, so the
+  flip now takes 10 ns, and settling reads 18.8 ns (tt), 25.2 ns (ss_cold) and 14.5 ns (ff_hot).
+- At the crossing of ss devices with bcs passives (1.08 V, −20 °C), the output common mode was
+  37.9 mV off on the function bench (schematic), against a limit of 20 mV. The tail of the
+  first-stage common-mode loop sat 0.12 V under the supply, below its Vdsat of 0.17 V, because the
+  sense pair rode one PMOS Vsg (0.53 V) above vref. The loop then balanced with the first-stage
+  outputs 21 mV high, and the CMFB's correction reached the output one to one. The sense pair is now
+  four times wider per length at the same gate area (16u/0.5u for each half), which lowers its Vsg:
+  the function bench reads 7.4 mV at ss_bcs and 6.9 mV at ss_cold (schematic), and the worst of the
+  8 mismatch seeds at tt falls from 14.3 to 9.9 mV (sfdr bench, extracted). The case is kept as the
+  row vocm_ss_bcs of the crossings configuration.
