@@ -2,11 +2,12 @@ CONFIG := signoff/trackhold.toml
 CORNER ?= tt
 BENCH ?= sfdr
 SAMPLES ?= 0
+NOISE_RUN ?= tt
 PYTHON_EXE ?= python3
 CROSSINGS := ss_cold ff_low_hot ss_bcs ff_wcs
 CROSSING_BENCHES := function swpair_track swpair_step holdsw_ron ota_ac ota_tran bias_op clkgen_tran startup step
 
-.PHONY: all deps bench layout crossings unit test clean
+.PHONY: all deps bench layout plots crossings unit test clean
 
 all: bench
 
@@ -27,13 +28,23 @@ build/layout/swpair.gds: layout/swpair.py
 doc/img/swpair.png: build/layout/swpair.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
 
-# the crossing corners, outside CI; the figures of each run go to build/crossings/BENCH_CORNER.log
-crossings:
+# the datasheet's curves, from the run folders of the last signoff run of the whole circuit
+RUNS := build/signoff/trackhold/spec
+plots: deps doc/img/swpair.png
+	python3 doc/plots.py --sfdr $(RUNS)/sfdr/tt --step $(RUNS)/step/tt --loop $(RUNS)/loop/tt \
+	  --noise $(RUNS)/noise/$(NOISE_RUN) --out doc/img
+
+# the crossing corners, outside CI: make -k -j4 crossings; each run's figures go to
+# build/crossings/BENCH@CORNER.log
+CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench)@$(corner).log))
+
+crossings: layout $(CROSSING_RUNS)
+
+build/crossings/%.log:
 	mkdir -p build/crossings
-	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	  signoff sim crossings/trackhold.toml $$bench --corner $$corner --out build/crossings/$${bench}_$$corner \
-	    > build/crossings/$${bench}_$$corner.log 2>&1 || echo "crossings: $$bench at $$corner failed"; \
-	done; done
+	signoff sim crossings/trackhold.toml $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) \
+	  --out build/crossings/$* > $@.part 2>&1
+	mv $@.part $@
 
 unit: deps
 	python3 -m pytest -q tests

@@ -1,7 +1,4 @@
-"""Datasheet plots, drawn from the run folders of signoff sim (schematic runs at one corner).
-
-    python3 doc/plots.py --sfdr RUN --step RUN --loop RUN --noise RUN --out doc/img
-"""
+"""Datasheet plots, drawn from the run folders of a signoff run at one corner (make plots)."""
 
 import argparse
 import os
