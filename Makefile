@@ -2,7 +2,7 @@ CONFIG := signoff/trackhold.toml
 CORNER ?= tt
 BENCH ?= sfdr
 SAMPLES ?= 0
-NOISE_RUN ?= tt
+NOISE_RUN ?= tt_temp_85
 PYTHON_EXE ?= python3
 CROSSINGS := ss_cold ff_low_hot ss_bcs ff_wcs
 CROSSING_BENCHES := function swpair_track swpair_step holdsw_ron ota_ac ota_tran bias_op clkgen_tran startup step
@@ -31,7 +31,7 @@ doc/img/swpair.png: build/layout/swpair.gds layout/plot.py
 # the datasheet's curves, from the run folders of the last signoff run of the whole circuit
 RUNS := build/signoff/trackhold/spec
 plots: deps doc/img/swpair.png
-	python3 doc/plots.py --sfdr $(RUNS)/sfdr/tt --step $(RUNS)/step/tt --loop $(RUNS)/loop/tt \
+	PYTHONPATH=. python3 doc/plots.py --sfdr $(RUNS)/sfdr/tt --step $(RUNS)/step/tt --loop $(RUNS)/loop/tt \
 	  --noise $(RUNS)/noise/$(NOISE_RUN) --out doc/img
 
 # the crossing corners, outside CI: make -k -j4 crossings; each run's figures go to

@@ -4,11 +4,15 @@ Fully differential track-and-hold for the column ADC of an image sensor. It samp
 differential input at 10 MS/s on bottom-plate capacitors through gate-boosted NMOS switches and
 holds it by flipping the capacitors around a two-stage Miller amplifier that drives 1 pF per side.
 
-Every figure on this page is from the **schematic** (estimated wire loads, junction areas, no
-layout yet), from one `signoff run signoff/trackhold.toml` on 2026-12-25 of the circuits of this
-commit. The switch pair is not drawn yet, so the specification's SFDR row, which asks for the
-extracted pair, is shown here on the schematic only. Noise is an estimate from `.noise`, as the
-specification defines it; ngspice has no periodic noise analysis.
+The core of the switch pair (swpair) is drawn, and every whole-circuit figure on this page is
+simulated with its extracted netlist (capacitance only, from `signoff run`), while the other blocks
+(swtiming, holdsw, ota, bias, clkgen) are schematics with estimated wire loads and junction areas.
+Such a figure is marked **extracted pair**. The figures come from one run of `.ci/run` on a clean
+clone of commit b0def67 with an empty HOME on 2026-12-25, which ran `signoff run` on both
+configurations, unless a section names another run. signoff's own table labels these rows "on the
+schematic", since not every cell is extracted; its logs name the extracted devices (for example the
+two sampling switches as eight fingers each). Noise is an estimate from `.noise`, as the
+specification defines it, because ngspice has no periodic noise analysis.
 
 ## Conditions
 
@@ -23,6 +27,7 @@ specification defines it; ngspice has no periodic noise analysis.
 | common-mode reference vcm | 0.6 V from the bench through 100 Ω |
 | load | 1 pF cap_cmim per side, plus 20 fF of wiring |
 | sampling capacitor | 3 pF per side (12 × 250 fF) |
+| boost capacitor | 1.5 pF per side (6 × 250 fF) |
 
 ## Pins (circuits/trackhold.sp)
 
@@ -36,38 +41,75 @@ specification defines it; ngspice has no periodic noise analysis.
 
 ## Figures at every corner
 
+Extracted pair, `.ci/run` of commit b0def67, 2026-12-25.
+
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| held output minus sampled input (function) | ≤ 10 mV | 0.87 | 1.41 | 0.66 |
-| SFDR, fin = 31/64 · fs, 64 samples (sfdr) | ≥ 66 dB | 85.3 | 75.5 | 108.0 |
-| SFDR, fixed-seed mismatch, 8 samples at tt (sfdr_mismatch) | ≥ 66 dB | 84.7 worst | | |
-| settling to 0.1 % after a 1 V step (settle) | ≤ 40 ns | 18.4 | 25.2 | 13.4 |
-| phase margin, differential loop (pm_dm) | ≥ 60° | 71.7 | 75.3 | 63.7 |
-| phase margin, CMFB loop (pm_cm) | ≥ 60° | 99.5 | 92.8 | 98.4 |
-| phase margin, first-stage CM loop (pm_cm1) | ≥ 60° | 70.0 | 69.0 | 65.5 |
+| held output minus sampled input (function) | ≤ 10 mV | 1.15 | 1.61 | 1.02 |
+| SFDR, fin = 31/64 · fs, 64 samples (sfdr) | ≥ 66 dB | 85.0 | 74.4 | 108.7 |
+| SFDR, fixed-seed mismatch, 8 samples at tt (sfdr_mismatch) | ≥ 66 dB | 83.9 worst | | |
+| settling to 0.1 % after a 1 V step (settle) | ≤ 40 ns | 18.8 | 25.2 | 14.5 |
+| phase margin, differential loop (pm_dm) | ≥ 60° | 69.6 | 70.7 | 62.2 |
+| phase margin, CMFB loop (pm_cm) | ≥ 60° | 96.8 | 89.0 | 96.3 |
+| phase margin, first-stage CM loop (pm_cm1) | ≥ 60° | 72.9 | 77.7 | 67.4 |
 | bias start-up, to 90 % (startup) | ≤ 10 µs | 0.035 | 0.049 | 0.033 |
-| output noise at 85 °C, estimate (noise) | ≤ 150 µVrms | **207** | **195** | **227** |
-| output common mode, distance from 0.6 V (vocm) | ≤ 20 mV | 5.0 | 16.0 | 2.2 |
-| output common mode, mismatch (vocm_mismatch) | ≤ 20 mV | 14.3 worst | | |
-| largest device voltage, function bench (stress) | ≤ 1.37 V | 1.252 | 1.168 | 1.363 |
-| largest device voltage, steps (stress_step) | ≤ 1.37 V | 1.252 | 1.165 | 1.363 |
-| largest forward junction bias (junction) | ≤ 0.3 V | 0.237 | 0.223 | 0.232 |
-| the same under steps (junction_step) | ≤ 0.3 V | 0.236 | 0.223 | 0.232 |
-| the switch pair alone under steps (swpair_junction) | ≤ 0.3 V | 0.238 | 0.223 | 0.234 |
+| output noise at 85 °C, estimate (noise) | ≤ 150 µVrms | **198.6** | **188.2** | **215.5** |
+| output common mode, distance from 0.6 V (vocm) | ≤ 20 mV | 2.4 | 7.1 | 1.1 |
+| output common mode, mismatch (vocm_mismatch) | ≤ 20 mV | 9.9 worst | | |
+| largest device voltage, function bench (stress) | ≤ 1.37 V | 1.246 | 1.165 | 1.360 |
+| largest device voltage, steps (stress_step) | ≤ 1.37 V | 1.245 | 1.165 | 1.360 |
+| largest forward junction bias (junction) | ≤ 0.3 V | 0.127 | 0.118 | 0.128 |
+| the same under steps (junction_step) | ≤ 0.3 V | 0.127 | 0.117 | 0.128 |
+| the switch pair alone under steps (swpair_junction) | ≤ 0.3 V | 0.128 | 0.118 | 0.130 |
 | power at 10 MS/s (power) | ≤ 2.2 mW | 0.96 | | |
-| amplifier DC gain, mid-scale / +0.5 V (loop bench) | | 75.3 / 71.8 dB | 76.5 / 70.5 dB | 72.6 / 69.4 dB |
-| loop unity-gain frequency (loop bench) | | 87 MHz | 78 MHz | 99 MHz |
+| amplifier DC gain, mid-scale / +0.5 V (loop bench) | | 75.3 / 71.8 dB | 76.5 / 71.3 dB | 72.5 / 69.4 dB |
+| loop unity-gain frequency (loop bench) | | 78 MHz | 67 MHz | 89 MHz |
 
-The noise row is missed at every corner (bold); it stands on the pending list with its three
-attempts in the design notes. The stretch row (SFDR ≥ 72 dB at tt) reads 85.3 dB. The behavioural
-model and its rows are not built yet.
+The noise row is missed at every corner (bold). The sampled term is 57.3 µV at tt and the
+hold-phase term 190.2 µV, and the row stands on the pending list with the three attempts in the
+design notes. The stretch row (SFDR ≥ 72 dB at tt) reads 85.0 dB. The behavioural model and its
+rows are not built yet. The largest device voltage at ff_hot is the gate-drain voltage of an
+inverter of the sequencing chain (xc5n in swtiming), 1.3602 V. On the schematic of the split pair
+it was the series PMOS's gate-source voltage, 1.3688 V, and the extracted wiring of the gate node
+and Cb's top plate lowers the boost ratio enough to move it below the inverter.
+
+## Switch pair as drawn
+
+![drawn switch pair](img/swpair.png)
+
+The picture is made by `make doc/img/swpair.png` from the GDS that `make layout` writes. The cell
+measures 130.3 × 117.0 µm (15 244 µm²). The MIM units sit in an 8 × 8 array on a 14.7 µm pitch,
+a 6 × 6 core inside a ring of dummy units whose plates are tied to vss. In the core the p-side and
+n-side units alternate along rows and columns. Rows 2 and 3 of the core hold the Cb units, six per
+side, and the other four rows hold the Cs units, twelve per side, so the centroid of each of the
+four groups lies exactly at the array's centre. Top plates are collected on TopMetal2 lines over
+each row and bottom plates on Metal4 lines under it, the p side's to the left and the n side's to
+the right. The two sampling switches (8 fingers of 2 µm) and their PMOS and cascodes sit below the
+array at its two corners as mirror images, so the routes from inp and inn are equal. The charging
+and series PMOS of each side share an n-well of their own, tapped to that side's Cb top plate.
+
+| check (`signoff run signoff/swpair.toml`, in the same CI run) | result |
+|---|---|
+| DRC, the kit's main and maximal decks | no violation |
+| LVS | 44 devices and 14 ports match |
+| extracted wiring capacitance | 607.6 fF |
+| boost row: lowest boosted Vgs in track over 0.35 to 0.85 V, share of VDD (limit 0.85) | 0.962 (tt), 0.963 (ss_cold), 0.961 (ff_hot) |
+| planted fault nwell_on_vdd (layout script ties both wells to vdd) | caught by LVS |
+| planted fault clamp_phase (swtiming's Cb clamp gated by trk) | caught by the boost row, 0.21 VDD at ss_cold |
+
+The largest couplings that the extraction gives lie between the two sides: 83 fF between botp and
+botn, 58 fF between topp and topn, 41.5 fF between the Cb bottom plates and 29 fF between the Cb top
+plates, mostly from neighbouring units of opposite sides. The two sides agree within 0.6 fF. Each
+sampling switch's input and bottom plate couple by 1.9 fF of wiring, which the step bench's input
+edge is sized for (design notes).
 
 ## Crossings
 
 The specification's ranges also allow corners that cross the locked ones, so each block's
-shortest bench was run once at the four corners below, outside CI. They are set in
-`crossings/trackhold.toml`, which CI does not read, and `make crossings` runs the set. No HBT is
-used, so the HBT models stay at typical.
+shortest bench, the whole-circuit function and step benches and the bias start-up were run once at
+the four corners below, outside CI. They are set in `crossings/trackhold.toml`, which CI does not
+read, and `make -k -j4 crossings` runs the set (6 minutes on 8 cores). No HBT is used, so the HBT
+models stay at typical. ss_cold is the locked corner, repeated for comparison.
 
 | corner | devices | supply | temperature | resistors and capacitors |
 |---|---|---|---|---|
@@ -76,79 +118,69 @@ used, so the HBT models stay at typical.
 | ss_bcs | ss | 1.08 V | −20 °C | bcs |
 | ff_wcs | ff | 1.32 V | 85 °C | wcs |
 
-Every figure in the tables below is from the schematic, from `signoff sim crossings/trackhold.toml
-BENCH --corner CORNER` on 2026-12-25 of the circuits of this commit, with BENCH named above each
-table and CORNER the column. A limit is a row of the locked limits, and a budget is from the
-architecture (Track-and-hold architecture, Blocks and Budgets). Figures outside a limit or budget
-are in bold and described after their table. ss_cold is the locked corner, repeated here for
-comparison. Figures quoted for tt and ff_hot come from `signoff sim signoff/trackhold.toml BENCH
---corner tt` (or ff_hot) on the same day, also on the schematic. Amplifier device voltages in the
-text are from the operating point of the ota_ac deck at the same corner.
+Every figure in the tables below comes from `make -k -j4 crossings` on commit b0def67 on
+2026-12-25. The switch pair is the extracted pair there; the tables of the other blocks are
+schematic. A limit is a row of the locked limits or of the crossings configuration, and a budget
+is from the architecture (Track-and-hold architecture, Blocks and Budgets). Figures outside a
+limit or budget are in bold and described after their table.
 
-### Whole circuit, full-scale steps
+Two rows were missed at a crossing and are mended. At ss_bcs the output common mode was 37.9 mV
+off on the function bench (schematic, before the mend), because the tail of the first-stage
+common-mode loop had dropped into triode. The sense pair of that loop is now wider and shorter at
+the same area (design notes), and the case is kept as the row vocm_ss_bcs of the crossings
+configuration. At ff_wcs the largest device voltage on the function bench was 1.3724 V with the
+split pair as a schematic, on the series PMOS's gate-source; with the extracted pair it is 1.3551 V.
 
-Schematic, `signoff sim crossings/trackhold.toml step --corner CORNER`, 2026-12-25.
+### Whole circuit
+
+Extracted pair, `signoff sim crossings/trackhold.toml function` and `step`.
 
 | figure | limit or budget | ss_cold | ff_low_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
-| settling to 0.1 % (settle_ns) | ≤ 40 ns, budget about 27 ns | 25.4 ns | 23.6 ns | **34.8 ns** | 21.7 ns |
-| largest device voltage (vmax_v) | ≤ 1.37 V | 1.165 V | 1.151 V | 1.165 V | 1.369 V |
-| largest forward junction bias (vfwd_v) | ≤ 0.3 V | 0.190 V | 0.196 V | 0.194 V | 0.209 V |
-
-At ss_bcs the settling row holds, but the figure is 8 ns over the budget. It is set by the first
-long hold after start-up (1.30 µs), where the output common mode is still near 0.46 V. Later holds
-settle in 20 to 26 ns as the common mode rises, and it is still 39 mV low at the end of the record
-(see the amplifier's transient below). At ff_wcs the largest device voltage is the gate-source
-voltage of the series PMOS xmrp at the first boost, 1.2 mV under the row. Its gate (serp) follows
-Cb's bottom plate through a deliberately weak transmission gate and lags it by about 70 mV while
-the boost rises, so the device sees Cb's 1.30 V plus that lag. ff_hot reads 1.363 V, and the switch
-pair's step bench names the same device there. Note that the device-voltage budget of VDD is
-exceeded at every corner, tt included, so the 1.37 V row is the binding limit.
+| held output minus sampled input (function, held_err_mv) | ≤ 10 mV | 1.61 mV | 1.27 mV | 1.35 mV | 1.11 mV |
+| output common mode (function, vocm_err_mv) | ≤ 20 mV, budget 10 mV | 7.1 mV | 8.4 mV | 7.6 mV | 5.8 mV |
+| power (function, power_mw) | | 0.63 mW | 1.03 mW | 0.86 mW | 1.08 mW |
+| largest device voltage (function, vmax_v) | ≤ 1.37 V | 1.165 V | 1.123 V | 1.171 V | 1.355 V |
+| largest forward junction bias (function, vfwd_v) | ≤ 0.3 V | 0.118 V | 0.117 V | 0.121 V | 0.126 V |
+| settling to 0.1 % (step, settle_ns) | ≤ 40 ns, budget about 27 ns | 25.2 ns | 24.9 ns | 27.1 ns | 21.9 ns |
+| largest device voltage (step, vmax_v) | ≤ 1.37 V | 1.165 V | 1.128 V | 1.165 V | 1.355 V |
 
 ### Bias start-up
 
-Schematic, `signoff sim crossings/trackhold.toml startup --corner CORNER`, 2026-12-25.
+Schematic, `signoff sim crossings/trackhold.toml startup`.
 
 | figure | limit or budget | ss_cold | ff_low_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
 | start-up, slowest of three cases (time_us) | ≤ 10 µs, budget 1 µs | 0.049 µs | 0.070 µs | 0.048 µs | 0.030 µs |
 
-### Switch pair in track
+### Switch pair
 
-Schematic, `signoff sim crossings/trackhold.toml swpair_track --corner CORNER`, 2026-12-25.
-
-| figure | limit or budget | ss_cold | ff_low_hot | ss_bcs | ff_wcs |
-|---|---|---|---|---|---|
-| lowest boosted Vgs (vgs_min_v) | | 1.058 V | 1.053 V | 1.055 V | 1.295 V |
-| the same as a share of VDD (vgs_min_vdd) | ≥ 0.85 | 0.980 | 0.975 | 0.976 | 0.981 |
-| on-resistance at mid-rail (ron_mid_ohm) | ≤ 150 Ω | 67.6 Ω | 62.0 Ω | 67.5 Ω | 46.3 Ω |
-| boost lag behind the input (gate_lag_mv) | ≤ 5 mV | 2.20 mV | 0.12 mV | 1.90 mV | 0.06 mV |
-| tracking error at the end of track (track_err_mv) | | 1.61 mV | 1.25 mV | 1.33 mV | 1.14 mV |
-| spread of gate minus input (gate_in_spread_mv) | | 3.12 mV | 4.05 mV | 3.82 mV | 3.42 mV |
-| largest device voltage (vmax_v) | ≤ 1.37 V | 1.145 V | 1.140 V | 1.142 V | 1.362 V |
-| largest forward junction bias (junction_fwd_v) | ≤ 0.3 V | 0.185 V | 0.188 V | 0.188 V | 0.202 V |
-
-### Switch pair under full-scale steps
-
-Schematic, `signoff sim crossings/trackhold.toml swpair_step --corner CORNER`, 2026-12-25.
+Extracted pair with the schematic swtiming, `signoff sim crossings/trackhold.toml swpair_track`
+and `swpair_step`.
 
 | figure | limit or budget | ss_cold | ff_low_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
-| gate-drain at the start of track (vgd_max_v) | budget ≤ 1.3 V | 1.144 V | 1.119 V | 1.131 V | **1.326 V** |
-| gate turn-off after phi1 (gate_off_ns) | | 2.05 ns | 1.17 ns | 1.90 ns | 0.90 ns |
-| series PMOS open before the pull-down (pd_gap_ps) | ≥ 200 ps | 697 ps | 373 ps | 615 ps | 300 ps |
-| largest device voltage (vmax_v) | ≤ 1.37 V | 1.145 V | 1.145 V | 1.144 V | 1.365 V |
-| largest forward junction bias (vfwd_v, swpair_junction) | ≤ 0.3 V | 0.194 V | 0.197 V | 0.197 V | 0.211 V |
+| lowest boosted Vgs as a share of VDD (vgs_min_vdd) | ≥ 0.85 | 0.963 | 0.955 | 0.955 | 0.968 |
+| on-resistance at mid-rail (ron_mid_ohm) | ≤ 150 Ω | 67.3 Ω | 60.5 Ω | 67.8 Ω | 44.6 Ω |
+| Cb bottom plate behind the input (gate_lag_mv) | budget ≤ 5 mV | **13.9 mV** | 0.83 mV | **13.8 mV** | 0.35 mV |
+| spread of gate minus input (gate_in_spread_mv) | | 26.0 mV | 28.3 mV | 28.4 mV | 23.6 mV |
+| gate-drain at the start of track (vgd_max_v) | budget ≤ 1.3 V | 1.093 V | 1.077 V | 1.089 V | **1.314 V** |
+| series PMOS open before the pull-down (pd_gap_ps) | ≥ 200 ps | 711 ps | 384 ps | 629 ps | 308 ps |
+| largest device voltage (swpair_step, vmax_v) | ≤ 1.37 V | 1.132 V | 1.127 V | 1.131 V | 1.346 V |
+| largest forward junction bias (swpair_step, vfwd_v) | ≤ 0.3 V | 0.118 V | 0.118 V | 0.121 V | 0.128 V |
 
-At ff_wcs the gate-drain voltage at the start of track is 26 mV over the budget (ff_hot reads
-1.316 V, also over it). The six-unit Cb boosts the gate to about 0.98 VDD, 1.29 V at 1.32 V, so the
-budget leaves almost no room for the bottom plate's lag. At ff most of the boost arrives within
-about 0.2 ns rather than over the intended 1 ns, while the plate is still 30 to 45 mV behind the
-input.
+At the slow corners the Cb bottom plate lags the input by 14 mV, against a budget of 5 mV (2.2 mV
+with the schematic). The extraction puts 25 fF from each Cb bottom plate to vss and 41.5 fF between
+the two, which the differential input charges twice, so the transmission gates drive about five
+times the estimated load. The gate then follows the input with a small phase lag, and the SFDR row
+still holds (74.4 dB at ss_cold). At ff_wcs the gate-drain voltage at the start of track is 14 mV
+over its budget (1.326 V with the schematic), because the six-unit Cb boosts the gate to about
+0.97 VDD and at ff most of the boost arrives within about 0.2 ns while the plate is still behind the
+input. The device-voltage row holds there with 15 mV to spare.
 
 ### Flip-around and top-plate switches
 
-Schematic, `signoff sim crossings/trackhold.toml holdsw_ron --corner CORNER`, 2026-12-25.
+Schematic, `signoff sim crossings/trackhold.toml holdsw_ron`.
 
 | figure | limit or budget | ss_cold | ff_low_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
@@ -156,97 +188,81 @@ Schematic, `signoff sim crossings/trackhold.toml holdsw_ron --corner CORNER`, 20
 | flip switch at 0.6 V (ron_mid_ohm) | | 312 Ω | 67.9 Ω | 312 Ω | 44.1 Ω |
 | top-plate switch (ron_top_ohm) | | 170 Ω | 103 Ω | 170 Ω | 60.3 Ω |
 
-### Amplifier loop gain
+### Amplifier
 
-Schematic, `signoff sim crossings/trackhold.toml ota_ac --corner CORNER`, 2026-12-25.
+Schematic, `signoff sim crossings/trackhold.toml ota_ac` and `ota_tran`.
 
 | figure | limit or budget | ss_cold | ff_low_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
-| DC gain at mid-swing (gain_db) | ≥ 72 dB | 76.7 dB | **67.8 dB** | 73.1 dB | 73.3 dB |
-| DC gain at ±0.25 V per side (gain_end_db) | ≥ 66 dB | 74.9 dB | **61.1 dB** | 70.1 dB | 72.5 dB |
-| loop unity-gain frequency (ugf_mhz) | ≥ 55 MHz | 75.4 MHz | 75.6 MHz | 106.2 MHz | 70.4 MHz |
-| phase margin (pm_deg) | target 65° | 76.9° | 66.1° | 73.8° | 71.3° |
-| feedback factor (beta) | about 0.85 | 0.876 | 0.852 | 0.856 | 0.875 |
+| DC gain at mid-swing (gain_db) | budget ≥ 72 dB | 76.6 dB | **67.8 dB** | 73.7 dB | 73.3 dB |
+| DC gain at ±0.25 V per side (gain_end_db) | budget ≥ 66 dB | 74.8 dB | **61.1 dB** | 70.8 dB | 72.5 dB |
+| loop unity-gain frequency (ugf_mhz) | budget ≥ 55 MHz | 72.8 MHz | 75.2 MHz | 96.9 MHz | 70.4 MHz |
+| phase margin (pm_deg) | target 65° | 75.5° | 65.7° | 70.1° | 71.4° |
+| slew rate per side, 20 to 80 % (slew_vus) | budget ≥ 50 V/µs | **24.3 V/µs** | **37.4 V/µs** | **35.2 V/µs** | **32.5 V/µs** |
+| settling to 0.1 % (ota_tran, settle_ns) | | 23.7 ns | 13.8 ns | 16.7 ns | 21.8 ns |
+| output common mode (ota_tran, vocm_err_mv) | budget ±10 mV | 0.6 mV | −5.5 mV | −5.1 mV | −3.9 mV |
+| amplifier current (iota_ua) | budget ≤ 1.5 mA | 553 µA | 882 µA | 758 µA | 743 µA |
 
 At ff_low_hot the first stage has no headroom left. The input pair sits at the edge of saturation
-(Vds 0.193 V against Vdsat 0.194 V) because its drain is held at the Vsg of the PMOS cascode
-(0.63 V, gate on vss) while its source follows vcmi, which falls with the supply. At 0.85 V out the
-output PMOS load has 0.23 V against a Vdsat of 0.25 V. The bcs rsil raises the reference current
-to 12.9 µA, which raises every Vdsat. ff_hot reads 72.6 and 71.7 dB on the same bench, and the sfdr
-bench still reads 81.5 dB at these conditions (below).
-
-### Amplifier in hold, clocked
-
-Schematic, `signoff sim crossings/trackhold.toml ota_tran --corner CORNER`, 2026-12-25.
-
-| figure | limit or budget | ss_cold | ff_low_hot | ss_bcs | ff_wcs |
-|---|---|---|---|---|---|
-| slew rate per side, 20 to 80 % (slew_vus) | ≥ 50 V/µs | **26.2 V/µs** | **38.0 V/µs** | **29.4 V/µs** | **32.9 V/µs** |
-| settling to 0.1 % (settle_ns) | | 23.5 ns | 12.1 ns | 17.2 ns | 20.9 ns |
-| output common mode, distance from 0.6 V (vocm_err_mv) | budget ±10 mV | **−13.1 mV** | **−10.1 mV** | **−36.4 mV** | −4.7 mV |
-| amplifier current (iota_ua) | ≤ 1.5 mA | 568 µA | 888 µA | 853 µA | 739 µA |
-
-The slew figure is under the budget at every crossing, as it is at tt (35.9 V/µs on the same bench).
-It is taken over 20 to 80 % of a 0.24 V step per side, so it includes linear settling, and the
-whole-circuit settling row holds.
-
-At ss_bcs the output common mode is 36 mV low. The first stage's common-mode loop runs out of
-headroom. Its tail (xcmt) sits 0.12 V under the supply, below its Vdsat of 0.17 V, because the
-loop's sense pair rides one PMOS Vsg above vref (0.43 V). The tail then gives 16 % less than its
-share, and the loop balances with the first-stage outputs 21 mV above vref. The drivers carry 38 %
-more than the reference branch predicts, so the SC-CMFB must hold vctrl 26 mV below vbcm, and that
-offset reaches the output one to one. At ss_cold the same tail keeps 6 mV over its Vdsat, and the
-offset is 6 mV. That operating point, where an ideal servo stands in for the SC-CMFB, reads
-−26 mV at ss_bcs and −7 mV at ss_cold, and the rest of the clocked figure is the SC-CMFB's own
-residue.
+(Vds 0.193 V against a Vdsat of 0.194 V), because its drain is held at the Vsg of the PMOS cascode
+(gate on vss) while its source follows vcmi, which falls with the supply. At 0.85 V out the output
+PMOS load has 0.23 V against a Vdsat of 0.25 V. The bcs rsil raises the reference current to
+12.9 µA, which raises every Vdsat. ff_hot reads 72.5 and 69.4 dB on the loop bench, and the sfdr
+bench reads the figure below at these conditions. The slew figure is under its budget at every
+corner, tt included (35.9 V/µs), because it is taken over 20 to 80 % of a 0.24 V step per side and
+so includes linear settling; the settling row holds at every corner.
 
 ### Bias
 
-Schematic, `signoff sim crossings/trackhold.toml bias_op --corner CORNER`, 2026-12-25.
+Schematic, `signoff sim crossings/trackhold.toml bias_op`.
 
 | figure | limit or budget | ss_cold | ff_low_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
 | reference current (iref_ua) | | 8.36 µA | 12.90 µA | 11.78 µA | 9.99 µA |
-| block current (ibias_ua) | ≤ 60 µA | 40.7 µA | **66.0 µA** | 56.0 µA | 55.6 µA |
-| start-up path once started (istart_ua) | ≤ 1 µA | 0.21 µA | 0.23 µA | 0.21 µA | 0.36 µA |
+| block current (ibias_ua) | budget ≤ 60 µA | 40.7 µA | **66.0 µA** | 56.0 µA | 55.6 µA |
+| start-up path once started (istart_ua) | budget ≤ 1 µA | 0.21 µA | 0.23 µA | 0.21 µA | 0.36 µA |
 | input common-mode replica (vcmi_v) | about 0.3 V at 1.08 V | 0.360 V | 0.390 V | 0.319 V | 0.624 V |
-| vbp_v | | 0.508 V | 0.596 V | 0.478 V | 0.865 V |
-| vbn_v | | 0.326 V | 0.223 V | 0.343 V | 0.207 V |
-| vbcm_v | | 0.499 V | 0.560 V | 0.468 V | 0.818 V |
 
-At ff_low_hot the block draws 66.0 µA against 60 µA. The bcs rsil and 85 °C raise the reference
-to 12.9 µA, and every branch follows it. ff_hot reads 75.3 µA on the same bench, so the budget is
-missed at the locked fast corner as well.
+At ff_low_hot the block draws 66.0 µA against its budget of 60 µA, because the bcs rsil and 85 °C
+raise the reference to 12.9 µA and every branch follows it. ff_hot draws 75.3 µA on the same bench
+(schematic), so the budget is missed at the locked fast corner as well.
 
 ### Clock generator
 
-Schematic, `signoff sim crossings/trackhold.toml clkgen_tran --corner CORNER`, 2026-12-25.
+Schematic, `signoff sim crossings/trackhold.toml clkgen_tran`.
 
 | figure | limit or budget | ss_cold | ff_low_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
 | non-overlap, phi1 fall to phi2 rise (gap_12_ns) | 1 to 3 ns | 2.49 ns | 1.48 ns | 1.96 ns | 1.74 ns |
 | non-overlap, phi2 fall to phi1 rise (gap_21_ns) | 1 to 3 ns | 2.51 ns | 1.54 ns | 1.98 ns | 1.81 ns |
 | phi1e fall ahead of phi1 (lead_1e_ns) | 0.5 to 1.5 ns | 1.24 ns | 0.77 ns | 0.92 ns | 1.00 ns |
-| phi1e rise after phi1 (rise_1e_ns) | | 0.27 ns | 0.16 ns | 0.25 ns | 0.12 ns |
 | slowest 10 to 90 % edge (edge_ps) | ≤ 300 ps | 247 ps | 147 ps | 208 ps | 130 ps |
-| largest skew to a complement (skew_ps) | | 63.5 ps | 31.6 ps | 52.5 ps | 29.2 ps |
 | power (power_uw) | ≤ 100 µW | 17.5 µW | 17.2 µW | 15.3 µW | 33.8 µW |
-| largest excursion past a rail (node_excess_v) | | 0.086 V | 0.036 V | 0.086 V | 0.027 V |
 
 ### Linearity
 
-The sfdr bench is not part of this set. An earlier run on the schematic, with ff devices at
-1.08 V and 85 °C, reads 81.5 dB SFDR (limit 66 dB) with the output common mode **11.6 mV** off
-0.6 V, which meets the 20 mV row and misses the 10 mV CMFB budget.
+Extracted pair, `signoff sim crossings/trackhold.toml sfdr --corner CORNER`, commit b0def67 with the
+sfdr bench added to the crossings configuration, 2026-12-25. The sfdr bench is not part of
+`make crossings`, since it is the longest run.
 
-## Curves (tt, schematic, same run)
+| figure | limit or budget | ff_low_hot | ss_bcs |
+|---|---|---|---|
+| SFDR, fin = 31/64 · fs, 64 samples (sfdr_db) | ≥ 66 dB | 81.8 dB | 82.6 dB |
+| output common mode (vocm_err_mv) | ≤ 20 mV, budget 10 mV | 7.8 mV | 9.3 mV |
+
+An earlier run of the first cut's schematic at ff_low_hot read 81.5 dB with the output common mode
+11.6 mV off; the wider common-mode sense pair brought it within the 10 mV budget.
+
+## Curves (tt, extracted pair, the same CI run)
 
 ![held-output spectrum](img/spectrum.png)
 ![settling after a full-scale step](img/settling.png)
 ![hold-state loop gain](img/loop.png)
 ![noise densities](img/noise.png)
 
-`doc/plots.py` draws these four from the run folders of that run.
+`make plots` draws these four with `doc/plots.py` from the run folders of that run (the noise
+bench's at tt and 85 °C). The small step near 100 ns in the settling curve is the input flipping
+sign in the middle of the hold (step bench), coupled through the off switches.
 
 ## What changed for this process, and why
 
@@ -262,16 +278,18 @@ The sfdr bench is not part of this set. An earlier run on the schematic, with ff
 - **Body effect of the sampling NMOS.** sg13_lv NMOS share the grounded p-substrate, so the sampling
   switch's threshold rises with the input and its on-resistance follows the signal; this is the main
   track-phase distortion. The switch is 16 µm at minimum length, sized for under 150 Ω at ss_cold at
-  the boost that Cb really gives (Cb = 5 × 250 fF, about 28 times the switch gate node), and the
-  top-plate switches were widened to 16 µm so that their own nonlinear resistance does not add
-  third-order distortion.
+  the boost that Cb really gives (Cb = 6 × 250 fF, about 34 times the switch gate node, which the
+  extracted pair turns into 0.96 VDD of boost), and the top-plate switches were widened to 16 µm so
+  that their own nonlinear resistance does not add third-order distortion.
 - **Amplifier gain.** The NMOS intrinsic gain of sg13_lv is only 25 to 35 at these lengths, so a
   plain two-stage amplifier reached about 55 dB. The first stage is telescopic (PMOS input, PMOS
   cascode with its gate on vss, NMOS cascode) and reaches 72 to 76 dB.
 - **Common-mode loops.** The switched-capacitor CMFB drives only the second-stage PMOS loads, the
   one place where its sign is right. A small PMOS differential pair holds the first-stage outputs at
   the gate voltage of a driver replica, so the second-stage current does not follow first-stage
-  mismatch.
+  mismatch. That pair is wide and short (16u/0.5u each half) for a low Vsg, so its tail
+  keeps its Vdsat at 1.08 V with ss devices and bcs passives, where the first cut's 8u/1u pair left
+  the output common mode 37.9 mV off.
 - **Bias.** The beta multiplier runs on rsil, chosen for its positive temperature coefficient
   (+3100 ppm/K) against the multiplier's current that rises with temperature; the temperature effect
   alone was not measured, only the corners (8.4, 10.8 and 14.0 µA, bias_op block bench). Its NMOS
@@ -279,3 +297,7 @@ The sfdr bench is not part of this set. An earlier run on the schematic, with ff
 - **Clock.** Non-overlap and the early phase phi1e come from NAND latches with rppd and cap_cmim RC
   delays, so the gaps hold at ss_cold (1.70 and 1.75 ns at tt, clkgen_tran block bench,
   2026-12-25, schematic).
+- **Drawn pair.** Cs and Cb share one common-centroid array, and six Cb units per side replace the
+  first cut's five, because five cannot share the array's centre with p and n alternating. The two
+  PMOS on Cb's top plate get an n-well of their own, tapped to that plate and kept apart from the
+  wells on vdd, because a well on vdd would sit below their p+ while Cb's top plate is boosted.
