@@ -95,7 +95,7 @@ The specification also asks for a script of the project's own that measures two 
 kit's main and maximal decks, which contain both rules, and the layout keeps substrate ties within
 10 µm of every N+ area and 0.6 µm beside every wide line by construction.
 
-    make            # the sfdr bench at typical with the extracted pair, printing its figures
+    make            # the sfdr bench at typical with the extracted pair, printing its figures (2 min 22 s on one thread, `time make`, 2026-12-25; the budget is 10 min)
     make test       # what CI runs: the measurement tests, the layout, then signoff run on both configurations
     make bench BENCH=step CORNER=ss_cold
     make bench BENCH=sfdr SAMPLES=8   # with the fixed-seed mismatch run
