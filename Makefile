@@ -38,9 +38,9 @@ plots: deps doc/img/swpair.png
 # build/crossings/BENCH@CORNER.log
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench)@$(corner).log))
 
-crossings: layout $(CROSSING_RUNS)
+crossings: $(CROSSING_RUNS)
 
-build/crossings/%.log:
+build/crossings/%.log: | build/layout/swpair.gds
 	mkdir -p build/crossings
 	signoff sim crossings/trackhold.toml $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) \
 	  --out build/crossings/$* > $@.part 2>&1
