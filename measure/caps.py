@@ -16,7 +16,7 @@ GROUPS = {
 
 
 def shown_capacitances(path):
-    """Values of 'show c : capacitance', keyed by instance path without the leading c."""
+    """Values of 'show c : capacitance', keyed by the capacitor's lower-case name (c.PATH.c1)."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: missing")
     values, names = {}, None
