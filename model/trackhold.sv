@@ -1,0 +1,205 @@
+`timescale 1ps / 1fs
+
+// The third harmonic of the transistors at tt comes from vcmi, not from the sampling switch's
+// body effect or the amplifier's gain curve. The charge that the sampling network trades with
+// vcmi in each track phase is an even function of the signal, so vcmi moves at twice the input
+// frequency, and the top-plate switches, whose on-resistance follows vcmi, carry the signal
+// current at the sampling instant. The two mix into 3 fin. Both other mechanisms are modelled too.
+module trackhold (
+  input real inp,
+  input real inn,
+  input logic track,
+  input logic sample,
+  input logic hold,
+  output real out
+);
+
+  // parameters, read once from the file named by +parameters=
+  real source_ohm, ron_center_v, ron_ohm, ron_ohm_per_v, ron_ohm_per_v2;
+  real track_farad, sampling_farad;
+  real top_ohm, top_ohm_per_v;
+  real vcmi_v, vcmi_level_per_v2, vcmi_cross_per_v2, vcmi_radps;
+  real gain_inv0, gain_inv1, gain_inv2, beta;
+  real loop_ugf_hz, slew_v_per_s;
+  real sampled_noise_v, hold_noise_v;
+
+  integer seed;
+  logic noise;
+
+  // state: the two bottom plates in track, the held value in hold
+  real bottomp, bottomn, slopep, slopen;
+  real input_slope, last_input, last_time;
+  real target, hold_start;
+
+  localparam int COUNT = 21;
+
+  function automatic string parameter_name(int index);
+    case (index)
+      0: return "source_ohm";
+      1: return "ron_center_v";
+      2: return "ron_ohm";
+      3: return "ron_ohm_per_v";
+      4: return "ron_ohm_per_v2";
+      5: return "track_farad";
+      6: return "sampling_farad";
+      7: return "top_ohm";
+      8: return "top_ohm_per_v";
+      9: return "vcmi_v";
+      10: return "vcmi_level_per_v2";
+      11: return "vcmi_cross_per_v2";
+      12: return "vcmi_radps";
+      13: return "gain_inv0";
+      14: return "gain_inv1";
+      15: return "gain_inv2";
+      16: return "beta";
+      17: return "loop_ugf_hz";
+      18: return "slew_v_per_s";
+      19: return "sampled_noise_v";
+      20: return "hold_noise_v";
+      default: return "";
+    endcase
+  endfunction
+
+  // one "name value" line for each parameter; anything else stops the run
+  task automatic read_parameters();
+    string path, name, line, rest;
+    real value;
+    real values [0:COUNT-1];
+    bit [COUNT-1:0] seen;
+    integer file, index, match;
+    seen = 0;
+    if (!$value$plusargs("parameters=%s", path)) $fatal(1, "model: no +parameters= file given");
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "model: cannot open %s", path);
+    while ($fgets(line, file)) begin
+      if (line == "\n") continue;
+      if ($sscanf(line, "%s %g %s", name, value, rest) != 2) $fatal(1, "model: %s: garbled line %s", path, line);
+      match = -1;
+      for (index = 0; index < COUNT; index++) if (name == parameter_name(index)) match = index;
+      if (match < 0) $fatal(1, "model: %s: unknown parameter %s", path, name);
+      if (seen[match]) $fatal(1, "model: %s: %s given twice", path, name);
+      seen[match] = 1;
+      values[match] = value;
+    end
+    $fclose(file);
+    for (index = 0; index < COUNT; index++)
+      if (!seen[index]) $fatal(1, "model: %s: no %s", path, parameter_name(index));
+
+    source_ohm = values[0];
+    ron_center_v = values[1];
+    ron_ohm = values[2];
+    ron_ohm_per_v = values[3];
+    ron_ohm_per_v2 = values[4];
+    track_farad = values[5];
+    sampling_farad = values[6];
+    top_ohm = values[7];
+    top_ohm_per_v = values[8];
+    vcmi_v = values[9];
+    vcmi_level_per_v2 = values[10];
+    vcmi_cross_per_v2 = values[11];
+    vcmi_radps = values[12];
+    gain_inv0 = values[13];
+    gain_inv1 = values[14];
+    gain_inv2 = values[15];
+    beta = values[16];
+    loop_ugf_hz = values[17];
+    slew_v_per_s = values[18];
+    sampled_noise_v = values[19];
+    hold_noise_v = values[20];
+    if (track_farad <= 0 || sampling_farad <= 0 || beta <= 0 || loop_ugf_hz <= 0 || slew_v_per_s <= 0
+        || vcmi_radps <= 0 || sampled_noise_v < 0 || hold_noise_v < 0)
+      $fatal(1, "model: %s: a capacitance, beta, bandwidth, slew, frequency or noise is out of range", path);
+  endtask
+
+  function automatic real ron(real side);
+    real x = side - ron_center_v;
+    return ron_ohm + ron_ohm_per_v * x + ron_ohm_per_v2 * x * x;
+  endfunction
+
+  // static inverse gain at differential output v: the input the amplifier needs is v / A(v)
+  function automatic real inverse_gain(real v);
+    return gain_inv0 + gain_inv1 * v + gain_inv2 * v * v;
+  endfunction
+
+  function automatic real gauss();
+    return $dist_normal(seed, 0, 1000000) / 1.0e6;
+  endfunction
+
+  initial begin
+    read_parameters();
+    if (!$value$plusargs("seed=%d", seed)) seed = 1;
+    noise = $test$plusargs("noise");
+    out = 0.0;
+    bottomp = ron_center_v;
+    bottomn = ron_center_v;
+    slopep = 0.0;
+    slopen = 0.0;
+    input_slope = 0.0;
+    last_input = 0.0;
+    last_time = 0.0;
+  end
+
+  // the bottom plates leave the outputs, which hold the last sample
+  always @(posedge track) begin
+    bottomp = ron_center_v + out / 2;
+    bottomn = ron_center_v - out / 2;
+  end
+
+  // track: each bottom plate charges through the source and the sampling switch, backward Euler
+  always @(inp, inn) begin
+    real now, step, gp, gn;
+    now = $realtime * 1e-12;
+    step = now - last_time;
+    if (step > 0) begin
+      input_slope = (inp - inn - last_input) / step;
+      if (track) begin
+        gp = step / ((source_ohm + ron(bottomp)) * track_farad);
+        gn = step / ((source_ohm + ron(bottomn)) * track_farad);
+        slopep = ((bottomp + gp * inp) / (1 + gp) - bottomp) / step;
+        slopen = ((bottomn + gn * inn) / (1 + gn) - bottomn) / step;
+        bottomp = bottomp + slopep * step;
+        bottomn = bottomn + slopen * step;
+      end
+    end
+    last_input = inp - inn;
+    last_time = now;
+  end
+
+  // sampling instant: the top plates open while they carry Cs dv/dt through a vcmi-dependent ron
+  always @(negedge sample) begin
+    real level, slope, vcmi, rtop, held, v, error;
+    integer step;
+    level = inp - inn;
+    slope = input_slope / vcmi_radps;
+    vcmi = vcmi_v + vcmi_level_per_v2 * (level * level - slope * slope) + vcmi_cross_per_v2 * level * slope;
+    rtop = top_ohm + top_ohm_per_v * (vcmi - vcmi_v);
+    held = (bottomp - rtop * sampling_farad * slopep) - (bottomn - rtop * sampling_farad * slopen);
+    if (noise) held = held + sampled_noise_v * gauss();
+
+    // flip-around: v + v / (beta A(v)) = held, by Newton's method
+    v = held;
+    for (step = 0; step < 8; step++) begin
+      error = v + v * inverse_gain(v) / beta - held;
+      v = v - error / (1 + (inverse_gain(v) + v * (gain_inv1 + 2 * gain_inv2 * v)) / beta);
+    end
+    target = v;
+  end
+
+  always @(posedge hold) hold_start = $realtime * 1e-12;
+
+  // hold: slew from the shorted output at twice the per-side rate, then settle with the loop
+  always @(negedge hold) begin
+    real elapsed, tau, rate, slewing, v;
+    elapsed = $realtime * 1e-12 - hold_start;
+    tau = 1.0 / (2 * 3.141592653589793 * loop_ugf_hz);
+    rate = 2 * slew_v_per_s;
+    slewing = (target > 0 ? target : -target) / rate - tau;
+    if (slewing < 0) slewing = 0;
+    if (slewing == 0) v = target * (1 - $exp(-elapsed / tau));
+    else if (elapsed <= slewing) v = (target > 0 ? rate : -rate) * elapsed;
+    else v = target - (target > 0 ? rate : -rate) * tau * $exp(-(elapsed - slewing) / tau);
+    if (noise) v = v + hold_noise_v * gauss();
+    out = v;
+  end
+
+endmodule
