@@ -62,24 +62,27 @@ module trackhold (
 
   // one "name value" line for each parameter; anything else stops the run
   task automatic read_parameters();
-    string path, name, line, rest;
+    string path, name, rest;
+    reg [8*256-1:0] line;
     real value;
     real values [0:COUNT-1];
     bit [COUNT-1:0] seen;
-    integer file, index, match;
+    integer file, index, match, fields;
     seen = 0;
     if (!$value$plusargs("parameters=%s", path)) $fatal(1, "model: no +parameters= file given");
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "model: cannot open %s", path);
     while ($fgets(line, file)) begin
-      if (line == "\n") continue;
-      if ($sscanf(line, "%s %g %s", name, value, rest) != 2) $fatal(1, "model: %s: garbled line %s", path, line);
-      match = -1;
-      for (index = 0; index < COUNT; index++) if (name == parameter_name(index)) match = index;
-      if (match < 0) $fatal(1, "model: %s: unknown parameter %s", path, name);
-      if (seen[match]) $fatal(1, "model: %s: %s given twice", path, name);
-      seen[match] = 1;
-      values[match] = value;
+      fields = $sscanf(line, "%s %g %s", name, value, rest);
+      if (fields > 0 && fields != 2) $fatal(1, "model: %s: garbled line %0s", path, line);
+      if (fields == 2) begin
+        match = -1;
+        for (index = 0; index < COUNT; index++) if (name == parameter_name(index)) match = index;
+        if (match < 0) $fatal(1, "model: %s: unknown parameter %s", path, name);
+        if (seen[match]) $fatal(1, "model: %s: %s given twice", path, name);
+        seen[match] = 1;
+        values[match] = value;
+      end
     end
     $fclose(file);
     for (index = 0; index < COUNT; index++)
