@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 CROSSINGS := ss_cold ff_low_hot ss_bcs ff_wcs
 CROSSING_BENCHES := function swpair_track swpair_step holdsw_ron ota_ac ota_tran bias_op clkgen_tran startup step
 
-.PHONY: all deps bench layout plots crossings unit test clean
+.PHONY: all deps bench model layout plots crossings unit test clean
 
 all: bench
 
@@ -18,6 +18,10 @@ deps:
 # one bench at one corner, printing its figures; SAMPLES=8 adds the mismatch run
 bench: deps layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES) --out build/$(BENCH)_$(CORNER)
+
+# the real-number model with its block simulations at one corner (about 2 min 20 s at tt)
+model: deps layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model_$(CORNER)
 
 layout: build/layout/swpair.gds
 
