@@ -185,3 +185,34 @@ The switch pair was split into the drawn core (swpair) and the schematic sequenc
   the function bench reads 7.4 mV at ss_bcs and 6.9 mV at ss_cold (schematic), and the worst of the
   8 mismatch seeds at tt falls from 14.3 to 9.9 mV (sfdr bench, extracted). The case is kept as the
   row vocm_ss_bcs of the crossings configuration.
+
+## Real-number model
+
+The model (model/trackhold.sv) is run in Icarus by measure/model.py, which first simulates the
+blocks at the corner with four decks: benches/model/switch.sp, amplifier.sp and hold.sp, and the
+noise bench. Figures below are from 2026-12-25 at tt with the extracted pair.
+
+- Neither of the two expected mechanisms sets the transistors' third harmonic. The boosted switch
+  reads 49.7 Ω at mid-scale with a curvature of only 3.0 Ω/V², and the amplifier's gain falls from
+  75.4 dB at mid-scale by about 1 dB at full swing. The cause is vcmi. At the sampling
+  instants it moves by 1.07 mV at twice the input frequency, and the top-plate switches, which
+  carry the signal current as they open, read 174 Ω with 1.12 Ω/mV against vcmi. Two whole-circuit
+  runs under the sfdr bench's conditions showed it (scratch decks, not kept): HD3 of the held
+  output was −84.9 dBc with vcmi from the bias block and −102.6 dBc with vcmi from an ideal
+  source. The sampling network alone, with the outputs on a source, gave the same ripple (1.12 mV)
+  and −84.9 dBc on the sampled charge, so the ripple comes from the charge that the network trades
+  with vcmi in track, not from the amplifier. The model now takes vcmi at each sampling instant
+  from the input's level and slope, and the top switch's resistance from a DC sweep of holdsw.
+- vcmi sits at 0.466 V at tt rather than near 0.3 V, so the top switches have little overdrive,
+  which is why their resistance follows vcmi so closely. A wider top switch or a stiffer vcmi
+  would lower the third harmonic. Neither was changed here.
+- With a staircase of DC levels through the whole circuit, vcmi rose by about 3 mV/V² of the
+  level, while under the sine it moves against the level. The law therefore has a slope term and
+  is fitted at the sfdr bench's input frequency. It holds for inputs near half the sample rate,
+  where the alias of twice the input frequency is slow against vcmi's recovery.
+- A recursion for vcmi (one sample of memory, driven by the squares of the sampled and held
+  levels) changed sign from one 16-sample window to the next, because vcmi's start-up, which halves
+  each sample for about 8 samples, looked like the slow alias. The law is memoryless, and the
+  switch deck fits it only after 1.3 µs, over 23 samples.
+- Icarus 12, which the distribution serves, cannot read a line into a string with $fgets and has
+  no continue. The parameter file is read through a byte buffer.
