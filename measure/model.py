@@ -18,7 +18,7 @@ SOURCES = ("model/trackhold.sv", "model/bench.sv")
 FAILURE = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector"
                      r"|unable to open|undefined parameter", re.IGNORECASE | re.MULTILINE)
 
-# windows of the switch run: the bias and vcmi settle in about 8 samples after the clock starts
+# windows of the switch run: vcmi settles within about 8 samples of the first clock (switch deck, tt)
 SETTLED_S = 0.8e-6
 LAW_AFTER_S = 1.3e-6
 LAW_SAMPLES = 16
