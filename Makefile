@@ -37,7 +37,7 @@ doc/img/swpair.png: build/layout/swpair.gds layout/plot.py
 RUNS := build/signoff/trackhold/spec
 plots: deps doc/img/swpair.png
 	PYTHONPATH=. python3 doc/plots.py --sfdr $(RUNS)/sfdr/tt --step $(RUNS)/step/tt --loop $(RUNS)/loop/tt \
-	  --noise $(RUNS)/noise/$(NOISE_RUN) --out doc/img
+	  --noise $(RUNS)/noise/$(NOISE_RUN) --model $(RUNS)/model/tt --out doc/img
 
 # the crossing corners, outside CI: make -k -j4 crossings; each run's figures go to
 # build/crossings/BENCH@CORNER.log

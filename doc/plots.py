@@ -83,12 +83,28 @@ def plot_noise(run, folder):
     save(figure, folder, "noise.png")
 
 
+def plot_model(run, folder):
+    held = np.loadtxt(os.path.join(run, "model_4096_noise.txt"), ndmin=1)
+    power = spectrum.bin_powers(held)
+    level = 10 * np.log10(np.maximum(power / power.max(), 1e-16))
+    figures = spectrum.figures(held)
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.plot(np.arange(level.size) / held.size * 10, level, linewidth=0.6)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("dBc")
+    axes.set_ylim(-160, 5)
+    axes.set_title(f"model, {held.size} samples with noise, SFDR {figures['sfdr_db']:.1f} dB, "
+                   f"SNDR {figures['sndr_db']:.1f} dB", fontsize=9)
+    save(figure, folder, "model.png")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--sfdr", required=True)
     parser.add_argument("--step", required=True)
     parser.add_argument("--loop", required=True)
     parser.add_argument("--noise", required=True)
+    parser.add_argument("--model", required=True)
     parser.add_argument("--vdd", type=float, default=1.2)
     parser.add_argument("--out", default="doc/img")
     args = parser.parse_args()
@@ -97,6 +113,7 @@ def main():
     plot_step(args.step, args.vdd, args.out)
     plot_loop(args.loop, args.out)
     plot_noise(args.noise, args.out)
+    plot_model(args.model, args.out)
 
 
 if __name__ == "__main__":
