@@ -108,10 +108,12 @@ let trann = tran1.ho_on
 echo "tran $&tranp $&trann" > noise_hold.txt
 op
 echo "op $&v(outp) $&v(outn)" >> noise_hold.txt
-noise v(outp,outn) vinp dec 20 1k 100g
+* a summary every point, so the integrated plot holds each noise source of each device
+noise v(outp,outn) vinp dec 20 1k 100g 1
 setplot noise3
 wrdata noise_hold_spectrum.txt onoise_spectrum
 setplot noise4
 echo "total $&onoise_total" >> noise_hold.txt
+print all > noise_hold_sources.txt
 .endc
 .end

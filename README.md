@@ -67,16 +67,14 @@ mismatch rows run at tt.
 Figures at every corner, the crossings of the specified ranges, the drawn cell, the main curves
 and what was changed for this process are in the Datasheet, in the doc folder.
 
-The rows not met yet, and the parts not built yet (the behavioural model and its fault, the
-split of the hold-phase noise by source), are listed with their best figure and reason in
-`signoff/pending`, which CI prints:
+The rows not met yet, and the parts not built yet (the behavioural model and its fault), are listed
+with their best figure and reason in `signoff/pending`, which CI prints:
 
 | key | what is open |
 |---|---|
 | trackhold:spec:noise | 188.2 to 215.5 µVrms over the corners at 85 °C, limit 150 |
 | trackhold:spec:model_sfdr, trackhold:goals:model_sfdr_gap_db, model | the real-number model is not built |
 | model-fault | the swtiming fault's second entry, on the model's row, comes with the model |
-| noise-four-terms | the noise bench does not print the hold-phase noise by source group yet |
 
 ## Sign-off
 

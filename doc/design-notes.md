@@ -109,10 +109,42 @@ schematic):
    203 µV with the phase margin down to 51.5°, and with half the resistor and a second stage 1.5
    times wider 202 µV at 66.5°. Not kept.
 
-The row stays on the pending list with its best figure. The next step is a split of the hold-phase
-noise by device (the per-device output of ngspice for the PSP devices was not consistent with the
-total, so the four terms of the plan are not printed yet), and then more output capacitance with the
-second-stage current to keep the margin, within the 2.2 mW at tt (0.96 mW now).
+The split of the hold-phase noise by source group and the redesign that followed are in the next
+section.
+
+## Hold-phase noise by source group
+
+The noise bench runs the hold-state `.noise` with a summary at every point, so that ngspice's
+integrated plot lists the output noise of every noise source of every device. The measurement adds
+their powers by group and fails unless the groups add up to the hold-state total within 10 % in
+power. The groups are the input pair (xinp, xinn), the first-stage loads (xldp, xldn), the second
+stage (xdrp, xdrn, xlop, xlon), the zero resistors (xrzp, xrzn), the flip-around gates (xmfpn,
+xmfpp, xmfnn, xmfnp) and the rest.
+
+The per-device figures read before did not add up because of ngspice 45 itself. For OSDI devices
+(the kit's PSP transistors and r3_cmc resistors) the integrated total that ngspice writes for each
+device shares its memory cell with the first source's input-referred noise, because the noise state
+is indexed with a row one entry too short. The input pair's device total reads 148 V where its own
+sources give 60 µV. The sources themselves are right: on the first cut their powers add up to the
+hold total within 1e-10, so the split reads the sources and skips the device totals. Every PSP device
+also has two sources that are both called flicker, so a reader keyed by name would lose one.
+
+Hold-state shares of the first cut in µV rms, at 85 °C (noise bench, 2026-12-25, extracted pair):
+
+| group | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| input pair | 77.7 | 85.2 | 96.4 |
+| first-stage loads | 64.5 | 70.4 | 79.1 |
+| second stage | 109.8 | 113.4 | 120.6 |
+| zero resistors | 73.6 | 77.0 | 81.9 |
+| flip-around gates | 62.3 | 60.9 | 62.9 |
+| rest | 29.9 | 37.9 | 45.3 |
+| hold total | 180.1 | 190.2 | 206.9 |
+
+At tt the second stage splits into 90.0 µV from the PMOS loads and 68.9 µV from the NMOS drivers.
+Both first-stage groups and the zero resistors are well above the in-band estimates of the plan
+(about 85 µV for the whole first stage), because beyond the loop's crossover their noise currents
+still reach the output through Cc, Rz and the second stage.
 
 ## Whole circuit and benches
 
