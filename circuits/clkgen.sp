@@ -68,17 +68,17 @@ xr22 d21 rc22 vss rppd w=0.5u l=30u $ 16 kohm with 37.5 ff, half the phi2 delay
 xc22 rc22 vss cap_cmim w=5u l=5u mm_ok=1 $ also divides the squarer kick
 xmd22n d22 rc22 vss vss sg13_lv_nmos w=1.5u l=0.13u $ wide for a sharp switch on the rc edge
 xmd22p d22 rc22 vdd vdd sg13_lv_pmos w=3u l=0.13u $ twice n
-xmd23n l2 d22 vss vss sg13_lv_nmos w=2u l=0.13u $ drives the split below
-xmd23p l2 d22 vdd vdd sg13_lv_pmos w=4u l=0.13u $ drives the split below
+xmd23n l2 d22 vss vss sg13_lv_nmos w=3u l=0.13u $ drives the split below
+xmd23p l2 d22 vdd vdd sg13_lv_pmos w=6u l=0.13u $ drives the split below
 
 * phi2 and phi2b
-xmp21n y21 l2 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 $ fanout of about 3 into the driver
-xmp21p y21 l2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ twice n
-xmp22n l2 vdd y22 vss sg13_lv_nmos w=3u l=0.13u ng=2 $ pass gate matches the inverter delay
-xmp22p l2 vss y22 vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ pass gate matches the inverter delay
-xmp23n phi2 y21 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 $ 220 ff (flip gates and cmfb) in 300 ps at ss_cold
-xmp23p phi2 y21 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ 220 ff (flip gates and cmfb) in 300 ps at ss_cold
-xmp24n phi2b y22 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 $ as phi2
-xmp24p phi2b y22 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ as phi2
+xmp21n y21 l2 vss vss sg13_lv_nmos w=4.5u l=0.13u ng=3 $ fanout of about 3 into the driver
+xmp21p y21 l2 vdd vdd sg13_lv_pmos w=9u l=0.13u ng=3 $ twice n
+xmp22n l2 vdd y22 vss sg13_lv_nmos w=4.5u l=0.13u ng=3 $ pass gate matches the inverter delay
+xmp22p l2 vss y22 vdd sg13_lv_pmos w=9u l=0.13u ng=3 $ pass gate matches the inverter delay
+xmp23n phi2 y21 vss vss sg13_lv_nmos w=12u l=0.13u ng=6 $ 330 ff (flip gates and cmfb) in 300 ps at ss_cold
+xmp23p phi2 y21 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 $ 330 ff (flip gates and cmfb) in 300 ps at ss_cold
+xmp24n phi2b y22 vss vss sg13_lv_nmos w=12u l=0.13u ng=6 $ 370 ff, as phi2
+xmp24p phi2b y22 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 $ 370 ff, as phi2
 
 .ends clkgen

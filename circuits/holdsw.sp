@@ -10,16 +10,16 @@ xmtn topn phi1e vcmi vss sg13_lv_nmos w=16u l=0.13u ng=8 $ copy of xmtp, so the 
 * reads about 1.1 kohm at mid-rail at ss_cold). In track and in the gaps the well goes back to vdd,
 * because the bottom plate then jumps with the input and forward-biased a well left on the shorted
 * output by up to 0.75 V at ss_cold.
-xmfpn botp phi2 outp vss sg13_lv_nmos w=32u l=0.25u ng=16 $ 400 ohm at 0.35 to 0.55 v, ss_cold
-xmfpp botp phi2b outp wellp sg13_lv_pmos w=56u l=0.13u ng=28 $ 400 ohm at 0.55 to 0.85 v, ss_cold
-xmfnn botn phi2 outn vss sg13_lv_nmos w=32u l=0.25u ng=16 $ copy of the p side
-xmfnp botn phi2b outn welln sg13_lv_pmos w=56u l=0.13u ng=28 $ copy of the p side
+xmfpn botp phi2 outp vss sg13_lv_nmos w=64u l=0.25u ng=32 $ 200 ohm at 0.35 to 0.55 v, ss_cold
+xmfpp botp phi2b outp wellp sg13_lv_pmos w=112u l=0.13u ng=56 $ 200 ohm at 0.55 to 0.85 v, ss_cold
+xmfnn botn phi2 outn vss sg13_lv_nmos w=64u l=0.25u ng=32 $ copy of the p side
+xmfnp botn phi2b outn welln sg13_lv_pmos w=112u l=0.13u ng=56 $ copy of the p side
 
 * flip pmos well switches
-xmhwp wellp phi2b outp vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ well to the output in hold, lags below 0.55 v where the nmos conducts
-xmtwp wellp phi2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ well back to vdd in the gap
-xmhwn welln phi2b outn vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ copy of the p side
-xmtwn welln phi2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ copy of the p side
+xmhwp wellp phi2b outp vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ well to the output in hold, lags below 0.55 v where the nmos conducts
+xmtwp wellp phi2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ well back to vdd in the gap
+xmhwn welln phi2b outn vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ copy of the p side
+xmtwn welln phi2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ copy of the p side
 
 * output short in track
 xmsn outp phi1 outn vss sg13_lv_nmos w=4u l=0.25u ng=2 $ about 5 kohm at 0.6 v, ss_cold, settles 0.5 pf in 47 ns
@@ -30,7 +30,7 @@ xwbp botp vss cparasitic c=20f
 xwbn botn vss cparasitic c=20f
 xwop outp vss cparasitic c=15f
 xwon outn vss cparasitic c=15f
-xwwp wellp vss cparasitic c=40f $ well to substrate
-xwwn welln vss cparasitic c=40f $ well to substrate
+xwwp wellp vss cparasitic c=80f $ well to substrate
+xwwn welln vss cparasitic c=80f $ well to substrate
 
 .ends holdsw

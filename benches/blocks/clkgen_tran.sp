@@ -15,8 +15,8 @@ xl1 phi1 vss cparasitic c=150f
 xl1b phi1b vss cparasitic c=150f
 xl1e phi1e vss cparasitic c=40f
 xl1eb phi1eb vss cparasitic c=10f
-xl2 phi2 vss cparasitic c=220f
-xl2b phi2b vss cparasitic c=220f
+xl2 phi2 vss cparasitic c=330f
+xl2b phi2b vss cparasitic c=370f
 
 .control
 save phi1 phi1b phi1e phi1eb phi2 phi2b vdd i(vsup)
