@@ -5,10 +5,13 @@ loop: hold-state loop gain of the differential and common-mode loops by Tian's m
 .param tramp=200n tclock=0.5u
 
 * supply, common mode and clock; the clock is low at DC, which is the hold state
+* The clock stops after twelve pulses, so the +0.5 V state is read from a hold that has settled.
+* After a full-scale flip the output common mode still moves by about 2 mV/ns at the end of a
+* 47 ns hold, and no operating point can reproduce a state that is still moving.
 vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vvcm vcmsrc 0 dc 0.6 pwl(0 0 {tramp} 0.6)
 rvcm vcmsrc vcm 100
-vclk clksrc 0 dc 0 pulse(0 {vdd} {tclock} 200p 200p 49.8n 100n)
+vclk clksrc 0 dc 0 pulse(0 {vdd} {tclock} 200p 200p 49.8n 100n 12)
 rclk clksrc clk 50
 
 * mid-scale input for the first state, +0.5 V differential for the second
@@ -71,7 +74,7 @@ rhvc xota.vctrl hvc 1e15 ac=1g noisy=0
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 1.7u 0 1n uic
+tran 0.1n 1.9u 0 1n uic
 alter rhtp resistance = 1k
 alter rhtn resistance = 1k
 alter rhvc resistance = 1k
@@ -90,11 +93,11 @@ meas tran tn1 find v(topn) at=1.595u
 meas tran vc1 find v(xota.vctrl) at=1.595u
 meas tran op1 find v(outp) at=1.595u
 meas tran on1 find v(outn) at=1.595u
-meas tran tp2 find v(topp) at=1.695u
-meas tran tn2 find v(topn) at=1.695u
-meas tran vc2 find v(xota.vctrl) at=1.695u
-meas tran op2 find v(outp) at=1.695u
-meas tran on2 find v(outn) at=1.695u
+meas tran tp2 find v(topp) at=1.895u
+meas tran tn2 find v(topn) at=1.895u
+meas tran vc2 find v(xota.vctrl) at=1.895u
+meas tran op2 find v(outp) at=1.895u
+meas tran on2 find v(outn) at=1.895u
 
 foreach state 1 2
   if $state = 1
