@@ -22,8 +22,8 @@ xmhwn welln phi2b outn vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ copy of the p side
 xmtwn welln phi2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ copy of the p side
 
 * output short in track
-xmsn outp phi1 outn vss sg13_lv_nmos w=4u l=0.25u ng=2 $ about 5 kohm at 0.6 v, ss_cold, settles 0.5 pf in 47 ns
-xmsp outp phi1b outn vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ about 5 kohm at 0.6 v, ss_cold
+xmsn outp phi1 outn vss sg13_lv_nmos w=16u l=0.25u ng=8 $ about 1.3 kohm at 0.6 v, ss_cold, empties the differential capacitor within track
+xmsp outp phi1b outn vdd sg13_lv_pmos w=32u l=0.13u ng=16 $ pmos half
 
 * wire loads
 xwbp botp vss cparasitic c=20f

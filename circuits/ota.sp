@@ -35,28 +35,33 @@ xrefp vref vbcm vdd vdd sg13_lv_pmos w=4.5u l=1u $ one load finger, 10 uA at vbc
 xrefn vref vref vss vss sg13_lv_nmos w=2.75u l=1u $ one driver finger, 10 % wide for the driver clm at 0.6 V
 
 * first-stage outputs shorted in track, so the idle ota does not rail
-xtrn o1p phi1 o1n vss sg13_lv_nmos w=4u l=0.13u $ clears the held state through cc within the track phase at ss_cold
-xtrp o1p phi1b o1n vdd sg13_lv_pmos w=8u l=0.13u $ pmos half of the gate
+xtrn o1p phi1 o1n vss sg13_lv_nmos w=6u l=0.13u $ clears the held state through cc within the track phase at ss_cold
+xtrp o1p phi1b o1n vdd sg13_lv_pmos w=12u l=0.13u $ pmos half of the gate
 
 * output stage
-xdrp outp o1p vss vss sg13_lv_nmos w=55u l=1u ng=22 $ wide, so o1p sits low enough for the pmos cascodes
-xdrn outn o1n vss vss sg13_lv_nmos w=55u l=1u ng=22 $ matches xdrp
-xlop outp vctrl vdd vdd sg13_lv_pmos w=99u l=1u ng=22 $ 22 fingers of xrefp, low gm for noise, long for gain
-xlon outn vctrl vdd vdd sg13_lv_pmos w=99u l=1u ng=22 $ matches xlop
+xdrp outp o1p vss vss sg13_lv_nmos w=110u l=1u ng=44 $ 44 driver fingers, gm2 for the second pole under the differential capacitor
+xdrn outn o1n vss vss sg13_lv_nmos w=110u l=1u ng=44 $ matches xdrp
+xlop outp vctrl vdd vdd sg13_lv_pmos w=198u l=1u ng=44 $ 44 fingers of xrefp, sources the differential capacitor in a full-scale flip
+xlon outn vctrl vdd vdd sg13_lv_pmos w=198u l=1u ng=44 $ matches xlop
 
 * miller compensation
-xrzp outp zp vss rppd w=1u l=3.5u $ about 1 kohm, zero near the second pole
-xrzn outn zn vss rppd w=1u l=3.5u $ matches xrzp
-xccp zp o1p cap_cmim w=44.7u l=44.7u mm_ok=1 $ 3 pF, first-stage noise and unity gain
-xccn zn o1n cap_cmim w=44.7u l=44.7u mm_ok=1 $ matches xccp
+xrzp outp zp vss rppd w=1u l=2.1u $ about 610 ohm; larger puts a slow doublet into the settling
+xrzn outn zn vss rppd w=1u l=2.1u $ matches xrzp
+xccp zp o1p cap_cmim w=53.2u l=53.2u mm_ok=1 $ 4.25 pF, first-stage noise within the loop band
+xccn zn o1n cap_cmim w=53.2u l=53.2u mm_ok=1 $ matches xccp
+
+* differential output capacitance
+* the two halves point opposite ways, so each output sees one top and one bottom plate
+xcdp outp outn cap_cmim w=28.87u l=28.87u mm_ok=1 $ 1.25 pF, with xcdn 5 pF per side in the differential mode
+xcdn outn outp cap_cmim w=28.87u l=28.87u mm_ok=1 $ matches xcdp
 
 * sc cmfb
 * the control node drives only the output pmos loads; on the tail or the first-stage
 * loads the same control would be positive feedback.
-xcsp sensep vctrl cap_cmim w=12.9u l=12.9u mm_ok=1 $ 250 fF sense
-xcsn sensen vctrl cap_cmim w=12.9u l=12.9u mm_ok=1 $ 250 fF sense
-xcrp rtp rbp cap_cmim w=12.9u l=12.9u mm_ok=1 $ 250 fF refresh, equal to sense
-xcrn rtn rbn cap_cmim w=12.9u l=12.9u mm_ok=1 $ 250 fF refresh, equal to sense
+xcsp sensep vctrl cap_cmim w=18.26u l=18.26u mm_ok=1 $ 500 fF sense, scaled with the load gate area
+xcsn sensen vctrl cap_cmim w=18.26u l=18.26u mm_ok=1 $ 500 fF sense, scaled with the load gate area
+xcrp rtp rbp cap_cmim w=18.26u l=18.26u mm_ok=1 $ 500 fF refresh, equal to sense
+xcrn rtn rbn cap_cmim w=18.26u l=18.26u mm_ok=1 $ 500 fF refresh, equal to sense
 
 * refresh switches, transmission gates at clock levels
 xs1np rtp phi1 vcm vss sg13_lv_nmos w=2u l=0.13u $ refreshes 250 fF from vbcm and vcm at ss_cold

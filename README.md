@@ -50,7 +50,7 @@ mismatch rows run at tt.
 | pm_dm | ≥ 60° | 69.6° | 62.2°, ff_hot | extracted pair | met |
 | pm_cm | ≥ 60° | 96.8° | 89.0°, ss_cold | extracted pair | met |
 | startup (bias to 90 %) | ≤ 10 µs | 0.035 µs | 0.049 µs, ss_cold | schematic (bias alone) | met |
-| noise at 85 °C (estimate) | ≤ 150 µVrms | 198.6 µVrms | 215.5 µVrms, ff_hot | extracted pair | **missed**, pending |
+| noise at 85 °C (estimate) | ≤ 150 µVrms | 198.6 µVrms | 215.5 µVrms, ff_hot | extracted pair | **missed** at b0def67; 128.5 µVrms at tt and 139.6 at ff_hot after the hold-phase redesign (design notes, `signoff sim`) |
 | vocm | ≤ 20 mV | 2.4 mV | 7.1 mV, ss_cold | extracted pair | met |
 | stress (function bench) | ≤ 1.37 V | 1.246 V | 1.360 V, ff_hot | extracted pair | met |
 | stress_step | ≤ 1.37 V | 1.245 V | 1.360 V, ff_hot | extracted pair | met |
@@ -72,7 +72,6 @@ with their best figure and reason in `signoff/pending`, which CI prints:
 
 | key | what is open |
 |---|---|
-| trackhold:spec:noise | 188.2 to 215.5 µVrms over the corners at 85 °C, limit 150 |
 | trackhold:spec:model_sfdr, trackhold:goals:model_sfdr_gap_db, model | the real-number model is not built |
 | model-fault | the swtiming fault's second entry, on the model's row, comes with the model |
 

@@ -126,8 +126,8 @@ The per-device figures read before did not add up because of ngspice 45 itself. 
 device shares its memory cell with the first source's input-referred noise, because the noise state
 is indexed with a row one entry too short. The input pair's device total reads 148 V where its own
 sources give 60 µV. The sources themselves are right: on the first cut their powers add up to the
-hold total within 1e-10, so the split reads the sources and skips the device totals. Every PSP device
-also has two sources that are both called flicker, so a reader keyed by name would lose one.
+hold total within 1e-10, so the split reads the sources and skips the device totals. Every PSP
+device also has two sources that are both called flicker, so a reader keyed by name would lose one.
 
 Hold-state shares of the first cut in µV rms, at 85 °C (noise bench, 2026-12-25, extracted pair):
 
@@ -145,6 +145,116 @@ At tt the second stage splits into 90.0 µV from the PMOS loads and 68.9 µV fro
 Both first-stage groups and the zero resistors are well above the in-band estimates of the plan
 (about 85 µV for the whole first stage), because beyond the loop's crossover their noise currents
 still reach the output through Cc, Rz and the second stage.
+
+## Hold-phase noise redesign
+
+One attempt, with the split above as its guide, brings the noise row under the limit at every
+corner. The runs below are `signoff sim` runs of 2026-12-25 on the extracted pair, the noise bench
+at 85 °C, the others at their corner's temperature.
+
+| change | first cut | now |
+|---|---|---|
+| flip-around gates (xmfpn, xmfpp and their copies) | 32u/0.25u NMOS, 56u/0.13u PMOS, 346 Ω at ss_cold | 64u/0.25u, 112u/0.13u, 173 Ω at ss_cold (holdsw_ron) |
+| flip well switches (xmhwp, xmtwp and copies) | 1u, well load 40 fF | 2u, for the doubled well (80 fF) |
+| phi2 and phi2b drivers | 8u/16u, ng=4 | 12u/24u, ng=6, for 330 and 370 fF |
+| differential output capacitance (xcdp, xcdn) | none | 2 × 1.25 pF across the outputs, 5 pF per side in the differential mode |
+| second stage (xdrp, xlop and copies) | 22 fingers | 44 fingers of the same driver and load fingers |
+| Miller capacitors (xccp, xccn) | 3 pF | 4.25 pF |
+| zero resistors (xrzp, xrzn) | 969 Ω | 610 Ω |
+| CMFB sense and refresh capacitors | 250 fF | 500 fF, with the load gate area |
+| output short in track (xmsn, xmsp) | 4u/8u | 16u/32u |
+| first-stage short in track (xtrn, xtrp) | 4u/8u | 6u/12u, with Cc |
+
+| bench, figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| noise, total_uv (at 85 °C) | ≤ 150 | 128.5 | 121.3 | 139.6 |
+| noise, sampled_uv / hold_uv | | 57.2 / 115.1 | 54.7 / 108.2 | 60.0 / 126.1 |
+| step, settle_ns | ≤ 40 | 24.1 | 30.0 | 16.7 |
+| step, vmax_v | ≤ 1.37 | 1.246 | 1.165 | 1.360 |
+| loop, pm_dm_deg | ≥ 60 | 68.6 | 70.0 | 63.5 |
+| loop, pm_cm_deg | ≥ 60 | 94.9 | 88.3 | 95.3 |
+| loop, pm_cm1_deg | ≥ 60 | 68.5 | 70.1 | 65.0 |
+| loop, ugf_mhz | | 48.5 | 41.0 | 56.6 |
+| loop, gain_mid_db / gain_end_db | | 75.3 / 72.2 | 76.2 / 71.4 | 72.6 / 69.6 |
+| function, held_err_mv | ≤ 10 | 1.14 | 1.57 | 1.01 |
+| function, vocm_err_mv | ≤ 20 | 4.4 | 8.8 | 2.8 |
+| function, vmax_v | ≤ 1.37 | 1.245 | 1.171 | 1.361 |
+| function, vfwd_v | ≤ 0.3 | 0.128 | 0.118 | 0.129 |
+| function, power_mw | ≤ 2.2 at tt | 1.44 | 0.95 | 2.17 |
+| sfdr, sfdr_db | ≥ 66 | 87.8 | 73.5 | 95.6 |
+
+The fixed-seed mismatch run at tt reads 85.6 dB of SFDR and 10.9 mV of output common mode in the
+worst of 8 seeds (sfdr bench). The slowest clock edge stays at 247 ps at ss_cold (clkgen_tran, whose
+phi2 and phi2b loads now carry the larger flip gates).
+
+Hold-state shares at tt in µV rms, before and after:
+
+| group | first cut | now |
+|---|---|---|
+| input pair | 85.2 | 67.3 |
+| first-stage loads | 70.4 | 53.2 |
+| second stage | 113.4 | 56.5 |
+| zero resistors | 77.0 | 45.1 |
+| flip-around gates | 60.9 | 19.6 |
+| rest | 37.9 | 16.7 |
+| hold total | 190.2 | 115.1 |
+
+The first stage now dominates. It falls with Cc and with n_f, and a larger Cc costs settling time,
+which the first long hold of the step bench sets at ss_cold.
+
+### First-stage loads
+
+The loads were left in moderate inversion (n_f about 2.3 at tt and 85 °C), because n_f ≤ 1.5 does
+not fit under the first-stage outputs. These sit at vref, the driver's gate voltage, which is only
+0.347 V at ff_hot (85 °C) and 0.415 V at ss_cold. At ff_hot the NMOS cascode already has 0.161 V for
+a Vdsat of 0.148 V and the load 0.186 V for 0.169 V. A load at gm/I = 5.5 (n_f = 1.5) needs a Vdsat
+of 0.31 V at 85 °C (40u/4u at 145 µA, device bench of the kit's model), so the stack needs 0.46 V.
+Without the NMOS cascode that load has 37 µS of output conductance at 0.35 V, which by hand leaves
+about 62 dB of DC gain against the 72 dB budget. Raising vref by 0.15 V takes a new driver finger
+and its replicas, and the PMOS side then runs out at ss_cold, where the tail, pair and cascode need
+about 0.57 V below 1.08 V with 30 mV of margin each, while vref spreads by about 70 mV between
+corners.
+
+### Differential capacitor and the loop bench
+
+The loop bench's failure with a differential capacitor was reproduced with the first cut's amplifier
+and 2 pF across the outputs: at ss_cold the +0.5 V state's operating point lay 5.6 mV from the
+transient in common mode. The transient was the cause. With 22 load fingers the PMOS loads cannot
+supply the capacitor's charge during a full-scale flip, so the falling output runs ahead and the
+output common mode drops by about 110 mV, and 5 ns before the end of the hold it was still moving by
+2 mV/ns. No operating point reproduces a moving state. A stiffer common-mode holder made it worse:
+the transient operating point then settled in a state with both outputs at 0.50 V and no
+differential gain, the failure that stopped the earlier attempt. Three changes solve it. The second
+stage gets the current for the capacitor, the output short in track empties the capacitor (with
+4u/8u it left 0.13 V of differential at the end of track in the step bench), and the loop bench
+stops its clock after twelve pulses, so the +0.5 V state is read 245 ns into a hold that has
+settled. The operating points now lie within 3 µV of the transient at every corner. Gmin and source
+stepping still fail at ss_cold, as they do with the larger flip gates alone, and ngspice's transient
+operating point (optran) finds the state that the check confirms.
+
+### Designs not kept
+
+Scratch copies of the benches on the same netlists, 2026-12-25, extracted pair:
+
+- 22 of 44 load fingers on vbcm instead of vctrl, to leave the CMFB's capacitors as they were: the
+  CMFB then corrects the whole mismatch of the fixed fingers with half the gain, and the function
+  bench read 23.3 mV of output common mode at ss_cold.
+- 66 fingers with the sense and refresh capacitors at 750 fF: the refresh switches no longer charge
+  the refresh capacitors within track at ss_cold, the output common mode started 162 mV low in the
+  first long hold of the step bench, and settling read 54.9 ns.
+- Cc to the NMOS cascode sources instead of the first-stage outputs: the crossover rose to 145 MHz
+  and the hold noise to 203 µV at ff_hot.
+- A larger or smaller Rz: at about 740 Ω the zero moves under the crossover and its doublet slows
+  settling (44.2 ns at ss_cold), and at about 380 Ω pm_dm fell to 53.5° at ff_hot (both with half
+  the load fingers on vbcm, as above).
+
+### Open points for the common-mode loops
+
+Even at 500 fF the refresh capacitors are not fully charged within track at ss_cold when the input
+alternates at full scale (step bench): the side whose output was low ends track about 50 mV short of
+vcm − vbcm. The refresh switches were sized for 250 fF. The first long hold of the step bench still
+runs while the output common mode rises from start-up (0.49 V at its end, 0.54 V with the first
+cut), and sets the settling figure at ss_cold.
 
 ## Whole circuit and benches
 
