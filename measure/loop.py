@@ -9,6 +9,8 @@ from measure.waves import MeasureError, command, figure, read_state, read_wrdata
 STATES = (1, 2)
 OP_TOLERANCE_V = 5e-3
 STATE = {"tran": 2, "op": 2, "tf": 1}
+# the control node's 1 Gohm holder still adds to the common-mode loop near 1 kHz
+CM_PLATEAU_HZ = 100e3
 
 
 def tian(voltage_driver, voltage_load, probe_current):
@@ -127,8 +129,16 @@ def first_stage_loop_gain(folder, state):
                            column(current, "i(vprbc)", "vprbc#branch"))
 
 
+def plateau_gain_db(frequency, loop_gain, at=CM_PLATEAU_HZ):
+    """Loop gain magnitude in dB at the frequency of the sweep nearest to `at`."""
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"the sweep does not reach {at:g} Hz")
+    return 20 * np.log10(np.abs(loop_gain[np.argmin(np.abs(np.log(frequency / at)))]))
+
+
 def measure(folder):
-    results = {"pm_dm_deg": [], "pm_cm_deg": [], "pm_cm1_deg": [], "ugf": [], "gain": []}
+    results = {"pm_dm_deg": [], "pm_cm_deg": [], "pm_cm1_deg": [], "ugf": [], "gain": [],
+               "ugf_cm": [], "gain_cm": []}
     for state in STATES:
         values = read_state(os.path.join(folder, f"loop_state{state}.txt"), STATE)
         check_operating_point(values)
@@ -136,7 +146,11 @@ def measure(folder):
         ugf, phase_margin = margin(*loop_gain(folder, state, "dm"))
         results["ugf"].append(ugf)
         results["pm_dm_deg"].append(phase_margin)
-        results["pm_cm_deg"].append(margin(*loop_gain(folder, state, "cm"))[1])
+        frequency, common = loop_gain(folder, state, "cm")
+        ugf_cm, phase_margin_cm = margin(frequency, common)
+        results["pm_cm_deg"].append(phase_margin_cm)
+        results["ugf_cm"].append(ugf_cm)
+        results["gain_cm"].append(plateau_gain_db(frequency, common))
         results["pm_cm1_deg"].append(margin(*first_stage_loop_gain(folder, state), open_loop_rhp_poles=1)[1])
     return {
         "pm_dm_deg": min(results["pm_dm_deg"]),
@@ -145,6 +159,8 @@ def measure(folder):
         "ugf_mhz": 1e-6 * min(results["ugf"]),
         "gain_mid_db": results["gain"][0],
         "gain_end_db": results["gain"][1],
+        "ugf_cm_mhz": 1e-6 * min(results["ugf_cm"]),
+        "gain_cm_db": min(results["gain_cm"]),
     }
 
 

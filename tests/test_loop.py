@@ -169,3 +169,16 @@ def test_first_stage_loop_reads_its_own_probes(tmp_path):
 def test_first_stage_loop_without_its_files_fails(tmp_path):
     with pytest.raises(MeasureError):
         loop.first_stage_loop_gain(str(tmp_path), 1)
+
+
+def test_plateau_gain_reads_the_flat_part_of_the_loop():
+    frequency = np.logspace(3, 9, 121)
+    gain = 4.0 / ((1 + 1j * frequency / 10e6) * (1 + 1j * frequency / 1e9))
+    assert loop.plateau_gain_db(frequency, gain) == pytest.approx(20 * np.log10(4.0), abs=0.01)
+    assert loop.plateau_gain_db(frequency, 0.5 * gain) == pytest.approx(20 * np.log10(2.0), abs=0.01)
+
+
+def test_plateau_gain_outside_the_sweep_fails():
+    frequency = np.logspace(6, 9, 61)
+    with pytest.raises(MeasureError):
+        loop.plateau_gain_db(frequency, np.full(frequency.size, 4.0 + 0j))
