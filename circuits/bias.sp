@@ -20,8 +20,15 @@ xsdn st vbn vss vss sg13_lv_nmos w=4u l=0.5u $ holds st near 0 V once started
 xskick vbp st vss vss sg13_lv_nmos w=0.5u l=0.5u $ pulls vbp down until the loop runs
 
 * vbcm output: gate of the ota load finger sg13_lv_pmos w=4.5u l=1u at 10 uA
-xbcn vbcm vbn vss vss sg13_lv_nmos w=12u l=2u ng=2 $ narrower than a unit, drain sits 0.45 V above vbn
-xbcp vbcm vbcm vdd vdd sg13_lv_pmos w=4.5u l=1u $ one ota load finger
+* each device is a 2 x 2 series-parallel stack, four times the area at the same current
+xbcn1a vbcm vbn bcn1 vss sg13_lv_nmos w=13u l=2u ng=2 $ narrower than a unit; 13u because a stack lacks the drain gain of one device 0.45 V above vbn
+xbcn1b bcn1 vbn vss vss sg13_lv_nmos w=13u l=2u ng=2 $ series half
+xbcn2a vbcm vbn bcn2 vss sg13_lv_nmos w=13u l=2u ng=2 $ second stack
+xbcn2b bcn2 vbn vss vss sg13_lv_nmos w=13u l=2u ng=2 $ series half
+xbcp1a bcp1 vbcm vdd vdd sg13_lv_pmos w=4.5u l=1u $ one ota load finger
+xbcp1b vbcm vbcm bcp1 vdd sg13_lv_pmos w=4.5u l=1u $ series half
+xbcp2a bcp2 vbcm vdd vdd sg13_lv_pmos w=4.5u l=1u $ second stack
+xbcp2b vbcm vbcm bcp2 vdd sg13_lv_pmos w=4.5u l=1u $ series half
 
 * vcmi output: replica of the ota input pair at its current density, 20 uA
 * the resistor drop is the headroom that the ota tail keeps, so vcmi moves with vdd and the

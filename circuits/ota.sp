@@ -27,12 +27,31 @@ xcmt t vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ two bias units, 20 uA
 xcmp cma o1p t t sg13_lv_pmos w=16u l=0.5u ng=4 $ half of the sense side, wide and short for a low vsg, so xcmt keeps its vdsat at ss with bcs
 xcmn cma o1n t t sg13_lv_pmos w=16u l=0.5u ng=4 $ half of the sense side
 xcmr cm1o vref t t sg13_lv_pmos w=32u l=0.5u ng=8 $ reference side, equal to both halves
-xcma cma cma vss vss sg13_lv_nmos w=8u l=1u $ dummy diode, matches xcmf
-xcmf cm1o cm1o vss vss sg13_lv_nmos w=8u l=1u $ mirror master, 1:14 to xldp as xcmt is to the tail
+* The mirror master and its dummy are 2 x 2 stacks of one xldp finger for their offset. They are
+* 8.3u wide where the finger is 8u, because a stack carries less than one finger at the same gate,
+* and each percent of mirror error moves the first-stage common mode by about 1.4 mV.
+xcma1a cma cma cma1 vss sg13_lv_nmos w=8.3u l=1u $ dummy diode, matches xcmf
+xcma1b cma1 cma vss vss sg13_lv_nmos w=8.3u l=1u $ series half
+xcma2a cma cma cma2 vss sg13_lv_nmos w=8.3u l=1u $ second stack
+xcma2b cma2 cma vss vss sg13_lv_nmos w=8.3u l=1u $ series half
+xcmf1a cm1o cm1o cmf1 vss sg13_lv_nmos w=8.3u l=1u $ mirror master, 1:14 to xldp as xcmt is to the tail
+xcmf1b cmf1 cm1o vss vss sg13_lv_nmos w=8.3u l=1u $ series half
+xcmf2a cm1o cm1o cmf2 vss sg13_lv_nmos w=8.3u l=1u $ second stack
+xcmf2b cmf2 cm1o vss vss sg13_lv_nmos w=8.3u l=1u $ series half
 
 * driver reference
-xrefp vref vbcm vdd vdd sg13_lv_pmos w=4.5u l=1u $ one load finger, 10 uA at vbcm
-xrefn vref vref vss vss sg13_lv_nmos w=2.75u l=1u $ one driver finger, 10 % wide for the driver clm at 0.6 V
+* 2 x 2 series-parallel stacks of one finger each, four times the area at the finger's current,
+* because their offsets against the loads and drivers reach the output common mode one to one.
+* The extra 3 % on xrefn moves the output common mode up by about 4 mV, which centres the
+* loop residue at ss_cold (the common mode ends up to 9.7 mV low after a full-scale hold).
+xrefp1a refp1 vbcm vdd vdd sg13_lv_pmos w=4.5u l=1u $ one load finger, 10 uA at vbcm
+xrefp1b vref vbcm refp1 vdd sg13_lv_pmos w=4.5u l=1u $ series half
+xrefp2a refp2 vbcm vdd vdd sg13_lv_pmos w=4.5u l=1u $ second stack
+xrefp2b vref vbcm refp2 vdd sg13_lv_pmos w=4.5u l=1u $ series half
+xrefn1a vref vref refn1 vss sg13_lv_nmos w=2.84u l=1u $ one driver finger, 13 % wide: 10 % for the driver clm at 0.6 V, 3 % to centre the loop residue
+xrefn1b refn1 vref vss vss sg13_lv_nmos w=2.84u l=1u $ series half
+xrefn2a vref vref refn2 vss sg13_lv_nmos w=2.84u l=1u $ second stack
+xrefn2b refn2 vref vss vss sg13_lv_nmos w=2.84u l=1u $ series half
 
 * first-stage outputs shorted in track, so the idle ota does not rail
 xtrn o1p phi1 o1n vss sg13_lv_nmos w=4u l=0.13u $ clears the held state through cc within the track phase at ss_cold
@@ -53,28 +72,34 @@ xccn zn o1n cap_cmim w=44.7u l=44.7u mm_ok=1 $ matches xccp
 * sc cmfb
 * the control node drives only the output pmos loads; on the tail or the first-stage
 * loads the same control would be positive feedback.
+* Sense and refresh capacitors are each 0.17 of one side's load gate capacitance with its Miller part
+* (xlop, 22 fingers, about 1.45 pF at tt), so (cs + cr) / (cs + cr + gates) is about 0.26 in hold.
+* Scale all four with the load fingers; each pF added per side is also differential output load.
 xcsp sensep vctrl cap_cmim w=12.9u l=12.9u mm_ok=1 $ 250 fF sense
 xcsn sensen vctrl cap_cmim w=12.9u l=12.9u mm_ok=1 $ 250 fF sense
 xcrp rtp rbp cap_cmim w=12.9u l=12.9u mm_ok=1 $ 250 fF refresh, equal to sense
 xcrn rtn rbn cap_cmim w=12.9u l=12.9u mm_ok=1 $ 250 fF refresh, equal to sense
 
 * refresh switches, transmission gates at clock levels
-xs1np rtp phi1 vcm vss sg13_lv_nmos w=2u l=0.13u $ refreshes 250 fF from vbcm and vcm at ss_cold
-xs1pp rtp phi1b vcm vdd sg13_lv_pmos w=4u l=0.13u $ pmos half
-xs2np rbp phi1 vbcm vss sg13_lv_nmos w=2u l=0.13u $ matches xs1np
-xs2pp rbp phi1b vbcm vdd sg13_lv_pmos w=4u l=0.13u $ pmos half
-xs3np rtp phi2 sensep vss sg13_lv_nmos w=1u l=0.13u $ small, injects into vctrl
-xs3pp rtp phi2b sensep vdd sg13_lv_pmos w=2u l=0.13u $ pmos half
-xs4np rbp phi2 vctrl vss sg13_lv_nmos w=1u l=0.13u $ small, injects into vctrl
-xs4pp rbp phi2b vctrl vdd sg13_lv_pmos w=2u l=0.13u $ pmos half
+* Sized at 4u/8u for 250 fF and scaled with cr. The hold-phase pair must bring cr to the sense
+* voltage well within the hold at ss_cold, where vctrl sits near 0.5 V and both halves are weak;
+* at 1u/2u it did not, and the charge point of the sense capacitors followed every disturbance.
+xs1np rtp phi1 vcm vss sg13_lv_nmos w=4u l=0.13u $ refreshes cr from vcm and vbcm at ss_cold
+xs1pp rtp phi1b vcm vdd sg13_lv_pmos w=8u l=0.13u $ pmos half
+xs2np rbp phi1 vbcm vss sg13_lv_nmos w=4u l=0.13u $ matches xs1np
+xs2pp rbp phi1b vbcm vdd sg13_lv_pmos w=8u l=0.13u $ pmos half
+xs3np rtp phi2 sensep vss sg13_lv_nmos w=4u l=0.13u $ cr onto the output in hold
+xs3pp rtp phi2b sensep vdd sg13_lv_pmos w=8u l=0.13u $ pmos half
+xs4np rbp phi2 vctrl vss sg13_lv_nmos w=4u l=0.13u $ cr onto vctrl in hold
+xs4pp rbp phi2b vctrl vdd sg13_lv_pmos w=8u l=0.13u $ pmos half
 
-xs1nn rtn phi1 vcm vss sg13_lv_nmos w=2u l=0.13u $ matches xs1np
-xs1pn rtn phi1b vcm vdd sg13_lv_pmos w=4u l=0.13u $ pmos half
-xs2nn rbn phi1 vbcm vss sg13_lv_nmos w=2u l=0.13u $ matches xs1np
-xs2pn rbn phi1b vbcm vdd sg13_lv_pmos w=4u l=0.13u $ pmos half
-xs3nn rtn phi2 sensen vss sg13_lv_nmos w=1u l=0.13u $ small, injects into vctrl
-xs3pn rtn phi2b sensen vdd sg13_lv_pmos w=2u l=0.13u $ pmos half
-xs4nn rbn phi2 vctrl vss sg13_lv_nmos w=1u l=0.13u $ small, injects into vctrl
-xs4pn rbn phi2b vctrl vdd sg13_lv_pmos w=2u l=0.13u $ pmos half
+xs1nn rtn phi1 vcm vss sg13_lv_nmos w=4u l=0.13u $ matches xs1np
+xs1pn rtn phi1b vcm vdd sg13_lv_pmos w=8u l=0.13u $ pmos half
+xs2nn rbn phi1 vbcm vss sg13_lv_nmos w=4u l=0.13u $ matches xs1np
+xs2pn rbn phi1b vbcm vdd sg13_lv_pmos w=8u l=0.13u $ pmos half
+xs3nn rtn phi2 sensen vss sg13_lv_nmos w=4u l=0.13u $ matches xs3np
+xs3pn rtn phi2b sensen vdd sg13_lv_pmos w=8u l=0.13u $ pmos half
+xs4nn rbn phi2 vctrl vss sg13_lv_nmos w=4u l=0.13u $ matches xs4np
+xs4pn rbn phi2b vctrl vdd sg13_lv_pmos w=8u l=0.13u $ pmos half
 
 .ends ota
