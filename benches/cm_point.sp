@@ -1,0 +1,83 @@
+cm_point: output common mode of the hold state with the cmfb refresh at its steady state
+.include circuits/trackhold.sp
+
+.param tramp=200n tclock=0.5u
+
+* supply, common mode and clock; the clock is low at DC, which is the hold state
+vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+vvcm vcmsrc 0 dc 0.6 pwl(0 0 {tramp} 0.6)
+rvcm vcmsrc vcm 100
+vclk clksrc 0 dc 0 pulse(0 {vdd} {tclock} 200p 200p 49.8n 100n)
+rclk clksrc clk 50
+
+* mid-scale input for the first state, +0.5 V differential for the second
+vinp inpsrc 0 dc 0.6 pwl(0 0 {tramp} 0.6 1.575u 0.6 1.576u 0.85)
+rinp inpsrc inp 50
+vinn innsrc 0 dc 0.6 pwl(0 0 {tramp} 0.6 1.575u 0.6 1.576u 0.35)
+rinn innsrc inn 50
+
+* adc load
+xloadp outp 0 cap_cmim w=25.82u l=25.82u mm_ok=1
+xloadn outn 0 cap_cmim w=25.82u l=25.82u mm_ok=1
+
+xdut inp inn outp outn clk vcm vdd 0 trackhold
+
+* holders, open in the transient and 1 kohm for the operating points
+* The top plates are held as in the loop bench. The control node is held where the refresh leaves
+* it in the periodic steady state, with the sense capacitors at vcm - vbcm, so the operating point
+* gives the static common-mode error that no loop gain removes.
+vhtp htpc 0 dc 0.45
+bhtp htp 0 v = v(htpc) + 0.5*(v(outp) - v(outn) - v(hodc))
+rhtp xdut.topp htp 1e15
+vhtn htnc 0 dc 0.45
+bhtn htn 0 v = v(htnc) - 0.5*(v(outp) - v(outn) - v(hodc))
+vhod hodc 0 dc 0
+rhtn xdut.topn htn 1e15
+bhvc hvc 0 v = v(xdut.vbcm) + 0.5*(v(outp) + v(outn)) - v(vcm)
+rhvc xdut.xota.vctrl hvc 1e15
+
+.control
+tran 0.1n 1.7u 0 1n uic
+alter rhtp resistance = 1k
+alter rhtn resistance = 1k
+alter rhvc resistance = 1k
+meas tran supply find v(vdd) at=1.595u
+
+* the sources keep their final values for the operating points
+alter @vdd[pwl] = [ 0 $&supply 1 $&supply ]
+alter @vvcm[pwl] = [ 0 0.6 1 0.6 ]
+alter @vinp[pwl] = [ 0 0.6 1 0.6 ]
+alter @vinn[pwl] = [ 0 0.6 1 0.6 ]
+optran 1 1 1 1n 2u 0
+
+meas tran tp1 find v(xdut.topp) at=1.595u
+meas tran tn1 find v(xdut.topn) at=1.595u
+meas tran op1 find v(outp) at=1.595u
+meas tran on1 find v(outn) at=1.595u
+meas tran tp2 find v(xdut.topp) at=1.695u
+meas tran tn2 find v(xdut.topn) at=1.695u
+meas tran op2 find v(outp) at=1.695u
+meas tran on2 find v(outn) at=1.695u
+
+alter vhtp dc = tran1.tp1
+alter vhtn dc = tran1.tn1
+alter vhod dc = tran1.op1 - tran1.on1
+op
+let vocm_mv = 1e3 * ((v(outp) + v(outn)) / 2 - v(vcm))
+let o1_offset_mv = 1e3 * ((v(xdut.xota.o1p) + v(xdut.xota.o1n)) / 2 - v(xdut.xota.vref))
+let control_mv = 1e3 * (v(xdut.xota.vctrl) - v(xdut.vbcm))
+
+alter vhtp dc = tran1.tp2
+alter vhtn dc = tran1.tn2
+alter vhod dc = tran1.op2 - tran1.on2
+op
+let vocm_end_mv = 1e3 * ((v(outp) + v(outn)) / 2 - v(vcm))
+let held_v = v(outp) - v(outn)
+
+echo "vocm_mv = $&op1.vocm_mv"
+echo "o1_offset_mv = $&op1.o1_offset_mv"
+echo "control_mv = $&op1.control_mv"
+echo "vocm_end_mv = $&vocm_end_mv"
+echo "held_v = $&held_v"
+.endc
+.end
