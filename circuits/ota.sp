@@ -42,16 +42,16 @@ xcmf2b cmf2 cm1o vss vss sg13_lv_nmos w=8.3u l=1u $ series half
 * driver reference
 * 2 x 2 series-parallel stacks of one finger each, four times the area at the finger's current,
 * because their offsets against the loads and drivers reach the output common mode one to one.
-* The extra 3 % on xrefn moves the output common mode up by about 4 mV, which centres the
-* loop residue at ss_cold (the common mode ends up to 9.7 mV low after a full-scale hold).
+* The extra 6 % on xrefn moves the output common mode up by about 8 mV, which centres the
+* loop residue at ss_cold (without it the common mode ends up to 14 mV low after a full-scale hold).
 xrefp1a refp1 vbcm vdd vdd sg13_lv_pmos w=4.5u l=1u $ one load finger, 10 uA at vbcm
 xrefp1b vref vbcm refp1 vdd sg13_lv_pmos w=4.5u l=1u $ series half
 xrefp2a refp2 vbcm vdd vdd sg13_lv_pmos w=4.5u l=1u $ second stack
 xrefp2b vref vbcm refp2 vdd sg13_lv_pmos w=4.5u l=1u $ series half
-xrefn1a vref vref refn1 vss sg13_lv_nmos w=2.84u l=1u $ one driver finger, 13 % wide: 10 % for the driver clm at 0.6 V, 3 % to centre the loop residue
-xrefn1b refn1 vref vss vss sg13_lv_nmos w=2.84u l=1u $ series half
-xrefn2a vref vref refn2 vss sg13_lv_nmos w=2.84u l=1u $ second stack
-xrefn2b refn2 vref vss vss sg13_lv_nmos w=2.84u l=1u $ series half
+xrefn1a vref vref refn1 vss sg13_lv_nmos w=2.92u l=1u $ one driver finger, 16 % wide: 10 % for the driver clm at 0.6 V, 6 % to centre the loop residue
+xrefn1b refn1 vref vss vss sg13_lv_nmos w=2.92u l=1u $ series half
+xrefn2a vref vref refn2 vss sg13_lv_nmos w=2.92u l=1u $ second stack
+xrefn2b refn2 vref vss vss sg13_lv_nmos w=2.92u l=1u $ series half
 
 * first-stage outputs shorted in track, so the idle ota does not rail
 xtrn o1p phi1 o1n vss sg13_lv_nmos w=6u l=0.13u $ clears the held state through cc within the track phase at ss_cold

@@ -123,10 +123,12 @@ taken and the test or run of this project that covers it. Where no test covers a
        measured attempts show the zero is a small lever, and output capacitance alone would need
        about four times the second-stage current, about 2.4 mW.
      - serious
-     - First-stage loads to n_f ≤ 1.5 and 200 Ω flip switches first, then differential
-       capacitance with gm2 for 60° at ff_hot, class AB only if the power does not fit.
-     - Not built yet: the noise row and the split of the hold-phase noise by source group stand on
-       the pending list.
+     - The flip-around gates at 173 Ω, 2.5 pF across the outputs with twice the second-stage
+       current (44 fingers), Cc 4.25 pF and Rz 610 Ω. The first-stage loads stay near n_f = 2.3,
+       because n_f ≤ 1.5 does not fit under the first-stage outputs at ff_hot (design notes). No
+       class-AB stage was needed: 1.44 mW at tt.
+     - Row noise at every corner, whose bench prints the hold-phase noise by source group and fails
+       unless the groups add up to the total within 10 %; rows power and pm_dm (CI_RUN).
    * - D2
      - Extracted devices are renumbered, so an exemption held by instance name matches nothing, and
        the sampling switches' 2 V gate-bulk in track fails the stress rows at every corner.
@@ -146,21 +148,24 @@ taken and the test or run of this project that covers it. Where no test covers a
        which stays schematic, and removes most of the boost.
      - Fault nwell_on_vdd (tests/faults/nwell_layout.patch, caught by LVS of swpair); fault
        clamp_phase (tests/faults/clamp_phase.patch, caught by the boost row: 0.21 VDD at ss_cold).
-       Its entry on the model's row is not built yet (pending list, model-fault).
+       Its second entry, on the model's row model_sfdr, reads 37.7 dB under the patch (model bench
+       at tt on a patched copy, 2026-12-25) and is run by CI (CI_RUN).
    * - D4
      - Capacitance added to ground for noise also loads the CMFB loop and lowers its crossover, so
        the 16 mV common-mode error at ss_cold grows to about 31 mV.
      - moderate
-     - Added capacitance goes across the outputs or into the sense capacitors, never to ground.
-     - Not built yet: no capacitance has been added; the noise redesign stands on the pending list.
-       Rows vocm at every corner and vocm_mismatch will cover it.
+     - The capacitance that the noise needs goes across the outputs (xcdp and xcdn, 2 × 1.25 pF with
+       opposite plates), and the sense and refresh capacitors grow with the load fingers.
+     - Rows vocm at every corner, vocm_mismatch at tt and vocm_mismatch_ss_cold, 8 seeds each
+       (CI_RUN).
    * - D5
      - The refresh capacitors hold the sense capacitors at vcm − vbcm, so replica offsets reach the
        output one to one (about 3.3 mV rms), leaving little of a 10 mV target.
      - moderate
-     - The vbcm and vref replicas about four times larger in area.
-     - Not built yet. Row vocm_mismatch (8 seeds at tt) reads 9.9 mV worst on the extracted pair
-       after the first-stage common-mode sense pair was widened (design notes).
+     - The vbcm and driver replicas and the first-stage mirror master are 2 × 2 series-parallel
+       stacks of one finger, four times the area at the finger's current. The offset estimate falls
+       from 4.9 to 3.0 mV rms at ss_cold (design notes).
+     - Rows vocm_mismatch (tt) and vocm_mismatch_ss_cold, 8 seeds each (CI_RUN).
    * - D6
      - Five Cb units per side cannot share the array's centre with p and n alternating.
      - moderate

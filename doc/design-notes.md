@@ -358,3 +358,27 @@ noise bench. Figures below are from 2026-12-25 at tt with the extracted pair.
   switch deck fits it only after 1.3 µs, over 23 samples.
 - Icarus 12, which the distribution serves, cannot read a line into a string with $fgets and has
   no continue. The parameter file is read through a byte buffer.
+
+## Output common mode with the redesigned second stage
+
+The common-mode work above was done on the first cut's second stage (22 fingers, 250 fF sense and
+refresh capacitors). Merged with the noise redesign (44 fingers, 500 fF, 2.5 pF across the outputs),
+the residue grew. At ss_cold the common mode dips by 30 to 44 mV about 20 ns into a full-scale hold,
+deeper for larger held values, and recovers with a time constant of about 22 ns, so it ends the
+hold between −14 and +6 mV of 0.6 V over the 64 holds of the sfdr bench. Runs are the sfdr bench
+with the extracted pair and its 8 fixed seeds, 2026-12-25.
+
+| attempt | ss_cold, nominal, end of hold | ss_cold, worst of 8 seeds | tt, worst of 8 seeds |
+|---|---|---|---|
+| 1. merged as it was (xrefn 13 % wide, 4u/8u refresh switches) | −14.0 to +6.0 mV | 25.8 mV | not run |
+| 2. sense and refresh capacitors 1 pF | 28.7 mV (largest) | not run | not run |
+| 3. xrefn 16 % wide, centring the residue at ss_cold | −10.4 to +9.5 mV | 22.1 mV | 16.4 mV |
+
+The second attempt raised the loop's plateau gain from 10.9 to 15.7 dB (loop bench, ss_cold) but
+left its crossover at 8.2 MHz, and the dip was unchanged. The third is kept. The row
+vocm_mismatch_ss_cold is still missed by seed 7, whose own offset is −10.7 mV against the nominal
+mean, and it stands on the pending list. What limits it is the residue of the large-signal dip,
+which spans about 20 mV at ss_cold, and the 3 mV rms of static offset. The dip comes from the class-A
+second stage, which sinks current faster than its loads source it while the outputs slew apart, and
+only a faster common-mode loop or a second stage that sources as much as it sinks (class AB)
+shrinks it.
