@@ -128,7 +128,9 @@ taken and the test or run of this project that covers it. Where no test covers a
        because n_f ≤ 1.5 does not fit under the first-stage outputs at ff_hot (design notes). No
        class-AB stage was needed: 1.44 mW at tt.
      - Row noise at every corner, whose bench prints the hold-phase noise by source group and fails
-       unless the groups add up to the total within 10 %; rows power and pm_dm (CI_RUN).
+       unless the groups add up to the total within 10 %; rows power and pm_dm. The ``.ci/run`` of
+       commit 90cc485 (2026-12-25, extracted pair) reads 127.7, 120.4 and 139.0 µV at tt, ss_cold
+       and ff_hot, 1.41 mW at tt and 62.2° at ff_hot.
    * - D2
      - Extracted devices are renumbered, so an exemption held by instance name matches nothing, and
        the sampling switches' 2 V gate-bulk in track fails the stress rows at every corner.
@@ -149,15 +151,18 @@ taken and the test or run of this project that covers it. Where no test covers a
      - Fault nwell_on_vdd (tests/faults/nwell_layout.patch, caught by LVS of swpair); fault
        clamp_phase (tests/faults/clamp_phase.patch, caught by the boost row: 0.21 VDD at ss_cold).
        Its second entry, on the model's row model_sfdr, reads 37.7 dB under the patch (model bench
-       at tt on a patched copy, 2026-12-25) and is run by CI (CI_RUN).
+       at tt on a patched copy, 2026-12-25), and CI's fault run of that entry fails model_sfdr
+       (``.ci/run`` of commit 90cc485).
    * - D4
      - Capacitance added to ground for noise also loads the CMFB loop and lowers its crossover, so
        the 16 mV common-mode error at ss_cold grows to about 31 mV.
      - moderate
      - The capacitance that the noise needs goes across the outputs (xcdp and xcdn, 2 × 1.25 pF with
        opposite plates), and the sense and refresh capacitors grow with the load fingers.
-     - Rows vocm at every corner, vocm_mismatch at tt and vocm_mismatch_ss_cold, 8 seeds each
-       (CI_RUN).
+     - Rows vocm at every corner, vocm_mismatch at tt and vocm_mismatch_ss_cold, 8 seeds each. The
+       ``.ci/run`` of commit 90cc485 reads 11.4, 10.0 and 8.8 mV, 16.4 mV worst at tt and 22.1 mV
+       worst at ss_cold, which misses the row and stands on the pending list (datasheet, Output
+       common mode).
    * - D5
      - The refresh capacitors hold the sense capacitors at vcm − vbcm, so replica offsets reach the
        output one to one (about 3.3 mV rms), leaving little of a 10 mV target.
@@ -165,7 +170,8 @@ taken and the test or run of this project that covers it. Where no test covers a
      - The vbcm and driver replicas and the first-stage mirror master are 2 × 2 series-parallel
        stacks of one finger, four times the area at the finger's current. The offset estimate falls
        from 4.9 to 3.0 mV rms at ss_cold (design notes).
-     - Rows vocm_mismatch (tt) and vocm_mismatch_ss_cold, 8 seeds each (CI_RUN).
+     - Rows vocm_mismatch (tt) and vocm_mismatch_ss_cold, 8 seeds each, in the same run as D4. The
+       row at ss_cold is missed by one seed and is pending.
    * - D6
      - Five Cb units per side cannot share the array's centre with p and n alternating.
      - moderate

@@ -25,66 +25,72 @@ on the kit's PCells in `layout/`, and every whole-circuit bench simulates its ex
 | swpair | circuits/swpair.sp, layout/swpair.py | the drawn core: both gate-boosted sampling NMOS, Cs = 12 × 250 fF and Cb = 6 × 250 fF per side in one common-centroid array with a dummy ring, the Cb charging and series PMOS with their n-wells on Cb's top plate, the discharge cascodes |
 | swtiming | circuits/swtiming.sp | the boost sequencing chain, the clock-level transmission gates that lift Cb's bottom plate and drive the series PMOS gate, the bottom-plate clamps |
 | holdsw | circuits/holdsw.sp | top-plate switches to vcmi on phi1e, flip-around transmission gates on phi2 (PMOS well switched to the output in hold), output short on phi1 |
-| ota | circuits/ota.sp | PMOS-input telescopic first stage with a local common-mode loop, NMOS-driver second stage, RC Miller compensation, SC-CMFB on the second-stage PMOS loads |
+| ota | circuits/ota.sp | PMOS-input telescopic first stage with a local common-mode loop, NMOS-driver second stage, RC Miller compensation, 2.5 pF across the outputs, SC-CMFB on the second-stage PMOS loads |
+| model | model/trackhold.sv, measure/model.py | real-number SystemVerilog model in Icarus, its parameters taken from block simulations at the corner it runs |
 | bias | circuits/bias.sp | beta multiplier on rsil with its start-up device, mirrors, vbcm and the vcmi replica with its decoupling capacitor |
 | clkgen | circuits/clkgen.sp | NAND-latch non-overlap generator with poly-MIM RC delays, the early phase phi1e, complements and drivers |
 | trackhold | circuits/trackhold.sp | the top level |
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit b0def67 with an
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 90cc485 with an
 empty HOME, on 2026-12-25, which ran `signoff run` on both configurations. The whole-circuit rows
 simulate the extracted switch pair with the other blocks as schematics ("extracted pair"); the
-pair's own row simulates its extraction with the schematic swtiming. signoff's table calls the
-whole-circuit rows "on the schematic", because not every cell is extracted, while its logs name the
-extracted devices. Noise is an estimate from `.noise`, as the specification defines it. The
-mismatch rows run at tt.
+pair's own row simulates its extraction with the schematic swtiming. The model's rows come from the
+real-number model, whose parameters that run took from block simulations with the extracted pair.
+signoff's table calls the whole-circuit rows "on the schematic", because not every cell is
+extracted, while its logs name the extracted devices. Noise is an estimate from `.noise`, as the
+specification defines it.
 
 | row | limit | tt | worst corner | source | status |
 |---|---|---|---|---|---|
-| function_typ and function (held output minus sampled input) | ≤ 10 mV | 1.15 mV | 1.61 mV, ss_cold | extracted pair | met |
-| sfdr (fin = 31/64 · fs, 64 samples) | ≥ 66 dB | 85.0 dB | 74.4 dB, ss_cold | extracted pair | met |
-| sfdr_mismatch (8 fixed seeds at tt) | ≥ 66 dB | 83.9 dB worst | | extracted pair | met |
-| sfdr_stretch (tt) | ≥ 72 dB | 85.0 dB | | extracted pair | met |
-| settle (0.1 %, 1 V step) | ≤ 40 ns | 18.8 ns | 25.2 ns, ss_cold | extracted pair | met |
-| pm_dm | ≥ 60° | 69.6° | 62.2°, ff_hot | extracted pair | met |
-| pm_cm | ≥ 60° | 96.8° | 89.0°, ss_cold | extracted pair | met |
-| startup (bias to 90 %) | ≤ 10 µs | 0.035 µs | 0.049 µs, ss_cold | schematic (bias alone) | met |
-| noise at 85 °C (estimate) | ≤ 150 µVrms | 198.6 µVrms | 215.5 µVrms, ff_hot | extracted pair | **missed** at b0def67; 128.5 µVrms at tt and 139.6 at ff_hot after the hold-phase redesign (design notes, `signoff sim`) |
-| vocm | ≤ 20 mV | 2.4 mV | 7.1 mV, ss_cold | extracted pair | met |
-| stress (function bench) | ≤ 1.37 V | 1.246 V | 1.360 V, ff_hot | extracted pair | met |
-| stress_step | ≤ 1.37 V | 1.245 V | 1.360 V, ff_hot | extracted pair | met |
-| power (tt) | ≤ 2.2 mW | 0.96 mW | | extracted pair | met |
-| model_sfdr, model_sndr, goal model_sfdr_gap_db | ≥ 66 dB, gap ≤ 3 dB | | | | model not built, pending |
-| project row junction (forward junction bias) | ≤ 0.3 V | 0.127 V | 0.128 V, ff_hot | extracted pair | met |
+| function_typ and function (held output minus sampled input) | ≤ 10 mV | 1.14 mV | 1.61 mV, ss_cold | extracted pair | met |
+| sfdr (fin = 31/64 · fs, 64 samples) | ≥ 66 dB | 87.9 dB | 74.9 dB, ss_cold | extracted pair | met |
+| sfdr_mismatch (8 fixed seeds at tt) | ≥ 66 dB | 81.5 dB worst | | extracted pair | met |
+| sfdr_stretch (tt) | ≥ 72 dB | 87.9 dB | | extracted pair | met |
+| settle (0.1 %, 1 V step) | ≤ 40 ns | 19.8 ns | 30.5 ns, ss_cold | extracted pair | met |
+| pm_dm | ≥ 60° | 66.6° | 62.2°, ff_hot | extracted pair | met |
+| pm_cm | ≥ 60° | 99.4° | 96.1°, ss_cold | extracted pair | met |
+| startup (bias to 90 %) | ≤ 10 µs | 0.036 µs | 0.050 µs, ss_cold | schematic (bias alone) | met |
+| noise at 85 °C (estimate) | ≤ 150 µVrms | 127.7 µVrms | 139.0 µVrms, ff_hot | extracted pair | met |
+| vocm | ≤ 20 mV | 11.4 mV | 11.4 mV, tt | extracted pair | met |
+| stress (function bench) | ≤ 1.37 V | 1.246 V | 1.362 V, ff_hot | extracted pair | met |
+| stress_step | ≤ 1.37 V | 1.244 V | 1.362 V, ff_hot | extracted pair | met |
+| power (tt) | ≤ 2.2 mW | 1.41 mW | | extracted pair | met |
+| model_sfdr (64 samples, no noise) | ≥ 66 dB | 85.7 dB | | model | met |
+| goal model_sfdr_gap_db (model against sfdr_typ) | ≤ 3 dB | 2.2 dB | | model and extracted pair | met |
+| model_sndr (4096 samples with noise, stretch) | | 69.4 dB | | model | printed |
+| project row junction (forward junction bias) | ≤ 0.3 V | 0.127 V | 0.129 V, ff_hot | extracted pair | met |
 | project row junction_step | ≤ 0.3 V | 0.127 V | 0.128 V, ff_hot | extracted pair | met |
 | project row swpair_junction (switch pair alone) | ≤ 0.3 V | 0.128 V | 0.130 V, ff_hot | extracted pair | met |
-| project row pm_cm1 (first-stage CM loop) | ≥ 60° | 72.9° | 67.4°, ff_hot | extracted pair | met |
-| project row vocm_mismatch | ≤ 20 mV | 9.9 mV worst | | extracted pair | met |
+| project row pm_cm1 (first-stage CM loop) | ≥ 60° | 70.6° | 66.6°, ff_hot | extracted pair | met |
+| project row vocm_mismatch (8 seeds at tt) | ≤ 20 mV | 16.4 mV worst | | extracted pair | met |
+| project row vocm_mismatch_ss_cold (8 seeds at ss_cold) | ≤ 20 mV | | 22.1 mV worst | extracted pair | **missed**, pending |
+| planted faults startup_miswire (start-up) and clamp_phase (model_sfdr) | caught | caught | | schematic bias, model | met |
 | drawn pair: DRC and LVS | zero errors, match | no violation, 44 devices and 14 ports match | | layout | met |
 | drawn pair: row boost (lowest boosted Vgs in track, share of VDD) | ≥ 0.85 | 0.962 | 0.961, ff_hot | extracted pair | met |
 
-Figures at every corner, the crossings of the specified ranges, the drawn cell, the main curves
-and what was changed for this process are in the Datasheet, in the doc folder.
+Figures at every corner, the hold-phase noise by source group, the output common mode against its
+10 mV budget, the model, the crossings of the specified ranges, the drawn cell, the main curves and
+what was changed for this process are in the Datasheet, in the doc folder.
 
-The rows not met yet, and the parts not built yet (the behavioural model and its fault), are listed
-with their best figure and reason in `signoff/pending`, which CI prints:
+One row is not met, and it is listed with its best figure and reason in `signoff/pending`, which CI
+prints:
 
 | key | what is open |
 |---|---|
-| trackhold:spec:model_sfdr, trackhold:goals:model_sfdr_gap_db, model | the real-number model is not built |
-| model-fault | the swtiming fault's second entry, on the model's row, comes with the model |
-
-## Sign-off
+| trackhold:spec:vocm_mismatch_ss_cold | 22.1 mV in the worst of 8 seeds at ss_cold, limit 20; the class-A second stage lets the common mode dip while the outputs slew, and the CMFB loop (crossover 5.6 to 7.4 MHz) leaves a residue of about 20 mV span at ss_cold, plus about 3 mV rms of replica offset |
 
 The project needs the `signoff` command (installed on the build machine; `signoff help`), ngspice
-with the IHP SG13G2 kit under `$PDK_ROOT`, Magic and Netgen, KLayout's Python module, GNU make and
+with the IHP SG13G2 kit under `$PDK_ROOT`, Magic and Netgen, KLayout's Python module, Icarus Verilog
+(iverilog and vvp), GNU make and
 Python 3 with NumPy, pytest and matplotlib (`requirements.txt`, which `make` installs when they are
 missing). `signoff run signoff/swpair.toml` signs off the drawn pair (kind analog): DRC, LVS,
 extraction, its boost row at three corners and its two planted faults. `signoff run
 signoff/trackhold.toml` judges every row of the locked limits at the three corners and in the
-fixed-seed mismatch run, with the extracted pair, plus the project's own rows and the planted
-start-up fault. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+fixed-seed mismatch run, with the extracted pair, the model's rows and goal at tt, the project's own
+rows and the two planted circuit faults (the start-up device, and the swtiming clamp on the model's
+row). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 all that failed is on the pending list, and is not a sign-off.
 
 The specification also asks for a script of the project's own that measures two of the kit's rules
@@ -92,17 +98,18 @@ The specification also asks for a script of the project's own that measures two 
 kit's main and maximal decks, which contain both rules, and the layout keeps substrate ties within
 10 µm of every N+ area and 0.6 µm beside every wide line by construction.
 
-    make            # the sfdr bench at typical with the extracted pair, printing its figures (2 min 22 s on one thread, `time make`, 2026-12-25; the budget is 10 min)
+    make            # the sfdr bench at typical with the extracted pair, printing its figures (2 min 22 s on one thread, `time make` on commit e051697, before the amplifier redesign, 2026-12-25; the budget is 10 min)
+    make model      # the model bench at typical: block simulations, then the model (2 min 24 s on one thread, 2026-12-25)
     make test       # what CI runs: the measurement tests, the layout, then signoff run on both configurations
     make bench BENCH=step CORNER=ss_cold
     make bench BENCH=sfdr SAMPLES=8   # with the fixed-seed mismatch run
     make -k -j4 crossings             # the crossing corners, outside CI
     make plots                        # the datasheet's curves, from the last signoff run
 
-`.ci/run` installs what it uses, prints `signoff/pending` and runs `make test`. On a clean clone of
-commit b0def67 with an empty HOME it took 8 min 26 s of wall time on 8 cores (2026-12-25) and ended
-SIGNOFF PASS for swpair and SIGNOFF OPEN for trackhold: the noise row, the model's row and the
-model's goal failed, and all three stand on the pending list. That is not a sign-off.
+`.ci/run` installs what it uses (Icarus too, when it is missing), prints `signoff/pending` and runs
+`make test`. On a clean clone of commit 90cc485 with an empty HOME it took 17 min 2 s of wall time
+on 8 cores (2026-12-25) and ended SIGNOFF PASS for swpair and SIGNOFF OPEN for trackhold: the row
+vocm_mismatch_ss_cold failed, and it stands on the pending list. That is not a sign-off.
 
 ## Layout of the project
 
@@ -111,7 +118,10 @@ model's goal failed, and all three stand on the pending list. That is not a sign
   build/layout/swpair.gds, which is never committed) and the script that draws its picture.
 - `benches/`: plain ngspice decks, one for each row of the specification (function, sfdr, step,
   loop, noise, startup), and `benches/blocks/` for each block alone.
-- `measure/`: the Python measurements that the benches run as post scripts, with tests in `tests/`.
+- `measure/`: the Python measurements that the benches run as post scripts, and the model bench's
+  command, with tests in `tests/`.
+- `model/`: the real-number model and its Icarus bench; `benches/model/` holds the block decks that
+  give its parameters.
 - `tests/faults/`: the planted faults, patches that `signoff run` applies to a copy.
 - `signoff/`: both configurations, the locked limits and the pending list.
 - `crossings/`: the configuration of the crossing corners, which CI does not run.

@@ -7,12 +7,13 @@ holds it by flipping the capacitors around a two-stage Miller amplifier that dri
 The core of the switch pair (swpair) is drawn, and every whole-circuit figure on this page is
 simulated with its extracted netlist (capacitance only, from `signoff run`), while the other blocks
 (swtiming, holdsw, ota, bias, clkgen) are schematics with estimated wire loads and junction areas.
-Such a figure is marked **extracted pair**. The figures come from one run of `.ci/run` on a clean
-clone of commit b0def67 with an empty HOME on 2026-12-25, which ran `signoff run` on both
-configurations, unless a section names another run. signoff's own table labels these rows "on the
-schematic", since not every cell is extracted; its logs name the extracted devices (for example the
-two sampling switches as eight fingers each). Noise is an estimate from `.noise`, as the
-specification defines it, because ngspice has no periodic noise analysis.
+Such a figure is marked **extracted pair**. Figures marked **model** come from the real-number
+model, whose parameters the same run takes from block simulations. The figures come from one run of
+`.ci/run` on a clean clone of commit 90cc485 with an empty HOME on 2026-12-25, which ran `signoff
+run` on both configurations, unless a section names another run. signoff's own table labels these
+rows "on the schematic", since not every cell is extracted; its logs name the extracted devices
+(for example the two sampling switches as eight fingers each). Noise is an estimate from `.noise`,
+as the specification defines it, because ngspice has no periodic noise analysis.
 
 ## Conditions
 
@@ -41,37 +42,138 @@ specification defines it, because ngspice has no periodic noise analysis.
 
 ## Figures at every corner
 
-Extracted pair, `.ci/run` of commit b0def67, 2026-12-25.
+Extracted pair, `.ci/run` of commit 90cc485, 2026-12-25.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| held output minus sampled input (function) | ≤ 10 mV | 1.15 | 1.61 | 1.02 |
-| SFDR, fin = 31/64 · fs, 64 samples (sfdr) | ≥ 66 dB | 85.0 | 74.4 | 108.7 |
-| SFDR, fixed-seed mismatch, 8 samples at tt (sfdr_mismatch) | ≥ 66 dB | 83.9 worst | | |
-| settling to 0.1 % after a 1 V step (settle) | ≤ 40 ns | 18.8 | 25.2 | 14.5 |
-| phase margin, differential loop (pm_dm) | ≥ 60° | 69.6 | 70.7 | 62.2 |
-| phase margin, CMFB loop (pm_cm) | ≥ 60° | 96.8 | 89.0 | 96.3 |
-| phase margin, first-stage CM loop (pm_cm1) | ≥ 60° | 72.9 | 77.7 | 67.4 |
-| bias start-up, to 90 % (startup) | ≤ 10 µs | 0.035 | 0.049 | 0.033 |
-| output noise at 85 °C, estimate (noise) | ≤ 150 µVrms | **198.6** | **188.2** | **215.5** |
-| output common mode, distance from 0.6 V (vocm) | ≤ 20 mV | 2.4 | 7.1 | 1.1 |
-| output common mode, mismatch (vocm_mismatch) | ≤ 20 mV | 9.9 worst | | |
-| largest device voltage, function bench (stress) | ≤ 1.37 V | 1.246 | 1.165 | 1.360 |
-| largest device voltage, steps (stress_step) | ≤ 1.37 V | 1.245 | 1.165 | 1.360 |
-| largest forward junction bias (junction) | ≤ 0.3 V | 0.127 | 0.118 | 0.128 |
+| held output minus sampled input (function) | ≤ 10 mV | 1.14 | 1.61 | 1.01 |
+| SFDR, fin = 31/64 · fs, 64 samples (sfdr) | ≥ 66 dB | 87.9 | 74.9 | 95.8 |
+| SFDR, fixed-seed mismatch, 8 samples at tt (sfdr_mismatch) | ≥ 66 dB | 81.5 worst | | |
+| settling to 0.1 % after a 1 V step (settle) | ≤ 40 ns | 19.8 | 30.5 | 19.7 |
+| phase margin, differential loop (pm_dm) | ≥ 60° | 66.6 | 69.0 | 62.2 |
+| phase margin, CMFB loop (pm_cm) | ≥ 60° | 99.4 | 96.1 | 98.2 |
+| phase margin, first-stage CM loop (pm_cm1) | ≥ 60° | 70.6 | 70.2 | 66.6 |
+| bias start-up, to 90 % (startup) | ≤ 10 µs | 0.036 | 0.050 | 0.048 |
+| output noise at 85 °C, estimate (noise) | ≤ 150 µVrms | 127.7 | 120.4 | 139.0 |
+| output common mode, distance from 0.6 V (vocm) | ≤ 20 mV | 11.4 | 10.0 | 8.8 |
+| output common mode, mismatch, 8 samples at tt (vocm_mismatch) | ≤ 20 mV | 16.4 worst | | |
+| output common mode, mismatch, 8 samples at ss_cold (vocm_mismatch_ss_cold) | ≤ 20 mV | | **22.1 worst** | |
+| largest device voltage, function bench (stress) | ≤ 1.37 V | 1.246 | 1.171 | 1.362 |
+| largest device voltage, steps (stress_step) | ≤ 1.37 V | 1.244 | 1.165 | 1.362 |
+| largest forward junction bias (junction) | ≤ 0.3 V | 0.127 | 0.119 | 0.129 |
 | the same under steps (junction_step) | ≤ 0.3 V | 0.127 | 0.117 | 0.128 |
 | the switch pair alone under steps (swpair_junction) | ≤ 0.3 V | 0.128 | 0.118 | 0.130 |
-| power at 10 MS/s (power) | ≤ 2.2 mW | 0.96 | | |
-| amplifier DC gain, mid-scale / +0.5 V (loop bench) | | 75.3 / 71.8 dB | 76.5 / 71.3 dB | 72.5 / 69.4 dB |
-| loop unity-gain frequency (loop bench) | | 78 MHz | 67 MHz | 89 MHz |
+| power at 10 MS/s (power) | ≤ 2.2 mW | 1.41 | 0.92 | 2.14 |
+| SFDR of the model, 64 samples, no noise (model_sfdr), **model** | ≥ 66 dB | 85.7 | | |
+| model minus transistors at tt (goal model_sfdr_gap_db), **model** | ≤ 3 dB | 2.2 | | |
+| SNDR of the model, 4096 samples with noise (model_sndr, stretch), **model** | | 69.4 | | |
+| amplifier DC gain, mid-scale / +0.5 V (loop bench) | | 75.3 / 72.4 dB | 76.5 / 72.3 dB | 72.6 / 69.7 dB |
+| loop unity-gain frequency (loop bench) | | 48.0 MHz | 39.8 MHz | 56.5 MHz |
+| CMFB loop, plateau gain and crossover (loop bench) | | 11.4 dB, 6.6 MHz | 11.1 dB, 5.6 MHz | 10.9 dB, 7.4 MHz |
 
-The noise row is missed at every corner (bold). The sampled term is 57.3 µV at tt and the
-hold-phase term 190.2 µV, and the row stands on the pending list with the three attempts in the
-design notes. The stretch row (SFDR ≥ 72 dB at tt) reads 85.0 dB. The behavioural model and its
-rows are not built yet. The largest device voltage at ff_hot is the gate-drain voltage of an
-inverter of the sequencing chain (xc5n in swtiming), 1.3602 V. On the schematic of the split pair
-it was the series PMOS's gate-source voltage, 1.3688 V, and the extracted wiring of the gate node
-and Cb's top plate lowers the boost ratio enough to move it below the inverter.
+Every row is met except vocm_mismatch_ss_cold (bold), where one of the eight seeds ends a hold
+22.1 mV below 0.6 V. That row stands on the pending list (see Output common mode). The stretch row
+(SFDR ≥ 72 dB at tt) reads 87.9 dB. Power at tt and ss_cold is the specification's condition only
+at tt; the other two are given for reference. The largest device voltage at ff_hot is the
+gate-drain voltage of an inverter of the sequencing chain (xc5n in swtiming), 1.362 V. On the
+schematic of the split pair it was the series PMOS's gate-source voltage, 1.3688 V, and the
+extracted wiring of the gate node and Cb's top plate lowers the boost ratio enough to move it below
+the inverter.
+
+## Hold-phase noise
+
+The noise row is the root sum of the sampled noise of the track state and the amplifier noise of
+the hold state, each integrated from `.noise` at 85 °C. The noise bench also splits the hold-state
+term by source group, adding the output noise of every noise source of every device, and fails
+unless the groups add up to the total within 10 %. Extracted pair, the same CI run, in µV rms.
+
+| term | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| sampled (track state, across Cs) | 57.2 | 54.7 | 60.0 |
+| hold state, of which | 114.2 | 107.3 | 125.3 |
+| input pair | 67.1 | 62.4 | 74.9 |
+| first-stage loads | 52.9 | 49.3 | 58.1 |
+| second stage | 55.5 | 52.6 | 60.1 |
+| zero resistors | 44.1 | 41.1 | 47.9 |
+| flip-around gates | 19.6 | 22.3 | 19.6 |
+| the rest | 18.0 | 15.3 | 21.0 |
+| total (noise row, limit 150) | 127.7 | 120.4 | 139.0 |
+
+The first cut read 198.6, 188.2 and 215.5 µV (hold state 190.2 µV at tt). The redesign halved the
+flip-around gates' resistance (173 Ω worst at ss_cold), put 2 × 1.25 pF across the outputs, doubled
+the second stage to 44 fingers for its phase margin, and raised Cc to 4.25 pF with Rz at 610 Ω. The
+first-stage loads still run near n_f = 2.3, because a load at n_f = 1.5 needs about 0.46 V of stack
+under the first-stage outputs, which sit at 0.35 V at ff_hot. The first stage is now the largest
+share. The design notes give each step with its figures.
+
+## Output common mode
+
+The SC-CMFB sets the output common mode at the end of hold, where the ADC takes it. The plan's
+budget is 10 mV at every corner and in the mismatch run, and the row's limit is 20 mV. The figure
+reached is 11.4 mV at tt, 10.0 mV at ss_cold and 8.8 mV at ff_hot (function bench), 16.4 mV in the
+worst of 8 seeds at tt and 22.1 mV in the worst of 8 seeds at ss_cold (sfdr bench), all from the
+same CI run. The budget is missed everywhere except at ff_hot, and the row at ss_cold in mismatch.
+
+Two parts make the error. While the outputs slew apart after the flip, the class-A second stage
+sinks current faster than its PMOS loads source it, so the common mode dips by 30 to 44 mV at
+ss_cold about 20 ns into a full-scale hold. The CMFB loop, with about 11 dB of plateau gain and a
+crossover of 5.6 to 7.4 MHz, leaves a residue that depends on the held value and spans about 20 mV
+at ss_cold over the 64 holds of the sfdr bench. The driver replica is 6 % wider than the driver
+finger's clm correction asks, which centres that residue at ss_cold and moves the tt figure up. The
+second part is static: the refresh capacitors hold the sense capacitors at vcm − vbcm, so offsets
+between the replicas and the devices they copy reach the output one to one. The replicas and the
+first-stage mirror master are 2 × 2 stacks of one finger, four times the area, which brings the
+estimate of that offset from 4.9 to 3.0 mV rms at ss_cold. The loop cannot be made much faster
+with this output stage, because the loads' gate capacitance, Miller part included, keeps the share
+of the output common mode that reaches them near 0.26, and the stage's own common-mode
+gain-bandwidth from the load gates is about 16 MHz at ss_cold. A class-AB second stage, which
+sources as much as it sinks, would remove most of the dip.
+
+## Behavioural model
+
+The model (model/trackhold.sv, real-number SystemVerilog run in Icarus) is the command bench
+`model`. At the corner it runs, it first simulates the blocks with the extracted pair: the sampling
+network in track under the sfdr bench's input, a DC sweep of the top-plate switch against vcmi, the
+amplifier's gain against output, full-scale steps for the unity-gain frequency and the slew rate,
+and the noise bench's two states. It writes the parameters, runs the model, and prints the
+figures. No parameter is typed in, except the 50 Ω source of the bench's conditions.
+
+In track, each bottom plate charges from its source through the sampling switch, whose resistance
+is a quadratic in the plate voltage, into the capacitance behind the switch. At the fall of phi1e,
+each top-plate switch carries Cs·dv/dt, and its resistance follows vcmi, which at that instant
+depends on the input's level and slope. In hold, the held value v solves v + v/(βA(v)) = held, with
+A(v) the static gain, and the output slews from zero at the measured rate and then settles with the
+loop's unity-gain frequency. With noise, Gaussian samples of the sampled and hold-state sizes are
+added with a fixed seed.
+
+The third harmonic at tt comes from vcmi, not from the sampling switch's body effect. vcmi moves by
+about 1 mV at twice the input frequency at the sampling instants, and the top-plate switches, with
+little overdrive at vcmi = 0.466 V, read 1.12 Ω more for each mV. The switch's own curvature, 3.0
+Ω/V², and the gain's fall of about 3 dB at full swing give harmonics some 20 dB lower.
+
+| parameter (tt, the same CI run) | value |
+|---|---|
+| sampling switch Ron at 0.6 V, slope, curvature | 49.7 Ω, 15.8 Ω/V, 3.0 Ω/V² |
+| capacitance behind the switch, Cs | 3.13 pF, 3.03 pF |
+| top-plate switch, against vcmi | 174.4 Ω, 1.12 Ω/mV |
+| vcmi, ripple at full scale | 0.466 V, 1.01 mV |
+| amplifier gain at mid-scale, β | 75.3 dB, 0.867 |
+| loop unity-gain frequency, slew per side | 49.8 MHz, 28.8 V/µs |
+| sampled and hold-state noise (at 27 °C) | 52.3 µV, 107.0 µV |
+
+| figure (model, tt) | value |
+|---|---|
+| sfdr_db, 64 samples at fin = 31/64 · fs, no noise (agreement figure) | 85.7 dB |
+| long_sfdr_db, 4096 samples at fin = 1983/4096 · fs, with noise | 85.8 dB |
+| sndr_db, the same record | 69.4 dB |
+| transistors at tt (sfdr_typ, extracted pair) | 87.9 dB |
+
+The model's noise is at the corner's temperature, 27 °C at tt, so its SNDR is not the noise row's
+85 °C figure. Under the planted swtiming fault, which gates the Cb bottom-plate clamp on the wrong
+phase and removes most of the boost, the switch reads about 950 Ω and the model 37.7 dB (model bench
+at tt on a patched copy, 2026-12-25), and CI's fault run of that entry fails model_sfdr as it must.
+
+![model spectrum](img/model.png)
 
 ## Switch pair as drawn
 
@@ -260,8 +362,9 @@ An earlier run of the first cut's schematic at ff_low_hot read 81.5 dB with the 
 ![hold-state loop gain](img/loop.png)
 ![noise densities](img/noise.png)
 
-`make plots` draws these four with `doc/plots.py` from the run folders of that run (the noise
-bench's at tt and 85 °C). The small step near 100 ns in the settling curve is the input flipping
+`make plots RUNS=build/signoff/trackhold/spec` draws these four and the model's spectrum above with
+`doc/plots.py` from the run folders of that run (the noise bench's at tt and 85 °C, the model
+bench's at tt). The small step near 100 ns in the settling curve is the input flipping
 sign in the middle of the hold (step bench), coupled through the off switches.
 
 ## What changed for this process, and why
@@ -276,11 +379,14 @@ sign in the middle of the hold (step bench), coupled through the off switches.
   switch gate's p+ sat about 0.47 V above its well. The worst forward junction after start-up is now
   0.24 V, at the series PMOS drain.
 - **Body effect of the sampling NMOS.** sg13_lv NMOS share the grounded p-substrate, so the sampling
-  switch's threshold rises with the input and its on-resistance follows the signal; this is the main
-  track-phase distortion. The switch is 16 µm at minimum length, sized for under 150 Ω at ss_cold at
+  switch's threshold rises with the input and its on-resistance follows the signal. The plan took
+  this for the main track-phase distortion. The switch is 16 µm at minimum length, sized for under 150 Ω at ss_cold at
   the boost that Cb really gives (Cb = 6 × 250 fF, about 34 times the switch gate node, which the
   extracted pair turns into 0.96 VDD of boost), and the top-plate switches were widened to 16 µm so
-  that their own nonlinear resistance does not add third-order distortion.
+  that their own nonlinear resistance does not add third-order distortion. With the boost that
+  Cb gives, the switch's resistance curves by only 3.0 Ω/V² at tt (model bench), and the third
+  harmonic at tt comes instead from the top-plate switches, whose resistance follows the 1 mV
+  ripple of vcmi (see Behavioural model).
 - **Amplifier gain.** The NMOS intrinsic gain of sg13_lv is only 25 to 35 at these lengths, so a
   plain two-stage amplifier reached about 55 dB. The first stage is telescopic (PMOS input, PMOS
   cascode with its gate on vss, NMOS cascode) and reaches 72 to 76 dB.
@@ -301,3 +407,12 @@ sign in the middle of the hold (step bench), coupled through the off switches.
   first cut's five, because five cannot share the array's centre with p and n alternating. The two
   PMOS on Cb's top plate get an n-well of their own, tapped to that plate and kept apart from the
   wells on vdd, because a well on vdd would sit below their p+ while Cb's top plate is boosted.
+- **Hold-phase noise.** Most of the first cut's hold-state noise lay beyond the loop's crossover,
+  where the second stage, the zero resistors and the flip-around gates reach the output. The
+  capacitance that lowers it is placed across the outputs, never to ground, where it would slow
+  the CMFB loop, and the second stage doubles so that pm_dm holds at ff_hot (62.2°). The
+  first-stage loads could not move to strong inversion, because sg13_lv's thresholds leave only
+  0.35 V under the first-stage outputs at ff_hot.
+- **Common-mode replicas.** The vbcm and driver replicas and the first-stage mirror master are
+  2 × 2 series-parallel stacks of one finger, so each copies its device's finger at four times the
+  area without changing its current.
