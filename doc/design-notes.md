@@ -91,7 +91,7 @@ the block benches in benches/blocks, run with `signoff sim` on the schematic.
   those corners move process, resistor and temperature together, so the temperature effect alone
   was not measured.
 
-## Noise: three attempts, still over the limit
+## Noise: the first three attempts
 
 The noise row (at most 150 µVrms at 85 °C) is missed at every corner. The hold-phase term dominates:
 at tt it is 199 µV against 58 µV sampled. Its spectrum is flat near 9 nV/√Hz from 1 to 100 MHz and
@@ -358,6 +358,86 @@ noise bench. Figures below are from 2026-12-25 at tt with the extracted pair.
   switch deck fits it only after 1.3 µs, over 23 samples.
 - Icarus 12, which the distribution serves, cannot read a line into a string with $fgets and has
   no continue. The parameter file is read through a byte buffer.
+
+
+## Output common mode
+
+The output common mode is the sum of two parts. The refresh capacitors put vcm − vbcm on the
+sense capacitors at the end of every hold, so any shift of vctrl from vbcm that the output stage
+needs for balance reaches the output one to one, whatever the loop gain. The second part is the
+loop's residue. The class-A second stage slews faster down than up, so after a full-scale flip the
+common mode drops by about 50 mV for the first 20 ns of the hold and is still recovering when the
+ADC takes it. Figures below are whole-circuit benches with the extracted pair on 2026-12-25, and a
+mismatch run is the sfdr bench with its 8 fixed seeds. Seeds draw differently once devices are
+added, so a seed number names a sample of one netlist only.
+
+The first cut (commit e051697) read 4.4 to 20.1 mV over the 8 seeds at ss_cold, with seed 6 over
+the limit, and 6.8 mV without mismatch. The project row vocm_mismatch_ss_cold now holds that case.
+The loop bench read the common-mode loop at 11.5, 11.5 and 11.0 dB with crossovers of 7.5, 5.9 and
+8.4 MHz at tt, ss_cold and ff_hot.
+
+- The static part was split by moving one threshold at a time by 1 mV in the hold-state operating
+  point with the refresh at its steady state (the arrangement of the cm_point bench, ss_cold). The
+  output moved by 2.23 mV for the first-stage mirror master xcmf, 1.38 for xcmr, 1.32 for the driver
+  replica xrefn, 1.29 for the tail, 1.27 for xcmt, 1.17 for each first-stage load and 0.93 for the
+  load replica xrefp. With the kit's mismatch coefficients that is about 4.9 mV rms. The first-stage
+  loop weighs so much because it corrects a current error by moving o1, its sense pair moves the
+  mirror master by only about 0.6 mV per mV at o1, and 1 mV at o1 moves the output by about 1.4 mV
+  through the drivers.
+- The vbcm and driver replicas (xbcp, xbcn, xrefp, xrefn) and the first-stage mirror master and its
+  dummy (xcmf, xcma) became 2 × 2 series-parallel stacks of one finger each. A stack does not carry
+  exactly what one finger carries. With xbcn at 12u the second-stage current fell by 10 % and pm_dm
+  read 59.8° at ff_hot, so xbcn is 13u (current within 3 % of the first cut at the three corners).
+  With xcmf at 8u the first-stage outputs sat 6.8 mV under vref and the output 7.3 mV high at tt,
+  and 9u overshot to 10.8 mV above vref, so xcmf and xcma are 8.3u (o1 within 1.8 mV of vref at
+  every corner). The estimate fell to 3.0 mV rms, led by xcmt (1.4 mV), the xrefn stack (1.5 mV)
+  and the xcmf stack (1.5 mV). xcmt stayed one device because a stack of it left the tail in
+  triode at ss with bcs passives (47 and 131 mV across its halves against a 143 mV Vdsat).
+- The mismatch run at ss_cold then read 6.3 to 22.2 mV, no better. The transient amplified the
+  static offsets by 1.7 to 2.2 (seed 7: −10.2 mV static, −17.1 mV mean over the holds). At ss_cold
+  vctrl sits near 0.5 V, where both halves of the 1u/2u hold-phase refresh switches are weak, so
+  the refresh capacitors did not reach the sense capacitors' voltage within the hold and the charge
+  point of vctrl followed every disturbance. With 4u/8u switches the error became a smooth function
+  of the held amplitude, from +1.2 to −9.7 mV at ss_cold, and pm_dm at ff_hot went from 63.1° to
+  61.7°. The mismatch run at ss_cold read 7.1 to 21.8 mV, the offsets now adding to the nominal
+  residue (−5 mV on average) without amplification.
+- On the first cut's second stage, with 4u/8u switches and the centring below, the loop bench
+  stopped at ss_cold. In its +0.5 V state the common mode is 20.6 mV low 45 ns into the first
+  full-scale hold, the p-side NMOS cascode sits 1.4 mV under its Vdsat, and the transfer analysis
+  found an operating point without differential gain. On that stage 2u/4u switches were taken,
+  which end 11.1 mV low at full scale before centring. The redesigned second stage (next section)
+  keeps 4u/8u, and its loop bench passes at ss_cold.
+- On that stage the driver replica was made 13 % wide instead of 10 %, which moves the output up by
+  4.2, 3.7 and 4.9 mV at tt, ss_cold and ff_hot and centres the residue. The sfdr bench then reads −7.2 to +5.8 mV at
+  ss_cold over the 64 holds.
+- Larger sense and refresh capacitors were tried and not kept. With 500 fF each and 2u/4u switches,
+  pm_dm fell to 59.8° at ff_hot and the crossover rose only to 8.7 MHz at ss_cold and 12.4 MHz at
+  ff_hot. With 1 pF each behind 1u/2u switches, pm_cm1 fell to 58.1° at ff_hot. A 1 pF refresh
+  capacitor behind 1u/2u switches refreshed so slowly that the common mode ended up to 25.8 mV high
+  at ss_cold, and 500 fF of each with 2u/4u switches ended up to 21.7 mV low there, because the
+  switches no longer settled the larger refresh capacitors within the hold.
+
+| figure (extracted pair, first cut's second stage with 2u/4u switches) | tt | ss_cold | ff_hot | first cut |
+|---|---|---|---|---|
+| vocm, sfdr bench without mismatch | 5.9 mV | 5.9 mV | | 6.8 mV at ss_cold |
+| vocm_mismatch, worst of 8 seeds | 12.6 mV | 17.8 mV | | 9.9 mV at tt, 20.1 mV at ss_cold |
+| SFDR, worst of 8 seeds | 83.9 dB | 72.9 dB | | |
+
+On that stage both mismatch rows are met against 20 mV, and neither meets the 10 mV budget. Two
+things limit it.
+The static offsets are about 3 mV rms at ss_cold, so the worst of 8 seeds lies 6 to 9 mV from the
+nominal. The residue spans about 11 mV at ss_cold over the held amplitude, and only a faster loop
+shrinks it. The loop cannot be made much faster with this output stage. The fraction of the
+output common mode that reaches the load gates, (cs + cr) / (cs + cr + gates), is about 0.26,
+because the two loads' gates with their Miller part are about 2.9 pF. The output stage's own
+common-mode gain-bandwidth from the load gates is about 24 MHz at tt and 16 MHz at ss_cold (AC of
+the loop bench's hold state with vctrl probed), so even a ratio of 1 would not reach 20 MHz at
+ss_cold. Every 0.5 pF per side in the sense and refresh capacitors is also differential load and
+costs about 2.5° of pm_dm at ff_hot, where 61.7° is left. A second stage with more current and
+differential capacitance, as the noise redesign built, changes both limits. The sense and refresh
+capacitors then scale with the number of load fingers, and the capacitance that noise needs
+across the outputs can go into them to raise the ratio. The replica trims (xrefn, xcmf) must then
+be made again with the cm_point bench and the sfdr residue.
 
 ## Output common mode with the redesigned second stage
 
