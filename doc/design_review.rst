@@ -57,9 +57,12 @@ taken and the test or run of this project that covers it. Where no test covers a
    * - R6
      - Sampled noise, second-stage noise and 1 kΩ flip switches add to 168 µV against 150 µV.
      - serious
-     - Cs = 3 pF, Cc about 2.5 pF, flip switches at most 400 Ω.
-     - Row noise at 85 °C at every corner, which prints the sampled and hold-phase terms; the
-       plan's four-term split is not printed yet (pending list).
+     - Cs = 3 pF, Cc about 2.5 pF, flip switches at most 400 Ω; after D1, Cc 4.25 pF and flip
+       switches at 173 Ω.
+     - Row noise at 85 °C at every corner, which prints the sampled and hold-phase terms and the
+       hold-phase noise by source group (input pair, first-stage loads, second stage, zero
+       resistors, flip switches, the rest), failing unless the groups add up to the total within
+       10 %; unit tests in tests/test_noise.py.
    * - R7
      - A 1 kΩ flip switch driving 0.4 pF puts a pole at 380 MHz and costs 8° of margin.
      - serious

@@ -210,7 +210,7 @@ edge is sized for (design notes).
 The specification's ranges also allow corners that cross the locked ones, so each block's
 shortest bench, the whole-circuit function and step benches and the bias start-up were run once at
 the four corners below, outside CI. They are set in `crossings/trackhold.toml`, which CI does not
-read, and `make -k -j4 crossings` runs the set (6 minutes on 8 cores). No HBT is used, so the HBT
+read, and `make -k -j4 crossings` runs the set. No HBT is used, so the HBT
 models stay at typical. ss_cold is the locked corner, repeated for comparison.
 
 | corner | devices | supply | temperature | resistors and capacitors |
@@ -220,8 +220,8 @@ models stay at typical. ss_cold is the locked corner, repeated for comparison.
 | ss_bcs | ss | 1.08 V | −20 °C | bcs |
 | ff_wcs | ff | 1.32 V | 85 °C | wcs |
 
-Every figure in the tables below comes from `make -k -j4 crossings` on commit b0def67 on
-2026-12-25. The switch pair is the extracted pair there; the tables of the other blocks are
+Every figure in the tables below comes from `make -k -j4 crossings` on commit 6eee363 on
+2026-12-25, whose circuits are those of the CI run (10 minutes on 8 cores). The switch pair is the extracted pair there; the tables of the other blocks are
 schematic. A limit is a row of the locked limits or of the crossings configuration, and a budget
 is from the architecture (Track-and-hold architecture, Blocks and Budgets). Figures outside a
 limit or budget are in bold and described after their table.
@@ -230,8 +230,9 @@ Two rows were missed at a crossing and are mended. At ss_bcs the output common m
 off on the function bench (schematic, before the mend), because the tail of the first-stage
 common-mode loop had dropped into triode. The sense pair of that loop is now wider and shorter at
 the same area (design notes), and the case is kept as the row vocm_ss_bcs of the crossings
-configuration. At ff_wcs the largest device voltage on the function bench was 1.3724 V with the
-split pair as a schematic, on the series PMOS's gate-source; with the extracted pair it is 1.3551 V.
+configuration (6.6 mV now). At ff_wcs the largest device voltage on the function bench was
+1.3724 V with the split pair as a schematic, on the series PMOS's gate-source; with the extracted
+pair it is 1.357 V.
 
 ### Whole circuit
 
@@ -239,13 +240,17 @@ Extracted pair, `signoff sim crossings/trackhold.toml function` and `step`.
 
 | figure | limit or budget | ss_cold | ff_low_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
-| held output minus sampled input (function, held_err_mv) | ≤ 10 mV | 1.61 mV | 1.27 mV | 1.35 mV | 1.11 mV |
-| output common mode (function, vocm_err_mv) | ≤ 20 mV, budget 10 mV | 7.1 mV | 8.4 mV | 7.6 mV | 5.8 mV |
-| power (function, power_mw) | | 0.63 mW | 1.03 mW | 0.86 mW | 1.08 mW |
-| largest device voltage (function, vmax_v) | ≤ 1.37 V | 1.165 V | 1.123 V | 1.171 V | 1.355 V |
-| largest forward junction bias (function, vfwd_v) | ≤ 0.3 V | 0.118 V | 0.117 V | 0.121 V | 0.126 V |
-| settling to 0.1 % (step, settle_ns) | ≤ 40 ns, budget about 27 ns | 25.2 ns | 24.9 ns | 27.1 ns | 21.9 ns |
-| largest device voltage (step, vmax_v) | ≤ 1.37 V | 1.165 V | 1.128 V | 1.165 V | 1.355 V |
+| held output minus sampled input (function, held_err_mv) | ≤ 10 mV | 1.61 mV | 1.28 mV | 1.32 mV | 1.10 mV |
+| output common mode (function, vocm_err_mv) | ≤ 20 mV, budget 10 mV | 10.0 mV | 7.0 mV | 6.6 mV | 8.6 mV |
+| power (function, power_mw) | | 0.92 mW | 1.56 mW | 1.27 mW | 1.61 mW |
+| largest device voltage (function, vmax_v) | ≤ 1.37 V | 1.171 V | 1.124 V | 1.168 V | 1.357 V |
+| largest forward junction bias (function, vfwd_v) | ≤ 0.3 V | 0.119 V | 0.116 V | 0.121 V | 0.127 V |
+| settling to 0.1 % (step, settle_ns) | ≤ 40 ns, budget about 27 ns | **30.5 ns** | 23.0 ns | **31.1 ns** | 23.3 ns |
+| largest device voltage (step, vmax_v) | ≤ 1.37 V | 1.165 V | 1.128 V | 1.165 V | 1.357 V |
+
+At ss_cold and ss_bcs settling takes 30.5 and 31.1 ns against the plan's 27 ns budget, within the
+row's 40 ns. The first long hold of the step bench runs while the output common mode is still
+rising from start-up, and the larger Miller capacitors of the noise redesign slow the first stage.
 
 ### Bias start-up
 
@@ -253,7 +258,7 @@ Schematic, `signoff sim crossings/trackhold.toml startup`.
 
 | figure | limit or budget | ss_cold | ff_low_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
-| start-up, slowest of three cases (time_us) | ≤ 10 µs, budget 1 µs | 0.049 µs | 0.070 µs | 0.048 µs | 0.030 µs |
+| start-up, slowest of three cases (time_us) | ≤ 10 µs, budget 1 µs | 0.050 µs | 0.088 µs | 0.049 µs | 0.033 µs |
 
 ### Switch pair
 
@@ -286,8 +291,8 @@ Schematic, `signoff sim crossings/trackhold.toml holdsw_ron`.
 
 | figure | limit or budget | ss_cold | ff_low_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
-| flip switch, worst over 0.35 to 0.85 V (ron_max_ohm) | ≤ 400 Ω | 346 Ω | 70.9 Ω | 346 Ω | 45.3 Ω |
-| flip switch at 0.6 V (ron_mid_ohm) | | 312 Ω | 67.9 Ω | 312 Ω | 44.1 Ω |
+| flip switch, worst over 0.35 to 0.85 V (ron_max_ohm) | ≤ 400 Ω, budget 200 Ω | 173 Ω | 35.5 Ω | 173 Ω | 22.6 Ω |
+| flip switch at 0.6 V (ron_mid_ohm) | | 155 Ω | 33.9 Ω | 155 Ω | 22.0 Ω |
 | top-plate switch (ron_top_ohm) | | 170 Ω | 103 Ω | 170 Ω | 60.3 Ω |
 
 ### Amplifier
@@ -296,23 +301,27 @@ Schematic, `signoff sim crossings/trackhold.toml ota_ac` and `ota_tran`.
 
 | figure | limit or budget | ss_cold | ff_low_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
-| DC gain at mid-swing (gain_db) | budget ≥ 72 dB | 76.6 dB | **67.8 dB** | 73.7 dB | 73.3 dB |
-| DC gain at ±0.25 V per side (gain_end_db) | budget ≥ 66 dB | 74.8 dB | **61.1 dB** | 70.8 dB | 72.5 dB |
-| loop unity-gain frequency (ugf_mhz) | budget ≥ 55 MHz | 72.8 MHz | 75.2 MHz | 96.9 MHz | 70.4 MHz |
-| phase margin (pm_deg) | target 65° | 75.5° | 65.7° | 70.1° | 71.4° |
-| slew rate per side, 20 to 80 % (slew_vus) | budget ≥ 50 V/µs | **24.3 V/µs** | **37.4 V/µs** | **35.2 V/µs** | **32.5 V/µs** |
-| settling to 0.1 % (ota_tran, settle_ns) | | 23.7 ns | 13.8 ns | 16.7 ns | 21.8 ns |
-| output common mode (ota_tran, vocm_err_mv) | budget ±10 mV | 0.6 mV | −5.5 mV | −5.1 mV | −3.9 mV |
-| amplifier current (iota_ua) | budget ≤ 1.5 mA | 553 µA | 882 µA | 758 µA | 743 µA |
+| DC gain at mid-swing (gain_db) | budget ≥ 72 dB | 76.5 dB | **67.8 dB** | 73.8 dB | 73.1 dB |
+| DC gain at ±0.25 V per side (gain_end_db) | budget ≥ 66 dB | 74.6 dB | **60.8 dB** | 70.6 dB | 72.4 dB |
+| loop unity-gain frequency (ugf_mhz) | budget ≥ 55 MHz | **41.4 MHz** | **48.7 MHz** | 57.2 MHz | **41.6 MHz** |
+| phase margin (pm_deg) | target 65° | 69.9° | 63.0° | 67.3° | 66.5° |
+| slew rate per side, 20 to 80 % (slew_vus) | budget ≥ 50 V/µs | **19.4 V/µs** | **30.4 V/µs** | **28.5 V/µs** | **24.6 V/µs** |
+| settling to 0.1 % (ota_tran, settle_ns) | | 21.8 ns | 19.0 ns | 11.0 ns | 19.0 ns |
+| output common mode (ota_tran, vocm_err_mv) | budget ±10 mV | −4.5 mV | −1.8 mV | 0.8 mV | −1.1 mV |
+| amplifier current (iota_ua) | budget ≤ 1.5 mA | 833 µA | 1377 µA | 1144 µA | 1149 µA |
+
+The loop's unity-gain frequency falls below the plan's 55 MHz at three crossings, because the
+noise redesign raised Cc to 4.25 pF and put 2.5 pF across the outputs. The plan's figure served
+the settling budget, and the settling row holds at every corner and crossing.
 
 At ff_low_hot the first stage has no headroom left. The input pair sits at the edge of saturation
 (Vds 0.193 V against a Vdsat of 0.194 V), because its drain is held at the Vsg of the PMOS cascode
 (gate on vss) while its source follows vcmi, which falls with the supply. At 0.85 V out the output
 PMOS load has 0.23 V against a Vdsat of 0.25 V. The bcs rsil raises the reference current to
-12.9 µA, which raises every Vdsat. ff_hot reads 72.5 and 69.4 dB on the loop bench, and the sfdr
-bench reads the figure below at these conditions. The slew figure is under its budget at every
-corner, tt included (35.9 V/µs), because it is taken over 20 to 80 % of a 0.24 V step per side and
-so includes linear settling; the settling row holds at every corner.
+12.9 µA, which raises every Vdsat. ff_hot reads 72.6 and 69.7 dB on the loop bench (CI run), and
+the sfdr bench reads the figure below at these conditions. The slew figure is under its budget at
+every crossing, because it is taken over 20 to 80 % of a 0.24 V step per side and so includes
+linear settling, and the settling row holds at every corner.
 
 ### Bias
 
@@ -321,11 +330,11 @@ Schematic, `signoff sim crossings/trackhold.toml bias_op`.
 | figure | limit or budget | ss_cold | ff_low_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
 | reference current (iref_ua) | | 8.36 µA | 12.90 µA | 11.78 µA | 9.99 µA |
-| block current (ibias_ua) | budget ≤ 60 µA | 40.7 µA | **66.0 µA** | 56.0 µA | 55.6 µA |
+| block current (ibias_ua) | budget ≤ 60 µA | 40.7 µA | **66.4 µA** | 56.2 µA | 55.4 µA |
 | start-up path once started (istart_ua) | budget ≤ 1 µA | 0.21 µA | 0.23 µA | 0.21 µA | 0.36 µA |
 | input common-mode replica (vcmi_v) | about 0.3 V at 1.08 V | 0.360 V | 0.390 V | 0.319 V | 0.624 V |
 
-At ff_low_hot the block draws 66.0 µA against its budget of 60 µA, because the bcs rsil and 85 °C
+At ff_low_hot the block draws 66.4 µA against its budget of 60 µA, because the bcs rsil and 85 °C
 raise the reference to 12.9 µA and every branch follows it. ff_hot draws 75.3 µA on the same bench
 (schematic), so the budget is missed at the locked fast corner as well.
 
@@ -335,25 +344,25 @@ Schematic, `signoff sim crossings/trackhold.toml clkgen_tran`.
 
 | figure | limit or budget | ss_cold | ff_low_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
-| non-overlap, phi1 fall to phi2 rise (gap_12_ns) | 1 to 3 ns | 2.49 ns | 1.48 ns | 1.96 ns | 1.74 ns |
-| non-overlap, phi2 fall to phi1 rise (gap_21_ns) | 1 to 3 ns | 2.51 ns | 1.54 ns | 1.98 ns | 1.81 ns |
+| non-overlap, phi1 fall to phi2 rise (gap_12_ns) | 1 to 3 ns | 2.55 ns | 1.52 ns | 2.01 ns | 1.77 ns |
+| non-overlap, phi2 fall to phi1 rise (gap_21_ns) | 1 to 3 ns | 2.52 ns | 1.55 ns | 1.99 ns | 1.81 ns |
 | phi1e fall ahead of phi1 (lead_1e_ns) | 0.5 to 1.5 ns | 1.24 ns | 0.77 ns | 0.92 ns | 1.00 ns |
 | slowest 10 to 90 % edge (edge_ps) | ≤ 300 ps | 247 ps | 147 ps | 208 ps | 130 ps |
-| power (power_uw) | ≤ 100 µW | 17.5 µW | 17.2 µW | 15.3 µW | 33.8 µW |
+| power (power_uw) | ≤ 100 µW | 21.9 µW | 21.0 µW | 19.0 µW | 40.6 µW |
 
 ### Linearity
 
-Extracted pair, `signoff sim crossings/trackhold.toml sfdr --corner CORNER`, commit b0def67 with the
-sfdr bench added to the crossings configuration, 2026-12-25. The sfdr bench is not part of
-`make crossings`, since it is the longest run.
+Extracted pair, `signoff sim crossings/trackhold.toml sfdr --corner CORNER --samples 0` on commit
+6eee363, 2026-12-25. The sfdr bench is not part of `make crossings`, since it is the longest run.
 
 | figure | limit or budget | ff_low_hot | ss_bcs |
 |---|---|---|---|
-| SFDR, fin = 31/64 · fs, 64 samples (sfdr_db) | ≥ 66 dB | 81.8 dB | 82.6 dB |
-| output common mode (vocm_err_mv) | ≤ 20 mV, budget 10 mV | 7.8 mV | 9.3 mV |
+| SFDR, fin = 31/64 · fs, 64 samples (sfdr_db) | ≥ 66 dB | 77.7 dB | 82.2 dB |
+| output common mode (vocm_err_mv) | ≤ 20 mV, budget 10 mV | 4.8 mV | 7.0 mV |
 
-An earlier run of the first cut's schematic at ff_low_hot read 81.5 dB with the output common mode
-11.6 mV off; the wider common-mode sense pair brought it within the 10 mV budget.
+Before the noise redesign (commit b0def67) the same runs read 81.8 and 82.6 dB. At ff_low_hot the
+first stage has the least headroom and the amplifier's gain at full swing falls to 60.8 dB, which
+sets the lower figure.
 
 ## Curves (tt, extracted pair, the same CI run)
 
