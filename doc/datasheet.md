@@ -360,9 +360,9 @@ Extracted pair, `signoff sim crossings/trackhold.toml sfdr --corner CORNER --sam
 | SFDR, fin = 31/64 · fs, 64 samples (sfdr_db) | ≥ 66 dB | 77.7 dB | 82.2 dB |
 | output common mode (vocm_err_mv) | ≤ 20 mV, budget 10 mV | 4.8 mV | 7.0 mV |
 
-Before the noise redesign (commit b0def67) the same runs read 81.8 and 82.6 dB. At ff_low_hot the
-first stage has the least headroom and the amplifier's gain at full swing falls to 60.8 dB, which
-sets the lower figure.
+Before the noise redesign (commit b0def67) the same runs read 81.8 and 82.6 dB. ff_low_hot is
+also where the amplifier's gain at full swing is lowest (60.8 dB, ota_ac above); which mechanism
+sets the lower figure there was not measured.
 
 ## Curves (tt, extracted pair, the same CI run)
 
