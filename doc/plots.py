@@ -22,13 +22,17 @@ def save(figure, folder, name):
     plt.close(figure)
 
 
+def levels_dbc(record):
+    power = spectrum.bin_powers(record)
+    return 10 * np.log10(np.maximum(power / power.max(), 1e-16))
+
+
 def plot_spectrum(run, vdd, after, folder):
     waves = read_raw(os.path.join(run, "sfdr.raw"))
     _, held, _ = held_samples(
         waves["time"], waves["v(xdut.phi1e)"], waves["v(xdut.phi2)"],
         waves["v(inp)"] - waves["v(inn)"], waves["v(outp)"] - waves["v(outn)"], vdd, after)
-    power = spectrum.bin_powers(held)
-    level = 10 * np.log10(np.maximum(power / power.max(), 1e-16))
+    level = levels_dbc(held)
     figure, axes = plt.subplots(figsize=SIZE)
     axes.stem(np.arange(level.size) / held.size * 10, level, bottom=-140, basefmt=" ")
     axes.set_xlabel("frequency (MHz)")
@@ -85,8 +89,7 @@ def plot_noise(run, folder):
 
 def plot_model(run, folder):
     held = np.loadtxt(os.path.join(run, "model_4096_noise.txt"), ndmin=1)
-    power = spectrum.bin_powers(held)
-    level = 10 * np.log10(np.maximum(power / power.max(), 1e-16))
+    level = levels_dbc(held)
     figures = spectrum.figures(held)
     figure, axes = plt.subplots(figsize=SIZE)
     axes.plot(np.arange(level.size) / held.size * 10, level, linewidth=0.6)

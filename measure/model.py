@@ -9,7 +9,8 @@ import numpy as np
 
 from measure import noise, spectrum
 from measure.samples import END_OF_HOLD_S, hold_windows
-from measure.waves import MeasureError, command, crossings, figure, read_raw, run_dir, supply, value_at
+from measure.waves import (MeasureError, command, crossings, figure, read_raw, read_wrdata, run_dir, supply,
+                           value_at)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = ("benches/model/switch.sp", "benches/model/amplifier.sp", "benches/model/hold.sp", "benches/noise.sp")
@@ -186,21 +187,11 @@ def read_amplifier(path):
 
 
 def read_sweep(path):
-    rows = []
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: missing")
-    with open(path) as handle:
-        next(handle, None)
-        for line in handle:
-            if line.split():
-                try:
-                    rows.append([float(word) for word in line.split()])
-                except ValueError:
-                    raise MeasureError(f"{path}: garbled line {line.strip()!r}")
-    data = np.array(rows)
-    if data.ndim != 2 or data.shape[0] < 5 or data.shape[1] != 2:
-        raise MeasureError(f"{path}: no sweep")
-    return data[:, 0], data[:, 1]
+    """Sweep values and the top switch's resistance, from the switch deck's wrdata table."""
+    table = read_wrdata(path)
+    if set(table) != {"v-sweep", "ron_top"} or table["v-sweep"].size < 5:
+        raise MeasureError(f"{path}: no sweep of ron_top")
+    return table["v-sweep"], table["ron_top"]
 
 
 def switch_parameters(folder, vdd):

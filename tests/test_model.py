@@ -213,3 +213,16 @@ def test_deck_gets_models_and_netlist_under_its_title(tmp_path):
     deck.write_text("title line\n.include circuits/trackhold.sp\n.end\n")
     lines = model.deck_text(str(deck), "/h.spice", "/n.spice").split("\n")
     assert lines[:4] == ["title line", '.include "/h.spice"', '.include "/n.spice"', ".include circuits/trackhold.sp"]
+
+
+def test_top_switch_sweep_is_read_by_its_column_names(tmp_path):
+    path = tmp_path / "switch_top.txt"
+    rows = "\n".join(f" {0.3 + 0.005 * index:.4e}  {80 + index:.4e}" for index in range(6))
+    path.write_text(" v-sweep ron_top\n" + rows + "\n")
+    sweep, resistance = model.read_sweep(str(path))
+    assert sweep[1] == pytest.approx(0.305) and resistance[1] == pytest.approx(81.0)
+    path.write_text(" v-sweep other\n" + rows + "\n")
+    with pytest.raises(MeasureError):
+        model.read_sweep(str(path))
+    with pytest.raises(MeasureError):
+        model.read_sweep(str(tmp_path / "none.txt"))
