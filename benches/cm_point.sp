@@ -24,7 +24,7 @@ xdut inp inn outp outn clk vcm vdd 0 trackhold
 
 * holders, open in the transient and 1 kohm for the operating points
 * The top plates are held as in the loop bench. The control node is held where the refresh leaves
-* it in the periodic steady state, with the sense capacitors at vcm - vbcm, so the operating point
+* it in the periodic steady state, with the sense capacitors at vcm - vref, so the operating point
 * gives the static common-mode error that no loop gain removes.
 vhtp htpc 0 dc 0.45
 bhtp htp 0 v = v(htpc) + 0.5*(v(outp) - v(outn) - v(hodc))
@@ -33,7 +33,7 @@ vhtn htnc 0 dc 0.45
 bhtn htn 0 v = v(htnc) - 0.5*(v(outp) - v(outn) - v(hodc))
 vhod hodc 0 dc 0
 rhtn xdut.topn htn 1e15
-bhvc hvc 0 v = v(xdut.vbcm) + 0.5*(v(outp) + v(outn)) - v(vcm)
+bhvc hvc 0 v = v(xdut.xota.vref) + 0.5*(v(outp) + v(outn)) - v(vcm)
 rhvc xdut.xota.vctrl hvc 1e15
 
 .control
@@ -64,8 +64,8 @@ alter vhtn dc = tran1.tn1
 alter vhod dc = tran1.op1 - tran1.on1
 op
 let vocm_mv = 1e3 * ((v(outp) + v(outn)) / 2 - v(vcm))
-let o1_offset_mv = 1e3 * ((v(xdut.xota.o1p) + v(xdut.xota.o1n)) / 2 - v(xdut.xota.vref))
-let control_mv = 1e3 * (v(xdut.xota.vctrl) - v(xdut.vbcm))
+let o1_offset_mv = 1e3 * ((v(xdut.xota.o1p) + v(xdut.xota.o1n)) / 2 - v(xdut.xota.vctrl))
+let control_mv = 1e3 * (v(xdut.xota.vctrl) - v(xdut.xota.vref))
 
 alter vhtp dc = tran1.tp2
 alter vhtn dc = tran1.tn2

@@ -19,39 +19,41 @@ xvnct vnc vnc vncx vss sg13_lv_nmos w=12.8u l=0.5u $ cascode density
 xvncb vncx vncx vss vss sg13_lv_nmos w=10u l=0.5u $ sets load vds, keeps xldp out of triode at ff_hot
 
 * first-stage common-mode loop
-* o1p and o1n are held at vref, the gate voltage that gives the drivers 22 times the
-* vbcm reference current, so the second stage current does not follow first-stage mismatch.
+* o1p and o1n are held at the cmfb control vctrl, which the sc-cmfb keeps near vref, the gate
+* voltage that gives the drivers 44 times the vbcm reference current. The output common mode is
+* so set through the drivers, whose gm and miller capacitors make it a loop like the
+* differential one, while the output loads stay at vbcm.
 * The loop leaves the mirror master on cm1o and reaches the load gates on cm1i; the top level
 * ties the two, and the loop bench opens the loop there.
-xcmt t vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ two bias units, 20 uA
-xcmp cma o1p t t sg13_lv_pmos w=16u l=0.5u ng=4 $ half of the sense side, wide and short for a low vsg, so xcmt keeps its vdsat at ss with bcs
-xcmn cma o1n t t sg13_lv_pmos w=16u l=0.5u ng=4 $ half of the sense side
-xcmr cm1o vref t t sg13_lv_pmos w=32u l=0.5u ng=8 $ reference side, equal to both halves
-* The mirror master and its dummy are 2 x 2 stacks of one xldp finger for their offset. They are
-* 8.3u wide where the finger is 8u, because a stack carries less than one finger at the same gate,
-* and each percent of mirror error moves the first-stage common mode by about 1.4 mV.
-xcma1a cma cma cma1 vss sg13_lv_nmos w=8.3u l=1u $ dummy diode, matches xcmf
-xcma1b cma1 cma vss vss sg13_lv_nmos w=8.3u l=1u $ series half
-xcma2a cma cma cma2 vss sg13_lv_nmos w=8.3u l=1u $ second stack
-xcma2b cma2 cma vss vss sg13_lv_nmos w=8.3u l=1u $ series half
-xcmf1a cm1o cm1o cmf1 vss sg13_lv_nmos w=8.3u l=1u $ mirror master, 1:14 to xldp as xcmt is to the tail
-xcmf1b cmf1 cm1o vss vss sg13_lv_nmos w=8.3u l=1u $ series half
-xcmf2a cm1o cm1o cmf2 vss sg13_lv_nmos w=8.3u l=1u $ second stack
-xcmf2b cmf2 cm1o vss vss sg13_lv_nmos w=8.3u l=1u $ series half
+xcmt t vbp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6 $ six bias units, 60 uA, so the mirror master's pole stays above the output common-mode crossover
+xcmp cma o1p t t sg13_lv_pmos w=48u l=0.5u ng=12 $ half of the sense side, wide and short for a low vsg, so xcmt keeps its vdsat at ss with bcs
+xcmn cma o1n t t sg13_lv_pmos w=48u l=0.5u ng=12 $ half of the sense side
+xcmr cm1o vctrl t t sg13_lv_pmos w=96u l=0.5u ng=24 $ reference side, equal to both halves, its gate is the cmfb control
+* The mirror master and its dummy are 2 x 2 stacks of three xldp fingers for their offset. They are
+* 24.9u wide where three fingers are 24u, because a stack carries less than one device at the same
+* gate. The master's pole (its gm against the xldp gates) limits the common-mode loops.
+xcma1a cma cma cma1 vss sg13_lv_nmos w=24.9u l=1u ng=3 $ dummy diode, matches xcmf
+xcma1b cma1 cma vss vss sg13_lv_nmos w=24.9u l=1u ng=3 $ series half
+xcma2a cma cma cma2 vss sg13_lv_nmos w=24.9u l=1u ng=3 $ second stack
+xcma2b cma2 cma vss vss sg13_lv_nmos w=24.9u l=1u ng=3 $ series half
+xcmf1a cm1o cm1o cmf1 vss sg13_lv_nmos w=24.9u l=1u ng=3 $ mirror master, 3:14 to xldp as xcmt is to the tail
+xcmf1b cmf1 cm1o vss vss sg13_lv_nmos w=24.9u l=1u ng=3 $ series half
+xcmf2a cm1o cm1o cmf2 vss sg13_lv_nmos w=24.9u l=1u ng=3 $ second stack
+xcmf2b cmf2 cm1o vss vss sg13_lv_nmos w=24.9u l=1u ng=3 $ series half
 
 * driver reference
 * 2 x 2 series-parallel stacks of one finger each, four times the area at the finger's current,
 * because their offsets against the loads and drivers reach the output common mode one to one.
-* The extra 6 % on xrefn moves the output common mode up by about 8 mV, which centres the
-* loop residue at ss_cold (without it the common mode ends up to 14 mV low after a full-scale hold).
+* The extra 3 % on xrefn moves the output common mode up by about 2.4 mV, which centres it over
+* the three corners (without it it ends 1 to 4 mV low).
 xrefp1a refp1 vbcm vdd vdd sg13_lv_pmos w=4.5u l=1u $ one load finger, 10 uA at vbcm
 xrefp1b vref vbcm refp1 vdd sg13_lv_pmos w=4.5u l=1u $ series half
 xrefp2a refp2 vbcm vdd vdd sg13_lv_pmos w=4.5u l=1u $ second stack
 xrefp2b vref vbcm refp2 vdd sg13_lv_pmos w=4.5u l=1u $ series half
-xrefn1a vref vref refn1 vss sg13_lv_nmos w=2.92u l=1u $ one driver finger, 16 % wide: 10 % for the driver clm at 0.6 V, 6 % to centre the loop residue
-xrefn1b refn1 vref vss vss sg13_lv_nmos w=2.92u l=1u $ series half
-xrefn2a vref vref refn2 vss sg13_lv_nmos w=2.92u l=1u $ second stack
-xrefn2b refn2 vref vss vss sg13_lv_nmos w=2.92u l=1u $ series half
+xrefn1a vref vref refn1 vss sg13_lv_nmos w=2.83u l=1u $ one driver finger, 13 % wide: 10 % for the driver clm at 0.6 V, 3 % to centre the common mode
+xrefn1b refn1 vref vss vss sg13_lv_nmos w=2.83u l=1u $ series half
+xrefn2a vref vref refn2 vss sg13_lv_nmos w=2.83u l=1u $ second stack
+xrefn2b refn2 vref vss vss sg13_lv_nmos w=2.83u l=1u $ series half
 
 * first-stage outputs shorted in track, so the idle ota does not rail
 xtrn o1p phi1 o1n vss sg13_lv_nmos w=6u l=0.13u $ clears the held state through cc within the track phase at ss_cold
@@ -60,8 +62,8 @@ xtrp o1p phi1b o1n vdd sg13_lv_pmos w=12u l=0.13u $ pmos half of the gate
 * output stage
 xdrp outp o1p vss vss sg13_lv_nmos w=110u l=1u ng=44 $ 44 driver fingers, gm2 for the second pole under the differential capacitor
 xdrn outn o1n vss vss sg13_lv_nmos w=110u l=1u ng=44 $ matches xdrp
-xlop outp vctrl vdd vdd sg13_lv_pmos w=198u l=1u ng=44 $ 44 fingers of xrefp, sources the differential capacitor in a full-scale flip
-xlon outn vctrl vdd vdd sg13_lv_pmos w=198u l=1u ng=44 $ matches xlop
+xlop outp vbcm vdd vdd sg13_lv_pmos w=198u l=1u ng=44 $ 44 fingers of xrefp at vbcm, sources the differential capacitor in a full-scale flip
+xlon outn vbcm vdd vdd sg13_lv_pmos w=198u l=1u ng=44 $ matches xlop
 
 * miller compensation
 xrzp outp zp vss rppd w=1u l=2.1u $ about 610 ohm; larger puts a slow doublet into the settling
@@ -75,11 +77,13 @@ xcdp outp outn cap_cmim w=28.87u l=28.87u mm_ok=1 $ 1.25 pF, with xcdn 5 pF per 
 xcdn outn outp cap_cmim w=28.87u l=28.87u mm_ok=1 $ matches xcdp
 
 * sc cmfb
-* the control node drives only the output pmos loads; on the tail or the first-stage
-* loads the same control would be positive feedback.
-* Sense and refresh capacitors are each 0.17 of one side's load gate capacitance with its Miller part
-* (xlop, 44 fingers, about 2.9 pF at tt), so (cs + cr) / (cs + cr + gates) is about 0.26 in hold.
-* Scale all four with the load fingers; each pF added per side is also differential output load.
+* The control node is the reference gate of the first-stage common-mode loop: a higher output
+* common mode raises o1p and o1n, and the drivers pull the outputs back down. Through the output
+* loads the same control reached about 11 dB and a 6 MHz crossover (loop bench); through the
+* drivers it reaches about 23 dB and 16 to 22 MHz over the three corners.
+* In hold (cs + cr) / (cs + cr + xcvc + xcmr gate) is about 0.57. Each pF of cs or cr per side is
+* also differential output load.
+xcvc vctrl vss cap_cmim w=25.82u l=25.82u mm_ok=1 $ 1 pF, sets the loop's crossover for 64 deg at ff_hot (none: 31 MHz and 56 deg in the first-stage loop)
 xcsp sensep vctrl cap_cmim w=18.26u l=18.26u mm_ok=1 $ 500 fF sense
 xcsn sensen vctrl cap_cmim w=18.26u l=18.26u mm_ok=1 $ 500 fF sense
 xcrp rtp rbp cap_cmim w=18.26u l=18.26u mm_ok=1 $ 500 fF refresh, equal to sense
@@ -87,13 +91,13 @@ xcrn rtn rbn cap_cmim w=18.26u l=18.26u mm_ok=1 $ 500 fF refresh, equal to sense
 
 * refresh switches, transmission gates at clock levels
 * The hold-phase pair must bring cr to the sense voltage well within the hold at ss_cold, where
-* vctrl sits near 0.5 V and both halves are weak; at 1u/2u on 250 fF it did not, and the charge
+* vctrl sits near 0.42 V and both halves are weak; at 1u/2u on 250 fF it did not, and the charge
 * point of the sense capacitors followed every disturbance. 4u/8u keeps a time constant of a few
 * ns on 500 fF.
-xs1np rtp phi1 vcm vss sg13_lv_nmos w=4u l=0.13u $ refreshes cr from vcm and vbcm at ss_cold
+xs1np rtp phi1 vcm vss sg13_lv_nmos w=4u l=0.13u $ refreshes cr from vcm and vref at ss_cold
 xs1pp rtp phi1b vcm vdd sg13_lv_pmos w=8u l=0.13u $ pmos half
-xs2np rbp phi1 vbcm vss sg13_lv_nmos w=4u l=0.13u $ matches xs1np
-xs2pp rbp phi1b vbcm vdd sg13_lv_pmos w=8u l=0.13u $ pmos half
+xs2np rbp phi1 vref vss sg13_lv_nmos w=4u l=0.13u $ matches xs1np
+xs2pp rbp phi1b vref vdd sg13_lv_pmos w=8u l=0.13u $ pmos half
 xs3np rtp phi2 sensep vss sg13_lv_nmos w=4u l=0.13u $ cr onto the output in hold
 xs3pp rtp phi2b sensep vdd sg13_lv_pmos w=8u l=0.13u $ pmos half
 xs4np rbp phi2 vctrl vss sg13_lv_nmos w=4u l=0.13u $ cr onto vctrl in hold
@@ -101,8 +105,8 @@ xs4pp rbp phi2b vctrl vdd sg13_lv_pmos w=8u l=0.13u $ pmos half
 
 xs1nn rtn phi1 vcm vss sg13_lv_nmos w=4u l=0.13u $ matches xs1np
 xs1pn rtn phi1b vcm vdd sg13_lv_pmos w=8u l=0.13u $ pmos half
-xs2nn rbn phi1 vbcm vss sg13_lv_nmos w=4u l=0.13u $ matches xs1np
-xs2pn rbn phi1b vbcm vdd sg13_lv_pmos w=8u l=0.13u $ pmos half
+xs2nn rbn phi1 vref vss sg13_lv_nmos w=4u l=0.13u $ matches xs1np
+xs2pn rbn phi1b vref vdd sg13_lv_pmos w=8u l=0.13u $ pmos half
 xs3nn rtn phi2 sensen vss sg13_lv_nmos w=4u l=0.13u $ matches xs3np
 xs3pn rtn phi2b sensen vdd sg13_lv_pmos w=8u l=0.13u $ pmos half
 xs4nn rbn phi2 vctrl vss sg13_lv_nmos w=4u l=0.13u $ matches xs4np

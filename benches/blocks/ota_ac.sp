@@ -63,12 +63,12 @@ xwtn topn 0 cparasitic c=150f
 * dc servos, bench only
 * top plates and the cmfb control node touch only capacitors in hold, so their dc is
 * set here through 1e15 h, which leaves every frequency of the sweep untouched.
-* the control node takes the sc-cmfb steady state vctrl = vbcm + vocm - vcm.
+* the control node takes the sc-cmfb steady state vctrl = vref + vocm - vcm.
 etopp etopp 0 vol='v(vcmi) + (v(outp) - v(outn) - vd)/2'
 etopn etopn 0 vol='v(vcmi) - (v(outp) - v(outn) - vd)/2'
 ltopp topp etopp 1e15
 ltopn topn etopn 1e15
-ectrl ectrl 0 vol='v(vbcm) + (v(outp) + v(outn))/2 - v(vcm)'
+ectrl ectrl 0 vol='v(xota.vref) + (v(outp) + v(outn))/2 - v(vcm)'
 lctrl xota.vctrl ectrl 1e15
 
 .control

@@ -64,7 +64,7 @@ etopp etopp 0 vol='v(vcmi) + (v(outp) - v(outn) - vd)/2'
 etopn etopn 0 vol='v(vcmi) - (v(outp) - v(outn) - vd)/2'
 ltopp topp etopp 1e15
 ltopn topn etopn 1e15
-ectrl ectrl 0 vol='v(vbcm) + (v(outp) + v(outn))/2 - v(vcm)'
+ectrl ectrl 0 vol='v(xota.vref) + (v(outp) + v(outn))/2 - v(vcm)'
 lctrl xota.vctrl ectrl 1e15
 
 .control
