@@ -462,3 +462,70 @@ which spans about 20 mV at ss_cold, and the 3 mV rms of static offset. The dip c
 second stage, which sinks current faster than its loads source it while the outputs slew apart, and
 only a faster common-mode loop or a second stage that sources as much as it sinks (class AB)
 shrinks it.
+
+## Output common mode through the first-stage loop
+
+Two more attempts followed on the redesigned second stage. Runs are the sfdr bench with the
+extracted pair (`signoff sim signoff/trackhold.toml sfdr`, one corner, without mismatch unless the
+8 fixed seeds are named) and the loop bench, on 2026-12-25.
+
+The end-of-hold common mode of the third attempt is not a per-hold residue. Over the 64 holds of
+the sfdr bench it follows the envelope of the held amplitude with a lag of a few clock periods: at
+ss_cold it sits near −7 mV where the held values reach ±0.5 V and near +8 mV where they pass
+through zero, and at tt it spans +3.5 to +10.2 mV. Internal nodes saved at ss_cold show why. Even at
+small held values the common mode drops by about 15 mV at the flip and is still rising at the end
+of the hold, and the SC-CMFB equilibrium is set at that instant, so the charge on the sense
+capacitors integrates the recovery over several periods. The loop bench read that loop at about
+11 dB with a 6 MHz crossover. By analysis (not simulated apart), a current that the CMFB adds at
+the loads is mostly answered by the drivers: the outputs' move reaches the drivers' gates through
+the Miller capacitors, and the first-stage loop brings that node back to vref only slowly, so the
+load control sees a low common-mode impedance at the outputs.
+
+| attempt | ss_cold, nominal, end of hold | ss_cold, worst of 8 seeds | tt, nominal |
+|---|---|---|---|
+| 3. (kept until now) xrefn 16 % wide | −10.4 to +9.5 mV | 22.1 mV | +3.5 to +10.2 mV |
+| 4. class-AB half of the loads | −44.6 to +14.0 mV | not run | −1.7 to +13.1 mV |
+| 5. CMFB on the first-stage loop's reference | −1.0 to +1.6 mV | 7.4 mV | +1.4 to +1.9 mV |
+
+- Attempt 4: 22 of the 44 load fingers per side took their gates from the drivers' gates through
+  2 pF level shifts, reset to the CMFB control in track. With the reset to vbcm instead, a
+  load-to-replica current error would have to be made up by half the fingers, doubling the static
+  offset. The common mode followed the held amplitude more, not less: at the start of every
+  track the level shifts carried the change of the first-stage outputs between hold and track
+  into the control node, 2 pF against its 0.5 pF sense capacitors. At ss_cold the first holds
+  after start-up also ended 45 mV low. Not kept. (The reset to vbcm was started and stopped before
+  its runs ended; the doubling is analysis.)
+- Attempt 5: the SC-CMFB control drives the gate of xcmr, the reference side of the first-stage
+  common-mode loop, instead of the output loads, and the refresh capacitors are charged to
+  vcm − vref. The loads sit on vbcm like their replica. A higher output common mode now raises the
+  first-stage outputs and the drivers pull the outputs down, so the output common mode is held
+  through the drivers' gm and the Miller capacitors, as the differential mode is. Without more,
+  the loop bench read pm_cm 39.7° and pm_cm1 34.8° at ff_hot (crossover 26.8 MHz, 26.9 dB). The
+  mirror master's pole, its gm against the gates of the first-stage loads, sat under that
+  crossover. Three times the current in the loop's branch (xcmt 60 µA, its pair and the stacks
+  three times wider) gave 65.1° and 56.4° at ff_hot (31.4 MHz); 2 pF on the control node alone
+  gave 57.4° and 46.4°; both together 80.4° and 70.3° at 16.5 MHz. Kept: the three-times branch
+  and 1 pF, 74.0° and 64.5° at ff_hot.
+
+| loop bench, attempt 5 | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| CM loop gain, crossover | 23.4 dB, 19.2 MHz | 22.9 dB, 16.1 MHz | 23.2 dB, 21.9 MHz |
+| pm_cm, pm_cm1 | 78.3°, 70.5° | 77.3°, 71.5° | 74.0°, 64.5° |
+| pm_dm | 67.0° | 69.5° | 62.2° |
+
+- With the driver replica 16 % wide the common mode ended 2.7 mV high at ss_cold (nominal), and the
+  8 seeds read 2.3 to 7.7 mV. At 10 % it ended up to 4.1 mV low at the three corners, so xrefn is
+  13 % wide, which centres the nominal over the corners: +1.4 to +1.9 mV at tt, −1.0 to +1.6 mV
+  at ss_cold, −0.6 to −0.2 mV at ff_hot. The 8 seeds at ss_cold then read 1.5 to 7.4 mV, with the
+  seeds' means 2.8 mV rms about the nominal and each seed spanning about 2.7 mV over the holds.
+  The cm_point bench puts the static common mode at ss_cold 2.0 mV high, with the first-stage
+  outputs 2.0 mV under the control node.
+- What it cost: 40 µA more in the loop's branch (power 1.49 mW at tt, function bench), and SFDR at
+  tt fell from 87.9 to 84.1 dB (HD3 from −87.9 to −84.1 dBc), 74.9 to 73.6 dB at ss_cold, while
+  ff_hot rose from 95.8 to 98.5 dB. The vcmi ripple that the model finds behind HD3 is unchanged
+  (0.98 and 0.76 mV peak to peak at the end of hold at tt, internal nodes saved), while the output
+  common mode's spread over the holds fell from 6.7 to 0.5 mV and that of the amplifier's input
+  common mode from 7.3 to 2.4 mV. Which of these moved HD3 was not isolated. The model, whose
+  parameters did not move, reads 85.7 dB at tt, 1.6 dB above the transistors.
+- Noise at ff_hot and 85 °C read 139.8 µV (hold 126.3 µV), as before. The other rows are read
+  from the CI run that the datasheet names.
