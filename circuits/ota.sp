@@ -44,8 +44,8 @@ xcmf2b cmf2 cm1o vss vss sg13_lv_nmos w=24.9u l=1u ng=3 $ series half
 * driver reference
 * 2 x 2 series-parallel stacks of one finger each, four times the area at the finger's current,
 * because their offsets against the loads and drivers reach the output common mode one to one.
-* The extra 3 % on xrefn moves the output common mode up by about 2.4 mV, which centres it over
-* the three corners (without it it ends 1 to 4 mV low).
+* The extra 3 % on xrefn moves the output common mode up by 2.3 to 3.4 mV, which centres it over
+* the three corners (without it it ends up to 4 mV low).
 xrefp1a refp1 vbcm vdd vdd sg13_lv_pmos w=4.5u l=1u $ one load finger, 10 uA at vbcm
 xrefp1b vref vbcm refp1 vdd sg13_lv_pmos w=4.5u l=1u $ series half
 xrefp2a refp2 vbcm vdd vdd sg13_lv_pmos w=4.5u l=1u $ second stack
@@ -81,8 +81,8 @@ xcdn outn outp cap_cmim w=28.87u l=28.87u mm_ok=1 $ matches xcdp
 * common mode raises o1p and o1n, and the drivers pull the outputs back down. Through the output
 * loads the same control reached about 11 dB and a 6 MHz crossover (loop bench); through the
 * drivers it reaches about 23 dB and 16 to 22 MHz over the three corners.
-* In hold (cs + cr) / (cs + cr + xcvc + xcmr gate) is about 0.57. Each pF of cs or cr per side is
-* also differential output load.
+* In hold (cs + cr) / (cs + cr + xcvc + xcmr gate) is about 0.6, with the xcmr gate estimated at
+* 0.5 pF. Each pF of cs or cr per side is also differential output load.
 xcvc vctrl vss cap_cmim w=25.82u l=25.82u mm_ok=1 $ 1 pF, sets the loop's crossover for 64 deg at ff_hot (none: 31 MHz and 56 deg in the first-stage loop)
 xcsp sensep vctrl cap_cmim w=18.26u l=18.26u mm_ok=1 $ 500 fF sense
 xcsn sensen vctrl cap_cmim w=18.26u l=18.26u mm_ok=1 $ 500 fF sense

@@ -92,9 +92,11 @@ taken and the test or run of this project that covers it. Where no test covers a
        a 2 % current mismatch moves the driver gates by about 0.16 V and the second-stage current by
        more than its standing value.
      - serious
-     - The SC-CMFB drives only the second-stage PMOS loads. A local loop, a small PMOS differential
-       pair, holds the first-stage outputs at the gate voltage of a driver replica (vref) by driving
-       the first-stage NMOS loads.
+     - A local loop, a small PMOS differential pair, holds the first-stage outputs at its reference
+       gate by driving the first-stage NMOS loads. The first cut put the SC-CMFB on the second-stage
+       PMOS loads and the reference gate on a driver replica (vref). Since D4's change the SC-CMFB
+       drives that reference gate, with the refresh capacitors at vcm − vref, so its sign is right
+       through the local loop and the drivers, and the output loads sit on vbcm.
      - Row pm_cm1 (loop.pm_cm1_deg, the local loop opened at the amplifier's cm1 pins) at every
        corner, read as a loop whose opened circuit has one right-half-plane pole (Design notes,
        "Whole circuit and benches"); row vocm_mismatch (sfdr.vocm_err_mv) in the fixed-seed
@@ -129,11 +131,12 @@ taken and the test or run of this project that covers it. Where no test covers a
      - The flip-around gates at 173 Ω, 2.5 pF across the outputs with twice the second-stage
        current (44 fingers), Cc 4.25 pF and Rz 610 Ω. The first-stage loads stay near n_f = 2.3,
        because n_f ≤ 1.5 does not fit under the first-stage outputs at ff_hot (design notes). No
-       class-AB stage was needed: 1.44 mW at tt.
+       class-AB stage was needed for the noise: 1.44 mW at tt then, 1.49 mW since the common-mode
+       change of D4.
      - Row noise at every corner, whose bench prints the hold-phase noise by source group and fails
        unless the groups add up to the total within 10 %; rows power and pm_dm. The ``.ci/run`` of
-       commit 90cc485 (2026-12-25, extracted pair) reads 127.7, 120.4 and 139.0 µV at tt, ss_cold
-       and ff_hot, 1.41 mW at tt and 62.2° at ff_hot.
+       commit 9dc0334 (2026-12-25, extracted pair) reads 128.4, 121.0 and 139.8 µV at tt, ss_cold
+       and ff_hot, 1.49 mW at tt and 62.2° at ff_hot.
    * - D2
      - Extracted devices are renumbered, so an exemption held by instance name matches nothing, and
        the sampling switches' 2 V gate-bulk in track fails the stress rows at every corner.
@@ -153,28 +156,31 @@ taken and the test or run of this project that covers it. Where no test covers a
        which stays schematic, and removes most of the boost.
      - Fault nwell_on_vdd (tests/faults/nwell_layout.patch, caught by LVS of swpair); fault
        clamp_phase (tests/faults/clamp_phase.patch, caught by the boost row: 0.21 VDD at ss_cold).
-       Its second entry, on the model's row model_sfdr, reads 37.7 dB under the patch (model bench
-       at tt on a patched copy, 2026-12-25), and CI's fault run of that entry fails model_sfdr
-       (``.ci/run`` of commit 90cc485).
+       Its second entry, on the model's row model_sfdr, reads 38.9 dB under the patch in CI's
+       fault run, which fails model_sfdr (``.ci/run`` of commit 9dc0334).
    * - D4
      - Capacitance added to ground for noise also loads the CMFB loop and lowers its crossover, so
        the 16 mV common-mode error at ss_cold grows to about 31 mV.
      - moderate
      - The capacitance that the noise needs goes across the outputs (xcdp and xcdn, 2 × 1.25 pF with
-       opposite plates), and the sense and refresh capacitors grow with the load fingers.
-     - Rows vocm at every corner, vocm_mismatch at tt and vocm_mismatch_ss_cold, 8 seeds each. The
-       ``.ci/run`` of commit 90cc485 reads 11.4, 10.0 and 8.8 mV, 16.4 mV worst at tt and 22.1 mV
-       worst at ss_cold, which misses the row and stands on the pending list (datasheet, Output
-       common mode).
+       opposite plates). The loop still reached only about 11 dB and 6 MHz through the output loads,
+       so the CMFB now drives the reference gate of the first-stage common-mode loop and holds the
+       output common mode through the drivers (about 23 dB, 16 to 22 MHz).
+     - Rows vocm at every corner, vocm_mismatch at tt and vocm_mismatch_ss_cold, 8 seeds each, and
+       pm_cm and pm_cm1. The ``.ci/run`` of commit 9dc0334 reads 2.0, 1.3 and 0.4 mV, 5.2 mV worst
+       at tt and 7.4 mV worst at ss_cold (datasheet, Output common mode); pm_cm 74.0° and pm_cm1
+       64.5° at ff_hot.
    * - D5
-     - The refresh capacitors hold the sense capacitors at vcm − vbcm, so replica offsets reach the
-       output one to one (about 3.3 mV rms), leaving little of a 10 mV target.
+     - The refresh capacitors hold the sense capacitors at vcm − vbcm (since D4's change, vcm − vref),
+       so replica offsets reach the output one to one (about 3.3 mV rms), leaving little of a 10 mV
+       target.
      - moderate
      - The vbcm and driver replicas and the first-stage mirror master are 2 × 2 series-parallel
        stacks of one finger, four times the area at the finger's current. The offset estimate falls
        from 4.9 to 3.0 mV rms at ss_cold (design notes).
-     - Rows vocm_mismatch (tt) and vocm_mismatch_ss_cold, 8 seeds each, in the same run as D4. The
-       row at ss_cold is missed by one seed and is pending.
+     - Rows vocm_mismatch (tt) and vocm_mismatch_ss_cold, 8 seeds each, in the same run as D4: 5.2
+       and 7.4 mV worst. At ss_cold the seeds' means lie 2.8 mV rms about the nominal (sfdr bench
+       with 8 seeds on the same circuit, 2026-12-25).
    * - D6
      - Five Cb units per side cannot share the array's centre with p and n alternating.
      - moderate

@@ -25,7 +25,7 @@ on the kit's PCells in `layout/`, and every whole-circuit bench simulates its ex
 | swpair | circuits/swpair.sp, layout/swpair.py | the drawn core: both gate-boosted sampling NMOS, Cs = 12 × 250 fF and Cb = 6 × 250 fF per side in one common-centroid array with a dummy ring, the Cb charging and series PMOS with their n-wells on Cb's top plate, the discharge cascodes |
 | swtiming | circuits/swtiming.sp | the boost sequencing chain, the clock-level transmission gates that lift Cb's bottom plate and drive the series PMOS gate, the bottom-plate clamps |
 | holdsw | circuits/holdsw.sp | top-plate switches to vcmi on phi1e, flip-around transmission gates on phi2 (PMOS well switched to the output in hold), output short on phi1 |
-| ota | circuits/ota.sp | PMOS-input telescopic first stage with a local common-mode loop, NMOS-driver second stage, RC Miller compensation, 2.5 pF across the outputs, SC-CMFB on the second-stage PMOS loads |
+| ota | circuits/ota.sp | PMOS-input telescopic first stage with a local common-mode loop, NMOS-driver second stage, RC Miller compensation, 2.5 pF across the outputs, SC-CMFB on the reference of the first-stage common-mode loop, output loads on vbcm |
 | model | model/trackhold.sv, measure/model.py | real-number SystemVerilog model in Icarus, its parameters taken from block simulations at the corner it runs |
 | bias | circuits/bias.sp | beta multiplier on rsil with its start-up device, mirrors, vbcm and the vcmi replica with its decoupling capacitor |
 | clkgen | circuits/clkgen.sp | NAND-latch non-overlap generator with poly-MIM RC delays, the early phase phi1e, complements and drivers |
@@ -33,7 +33,7 @@ on the kit's PCells in `layout/`, and every whole-circuit bench simulates its ex
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 90cc485 with an
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 9dc0334 with an
 empty HOME, on 2026-12-25, which ran `signoff run` on both configurations. The whole-circuit rows
 simulate the extracted switch pair with the other blocks as schematics ("extracted pair"); the
 pair's own row simulates its extraction with the schematic swtiming. The model's rows come from the
@@ -44,28 +44,28 @@ specification defines it.
 
 | row | limit | tt | worst corner | source | status |
 |---|---|---|---|---|---|
-| function_typ and function (held output minus sampled input) | ≤ 10 mV | 1.14 mV | 1.61 mV, ss_cold | extracted pair | met |
-| sfdr (fin = 31/64 · fs, 64 samples) | ≥ 66 dB | 87.9 dB | 74.9 dB, ss_cold | extracted pair | met |
-| sfdr_mismatch (8 fixed seeds at tt) | ≥ 66 dB | 81.5 dB worst | | extracted pair | met |
-| sfdr_stretch (tt) | ≥ 72 dB | 87.9 dB | | extracted pair | met |
-| settle (0.1 %, 1 V step) | ≤ 40 ns | 19.8 ns | 30.5 ns, ss_cold | extracted pair | met |
-| pm_dm | ≥ 60° | 66.6° | 62.2°, ff_hot | extracted pair | met |
-| pm_cm | ≥ 60° | 99.4° | 96.1°, ss_cold | extracted pair | met |
+| function_typ and function (held output minus sampled input) | ≤ 10 mV | 1.16 mV | 1.61 mV, ss_cold | extracted pair | met |
+| sfdr (fin = 31/64 · fs, 64 samples) | ≥ 66 dB | 84.1 dB | 73.6 dB, ss_cold | extracted pair | met |
+| sfdr_mismatch (8 fixed seeds at tt) | ≥ 66 dB | 82.0 dB worst | | extracted pair | met |
+| sfdr_stretch (tt) | ≥ 72 dB | 84.1 dB | | extracted pair | met |
+| settle (0.1 %, 1 V step) | ≤ 40 ns | 20.9 ns | 29.0 ns, ss_cold | extracted pair | met |
+| pm_dm | ≥ 60° | 67.0° | 62.2°, ff_hot | extracted pair | met |
+| pm_cm | ≥ 60° | 78.3° | 74.0°, ff_hot | extracted pair | met |
 | startup (bias to 90 %) | ≤ 10 µs | 0.036 µs | 0.050 µs, ss_cold | schematic (bias alone) | met |
-| noise at 85 °C (estimate) | ≤ 150 µVrms | 127.7 µVrms | 139.0 µVrms, ff_hot | extracted pair | met |
-| vocm | ≤ 20 mV | 11.4 mV | 11.4 mV, tt | extracted pair | met |
-| stress (function bench) | ≤ 1.37 V | 1.246 V | 1.362 V, ff_hot | extracted pair | met |
-| stress_step | ≤ 1.37 V | 1.244 V | 1.362 V, ff_hot | extracted pair | met |
-| power (tt) | ≤ 2.2 mW | 1.41 mW | | extracted pair | met |
+| noise at 85 °C (estimate) | ≤ 150 µVrms | 128.4 µVrms | 139.8 µVrms, ff_hot | extracted pair | met |
+| vocm | ≤ 20 mV | 2.0 mV | 2.0 mV, tt | extracted pair | met |
+| stress (function bench) | ≤ 1.37 V | 1.299 V | 1.361 V, ff_hot | extracted pair | met |
+| stress_step | ≤ 1.37 V | 1.299 V | 1.360 V, ff_hot | extracted pair | met |
+| power (tt) | ≤ 2.2 mW | 1.49 mW | | extracted pair | met |
 | model_sfdr (64 samples, no noise) | ≥ 66 dB | 85.7 dB | | model | met |
-| goal model_sfdr_gap_db (model against sfdr_typ) | ≤ 3 dB | 2.2 dB | | model and extracted pair | met |
-| model_sndr (4096 samples with noise, stretch) | | 69.4 dB | | model | printed |
+| goal model_sfdr_gap_db (model against sfdr_typ) | ≤ 3 dB | 1.6 dB | | model and extracted pair | met |
+| model_sndr (4096 samples with noise, stretch) | | 69.3 dB | | model | printed |
 | project row junction (forward junction bias) | ≤ 0.3 V | 0.127 V | 0.129 V, ff_hot | extracted pair | met |
 | project row junction_step | ≤ 0.3 V | 0.127 V | 0.128 V, ff_hot | extracted pair | met |
 | project row swpair_junction (switch pair alone) | ≤ 0.3 V | 0.128 V | 0.130 V, ff_hot | extracted pair | met |
-| project row pm_cm1 (first-stage CM loop) | ≥ 60° | 70.6° | 66.6°, ff_hot | extracted pair | met |
-| project row vocm_mismatch (8 seeds at tt) | ≤ 20 mV | 16.4 mV worst | | extracted pair | met |
-| project row vocm_mismatch_ss_cold (8 seeds at ss_cold) | ≤ 20 mV | | 22.1 mV worst | extracted pair | **missed**, pending |
+| project row pm_cm1 (first-stage CM loop) | ≥ 60° | 70.5° | 64.5°, ff_hot | extracted pair | met |
+| project row vocm_mismatch (8 seeds at tt) | ≤ 20 mV | 5.2 mV worst | | extracted pair | met |
+| project row vocm_mismatch_ss_cold (8 seeds at ss_cold) | ≤ 20 mV | | 7.4 mV worst | extracted pair | met |
 | planted faults startup_miswire (start-up) and clamp_phase (model_sfdr) | caught | caught | | schematic bias, model | met |
 | drawn pair: DRC and LVS | zero errors, match | no violation, 44 devices and 14 ports match | | layout | met |
 | drawn pair: row boost (lowest boosted Vgs in track, share of VDD) | ≥ 0.85 | 0.962 | 0.961, ff_hot | extracted pair | met |
@@ -74,12 +74,7 @@ Figures at every corner, the hold-phase noise by source group, the output common
 10 mV budget, the model, the crossings of the specified ranges, the drawn cell, the main curves and
 what was changed for this process are in the Datasheet, in the doc folder.
 
-One row is not met, and it is listed with its best figure and reason in `signoff/pending`, which CI
-prints:
-
-| key | what is open |
-|---|---|
-| trackhold:spec:vocm_mismatch_ss_cold | 22.1 mV in the worst of 8 seeds at ss_cold, limit 20; the class-A second stage lets the common mode dip while the outputs slew, and the CMFB loop (crossover 5.6 to 7.4 MHz) leaves a residue of about 20 mV span at ss_cold, plus about 3 mV rms of replica offset |
+Every row is met, and `signoff/pending`, which CI prints, holds no row.
 
 The project needs the `signoff` command (installed on the build machine; `signoff help`), ngspice
 with the IHP SG13G2 kit under `$PDK_ROOT`, Magic and Netgen, KLayout's Python module, Icarus Verilog
@@ -107,9 +102,8 @@ kit's main and maximal decks, which contain both rules, and the layout keeps sub
     make plots                        # the datasheet's curves, from the last signoff run
 
 `.ci/run` installs what it uses (Icarus too, when it is missing), prints `signoff/pending` and runs
-`make test`. On a clean clone of commit 90cc485 with an empty HOME it took 17 min 2 s of wall time
-on 8 cores (2026-12-25) and ended SIGNOFF PASS for swpair and SIGNOFF OPEN for trackhold: the row
-vocm_mismatch_ss_cold failed, and it stands on the pending list. That is not a sign-off.
+`make test`. On a clean clone of commit 9dc0334 with an empty HOME it took 15 min 41 s of wall time
+on 8 cores (2026-12-25) and ended SIGNOFF PASS for swpair and SIGNOFF PASS for trackhold.
 
 ## Layout of the project
 

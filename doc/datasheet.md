@@ -9,7 +9,7 @@ simulated with its extracted netlist (capacitance only, from `signoff run`), whi
 (swtiming, holdsw, ota, bias, clkgen) are schematics with estimated wire loads and junction areas.
 Such a figure is marked **extracted pair**. Figures marked **model** come from the real-number
 model, whose parameters the same run takes from block simulations. The figures come from one run of
-`.ci/run` on a clean clone of commit 90cc485 with an empty HOME on 2026-12-25, which ran `signoff
+`.ci/run` on a clean clone of commit 9dc0334 with an empty HOME on 2026-12-25, which ran `signoff
 run` on both configurations, unless a section names another run. signoff's own table labels these
 rows "on the schematic", since not every cell is extracted; its logs name the extracted devices
 (for example the two sampling switches as eight fingers each). Noise is an estimate from `.noise`,
@@ -42,43 +42,43 @@ as the specification defines it, because ngspice has no periodic noise analysis.
 
 ## Figures at every corner
 
-Extracted pair, `.ci/run` of commit 90cc485, 2026-12-25.
+Extracted pair, `.ci/run` of commit 9dc0334, 2026-12-25.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| held output minus sampled input (function) | ≤ 10 mV | 1.14 | 1.61 | 1.01 |
-| SFDR, fin = 31/64 · fs, 64 samples (sfdr) | ≥ 66 dB | 87.9 | 74.9 | 95.8 |
-| SFDR, fixed-seed mismatch, 8 samples at tt (sfdr_mismatch) | ≥ 66 dB | 81.5 worst | | |
-| settling to 0.1 % after a 1 V step (settle) | ≤ 40 ns | 19.8 | 30.5 | 19.7 |
-| phase margin, differential loop (pm_dm) | ≥ 60° | 66.6 | 69.0 | 62.2 |
-| phase margin, CMFB loop (pm_cm) | ≥ 60° | 99.4 | 96.1 | 98.2 |
-| phase margin, first-stage CM loop (pm_cm1) | ≥ 60° | 70.6 | 70.2 | 66.6 |
+| held output minus sampled input (function) | ≤ 10 mV | 1.16 | 1.61 | 1.03 |
+| SFDR, fin = 31/64 · fs, 64 samples (sfdr) | ≥ 66 dB | 84.1 | 73.6 | 98.5 |
+| SFDR, fixed-seed mismatch, 8 samples at tt (sfdr_mismatch) | ≥ 66 dB | 82.0 worst | | |
+| settling to 0.1 % after a 1 V step (settle) | ≤ 40 ns | 20.9 | 29.0 | 21.6 |
+| phase margin, differential loop (pm_dm) | ≥ 60° | 67.0 | 69.5 | 62.2 |
+| phase margin, CMFB loop (pm_cm) | ≥ 60° | 78.3 | 77.3 | 74.0 |
+| phase margin, first-stage CM loop (pm_cm1) | ≥ 60° | 70.5 | 71.5 | 64.5 |
 | bias start-up, to 90 % (startup) | ≤ 10 µs | 0.036 | 0.050 | 0.048 |
-| output noise at 85 °C, estimate (noise) | ≤ 150 µVrms | 127.7 | 120.4 | 139.0 |
-| output common mode, distance from 0.6 V (vocm) | ≤ 20 mV | 11.4 | 10.0 | 8.8 |
-| output common mode, mismatch, 8 samples at tt (vocm_mismatch) | ≤ 20 mV | 16.4 worst | | |
-| output common mode, mismatch, 8 samples at ss_cold (vocm_mismatch_ss_cold) | ≤ 20 mV | | **22.1 worst** | |
-| largest device voltage, function bench (stress) | ≤ 1.37 V | 1.246 | 1.171 | 1.362 |
-| largest device voltage, steps (stress_step) | ≤ 1.37 V | 1.244 | 1.165 | 1.362 |
-| largest forward junction bias (junction) | ≤ 0.3 V | 0.127 | 0.119 | 0.129 |
-| the same under steps (junction_step) | ≤ 0.3 V | 0.127 | 0.117 | 0.128 |
+| output noise at 85 °C, estimate (noise) | ≤ 150 µVrms | 128.4 | 121.0 | 139.8 |
+| output common mode, distance from 0.6 V (vocm) | ≤ 20 mV | 2.0 | 1.3 | 0.4 |
+| output common mode, mismatch, 8 samples at tt (vocm_mismatch) | ≤ 20 mV | 5.2 worst | | |
+| output common mode, mismatch, 8 samples at ss_cold (vocm_mismatch_ss_cold) | ≤ 20 mV | | 7.4 worst | |
+| largest device voltage, function bench (stress) | ≤ 1.37 V | 1.299 | 1.233 | 1.361 |
+| largest device voltage, steps (stress_step) | ≤ 1.37 V | 1.299 | 1.233 | 1.360 |
+| largest forward junction bias (junction) | ≤ 0.3 V | 0.127 | 0.118 | 0.129 |
+| the same under steps (junction_step) | ≤ 0.3 V | 0.127 | 0.118 | 0.128 |
 | the switch pair alone under steps (swpair_junction) | ≤ 0.3 V | 0.128 | 0.118 | 0.130 |
-| power at 10 MS/s (power) | ≤ 2.2 mW | 1.41 | 0.92 | 2.14 |
+| power at 10 MS/s (power) | ≤ 2.2 mW | 1.49 | 0.95 | 2.27 |
 | SFDR of the model, 64 samples, no noise (model_sfdr), **model** | ≥ 66 dB | 85.7 | | |
-| model minus transistors at tt (goal model_sfdr_gap_db), **model** | ≤ 3 dB | 2.2 | | |
-| SNDR of the model, 4096 samples with noise (model_sndr, stretch), **model** | | 69.4 | | |
-| amplifier DC gain, mid-scale / +0.5 V (loop bench) | | 75.3 / 72.4 dB | 76.5 / 72.3 dB | 72.6 / 69.7 dB |
-| loop unity-gain frequency (loop bench) | | 48.0 MHz | 39.8 MHz | 56.5 MHz |
-| CMFB loop, plateau gain and crossover (loop bench) | | 11.4 dB, 6.6 MHz | 11.1 dB, 5.6 MHz | 10.9 dB, 7.4 MHz |
+| model minus transistors at tt (goal model_sfdr_gap_db), **model** | ≤ 3 dB | 1.6 | | |
+| SNDR of the model, 4096 samples with noise (model_sndr, stretch), **model** | | 69.3 | | |
+| amplifier DC gain, mid-scale / +0.5 V (loop bench) | | 75.3 / 72.0 dB | 76.6 / 71.9 dB | 72.6 / 69.4 dB |
+| loop unity-gain frequency (loop bench) | | 48.7 MHz | 40.2 MHz | 56.9 MHz |
+| CMFB loop, plateau gain and crossover (loop bench) | | 23.4 dB, 19.2 MHz | 22.9 dB, 16.1 MHz | 23.2 dB, 21.9 MHz |
 
-Every row is met except vocm_mismatch_ss_cold (bold), where one of the eight seeds ends a hold
-22.1 mV below 0.6 V. That row stands on the pending list (see Output common mode). The stretch row
-(SFDR ≥ 72 dB at tt) reads 87.9 dB. Power at tt and ss_cold is the specification's condition only
-at tt; the other two are given for reference. The largest device voltage at ff_hot is the
-gate-drain voltage of an inverter of the sequencing chain (xc5n in swtiming), 1.362 V. On the
-schematic of the split pair it was the series PMOS's gate-source voltage, 1.3688 V, and the
-extracted wiring of the gate node and Cb's top plate lowers the boost ratio enough to move it below
-the inverter.
+Every row is met. The stretch row (SFDR ≥ 72 dB at tt) reads 84.1 dB. Power is the
+specification's condition only at tt; ss_cold and ff_hot are given for reference. The largest
+device voltage at ff_hot is the gate-drain voltage of an inverter of the sequencing chain (xc5n in
+swtiming), 1.361 V. On the schematic of the split pair it was the series PMOS's gate-source
+voltage, 1.3688 V, and the extracted wiring of the gate node and Cb's top plate lowers the boost
+ratio enough to move it below the inverter. At tt and ss_cold the largest is the gate-drain
+voltage of a hold-phase refresh switch of the CMFB (xs3nn) at the end of the supply ramp, 1.299 V
+at tt.
 
 ## Hold-phase noise
 
@@ -90,14 +90,14 @@ unless the groups add up to the total within 10 %. Extracted pair, the same CI r
 | term | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | sampled (track state, across Cs) | 57.2 | 54.7 | 60.0 |
-| hold state, of which | 114.2 | 107.3 | 125.3 |
-| input pair | 67.1 | 62.4 | 74.9 |
-| first-stage loads | 52.9 | 49.3 | 58.1 |
-| second stage | 55.5 | 52.6 | 60.1 |
-| zero resistors | 44.1 | 41.1 | 47.9 |
-| flip-around gates | 19.6 | 22.3 | 19.6 |
-| the rest | 18.0 | 15.3 | 21.0 |
-| total (noise row, limit 150) | 127.7 | 120.4 | 139.0 |
+| hold state, of which | 115.0 | 107.9 | 126.3 |
+| input pair | 67.5 | 62.6 | 75.3 |
+| first-stage loads | 53.3 | 49.6 | 58.4 |
+| second stage | 56.3 | 53.0 | 61.2 |
+| zero resistors | 44.3 | 41.2 | 48.1 |
+| flip-around gates | 19.6 | 22.3 | 19.5 |
+| the rest | 17.8 | 16.0 | 20.5 |
+| total (noise row, limit 150) | 128.4 | 121.0 | 139.8 |
 
 The first cut read 198.6, 188.2 and 215.5 µV (hold state 190.2 µV at tt). The redesign halved the
 flip-around gates' resistance (173 Ω worst at ss_cold), put 2 × 1.25 pF across the outputs, doubled
@@ -110,24 +110,32 @@ share. The design notes give each step with its figures.
 
 The SC-CMFB sets the output common mode at the end of hold, where the ADC takes it. The plan's
 budget is 10 mV at every corner and in the mismatch run, and the row's limit is 20 mV. The figure
-reached is 11.4 mV at tt, 10.0 mV at ss_cold and 8.8 mV at ff_hot (function bench), 16.4 mV in the
-worst of 8 seeds at tt and 22.1 mV in the worst of 8 seeds at ss_cold (sfdr bench), all from the
-same CI run. The budget is missed everywhere except at ff_hot, and the row at ss_cold in mismatch.
+reached is 2.0 mV at tt, 1.3 mV at ss_cold and 0.4 mV at ff_hot (function bench), 5.2 mV in the
+worst of 8 seeds at tt and 7.4 mV in the worst of 8 seeds at ss_cold (sfdr bench), all from the
+same CI run. The budget is met everywhere.
 
-Two parts make the error. While the outputs slew apart after the flip, the class-A second stage
-sinks current faster than its PMOS loads source it, so the common mode dips by 30 to 44 mV at
-ss_cold about 20 ns into a full-scale hold. The CMFB loop, with about 11 dB of plateau gain and a
-crossover of 5.6 to 7.4 MHz, leaves a residue that depends on the held value and spans about 20 mV
-at ss_cold over the 64 holds of the sfdr bench. The driver replica is 6 % wider than the driver
-finger's clm correction asks, which centres that residue at ss_cold and moves the tt figure up. The
-second part is static: the refresh capacitors hold the sense capacitors at vcm − vbcm, so offsets
-between the replicas and the devices they copy reach the output one to one. The replicas and the
-first-stage mirror master are 2 × 2 stacks of one finger, four times the area, which brings the
-estimate of that offset from 4.9 to 3.0 mV rms at ss_cold. The loop cannot be made much faster
-with this output stage, because the loads' gate capacitance, Miller part included, keeps the share
-of the output common mode that reaches them near 0.26, and the stage's own common-mode
-gain-bandwidth from the load gates is about 16 MHz at ss_cold. A class-AB second stage, which
-sources as much as it sinks, would remove most of the dip.
+The CMFB's control node is the reference gate of the first-stage common-mode loop, and the output
+loads sit on vbcm like their replica. A higher output common mode raises the control, the
+first-stage loop raises the drivers' gates, and the drivers pull the outputs back down, so the
+output common mode is held through the drivers' gm and the Miller capacitors as the differential
+mode is. The loop bench reads 22.9 to 23.4 dB of plateau gain and a crossover of 16.1 MHz at
+ss_cold, 19.2 MHz at tt and 21.9 MHz at ff_hot, with pm_cm at 74.0° or more and the first-stage
+loop's pm_cm1 at 64.5° or more. The plan's crossover above 20 MHz is reached only at ff_hot; a
+higher crossover (31 MHz at ff_hot without the 1 pF on the control node) left pm_cm1 at 56°.
+Over the 64 holds of the sfdr bench the common mode now moves by
+under 3 mV at each corner (sfdr bench at each corner and with the 8 seeds at ss_cold,
+2026-12-25, on the circuit of the CI run). The earlier arrangement, with the control on the output loads, reached
+about 11 dB and 6 MHz, and its end-of-hold error followed the held amplitude over a span of about
+20 mV at ss_cold.
+
+What is left is mostly static. The refresh capacitors hold the sense capacitors at vcm − vref, so
+offsets between the driver replica and the drivers, between the vbcm replica and the loads, and in
+the first-stage loop reach the output about one to one. The replicas and the first-stage mirror
+master are 2 × 2 stacks, four times the area. In the mismatch run at ss_cold the seeds' means lie
+2.8 mV rms about the nominal (sfdr bench at ss_cold with 8 seeds, 2026-12-25, before the CI run,
+same circuit). The driver replica is 13 % wider than one driver finger: 10 % for the drivers'
+channel-length modulation and 3 % that centres the nominal over the three corners. The design
+notes give the attempts and their figures.
 
 ## Behavioural model
 
@@ -157,21 +165,27 @@ little overdrive at vcmi = 0.466 V, read 1.12 Ω more for each mV. The switch's 
 | capacitance behind the switch, Cs | 3.13 pF, 3.03 pF |
 | top-plate switch, against vcmi | 174.4 Ω, 1.12 Ω/mV |
 | vcmi, ripple at full scale | 0.466 V, 1.01 mV |
-| amplifier gain at mid-scale, β | 75.3 dB, 0.867 |
-| loop unity-gain frequency, slew per side | 49.8 MHz, 28.8 V/µs |
-| sampled and hold-state noise (at 27 °C) | 52.3 µV, 107.0 µV |
+| amplifier gain at mid-scale, β | 75.4 dB, 0.867 |
+| loop unity-gain frequency, slew per side | 50.5 MHz, 28.9 V/µs |
+| sampled and hold-state noise (at 27 °C) | 52.3 µV, 108.0 µV |
 
 | figure (model, tt) | value |
 |---|---|
 | sfdr_db, 64 samples at fin = 31/64 · fs, no noise (agreement figure) | 85.7 dB |
 | long_sfdr_db, 4096 samples at fin = 1983/4096 · fs, with noise | 85.8 dB |
-| sndr_db, the same record | 69.4 dB |
-| transistors at tt (sfdr_typ, extracted pair) | 87.9 dB |
+| sndr_db, the same record | 69.3 dB |
+| transistors at tt (sfdr_typ, extracted pair) | 84.1 dB |
 
 The model's noise is at the corner's temperature, 27 °C at tt, so its SNDR is not the noise row's
 85 °C figure. Under the planted swtiming fault, which gates the Cb bottom-plate clamp on the wrong
-phase and removes most of the boost, the switch reads about 950 Ω and the model 37.7 dB (model bench
-at tt on a patched copy, 2026-12-25), and CI's fault run of that entry fails model_sfdr as it must.
+phase and removes most of the boost, the switch reads about 950 Ω and the model 38.9 dB (CI's fault
+run of that entry, which fails model_sfdr as it must).
+
+Since the CMFB moved to the first-stage loop, the transistors read 84.1 dB at tt where they read
+87.9 dB before (CI run of commit 90cc485), while the vcmi ripple stayed near 1 mV and the model's
+parameters did not move. What moved the transistors' HD3 was not isolated (design notes, Output
+common mode through the first-stage loop), so the model does not carry it; it reads 1.6 dB above
+the transistors, where it read 2.2 dB below.
 
 ![model spectrum](img/model.png)
 
@@ -220,8 +234,8 @@ models stay at typical. ss_cold is the locked corner, repeated for comparison.
 | ss_bcs | ss | 1.08 V | −20 °C | bcs |
 | ff_wcs | ff | 1.32 V | 85 °C | wcs |
 
-Every figure in the tables below comes from `make -k -j4 crossings` on commit 6eee363 on
-2026-12-25, whose circuits are those of the CI run (10 minutes on 8 cores). The switch pair is the extracted pair there; the tables of the other blocks are
+Every figure in the tables below comes from `make -k -j6 crossings` on commit 9dc0334 on
+2026-12-25, the commit of the CI run (5 min 2 s on 8 cores). The switch pair is the extracted pair there; the tables of the other blocks are
 schematic. A limit is a row of the locked limits or of the crossings configuration, and a budget
 is from the architecture (Track-and-hold architecture, Blocks and Budgets). Figures outside a
 limit or budget are in bold and described after their table.
@@ -230,7 +244,7 @@ Two rows were missed at a crossing and are mended. At ss_bcs the output common m
 off on the function bench (schematic, before the mend), because the tail of the first-stage
 common-mode loop had dropped into triode. The sense pair of that loop is now wider and shorter at
 the same area (design notes), and the case is kept as the row vocm_ss_bcs of the crossings
-configuration (6.6 mV now). At ff_wcs the largest device voltage on the function bench was
+configuration (1.9 mV now). At ff_wcs the largest device voltage on the function bench was
 1.3724 V with the split pair as a schematic, on the series PMOS's gate-source; with the extracted
 pair it is 1.357 V.
 
@@ -240,17 +254,18 @@ Extracted pair, `signoff sim crossings/trackhold.toml function` and `step`.
 
 | figure | limit or budget | ss_cold | ff_low_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
-| held output minus sampled input (function, held_err_mv) | ≤ 10 mV | 1.61 mV | 1.28 mV | 1.32 mV | 1.10 mV |
-| output common mode (function, vocm_err_mv) | ≤ 20 mV, budget 10 mV | 10.0 mV | 7.0 mV | 6.6 mV | 8.6 mV |
-| power (function, power_mw) | | 0.92 mW | 1.56 mW | 1.27 mW | 1.61 mW |
-| largest device voltage (function, vmax_v) | ≤ 1.37 V | 1.171 V | 1.124 V | 1.168 V | 1.357 V |
-| largest forward junction bias (function, vfwd_v) | ≤ 0.3 V | 0.119 V | 0.116 V | 0.121 V | 0.127 V |
-| settling to 0.1 % (step, settle_ns) | ≤ 40 ns, budget about 27 ns | **30.5 ns** | 23.0 ns | **31.1 ns** | 23.3 ns |
-| largest device voltage (step, vmax_v) | ≤ 1.37 V | 1.165 V | 1.128 V | 1.165 V | 1.357 V |
+| held output minus sampled input (function, held_err_mv) | ≤ 10 mV | 1.61 mV | 1.27 mV | 1.33 mV | 1.12 mV |
+| output common mode (function, vocm_err_mv) | ≤ 20 mV, budget 10 mV | 1.3 mV | 5.5 mV | 1.9 mV | 2.0 mV |
+| power (function, power_mw) | | 0.95 mW | 1.62 mW | 1.31 mW | 1.67 mW |
+| largest device voltage (function, vmax_v) | ≤ 1.37 V | 1.233 V | 1.123 V | 1.258 V | 1.356 V |
+| largest forward junction bias (function, vfwd_v) | ≤ 0.3 V | 0.118 V | 0.117 V | 0.121 V | 0.126 V |
+| settling to 0.1 % (step, settle_ns) | ≤ 40 ns, budget about 27 ns | **29.0 ns** | **27.5 ns** | 21.1 ns | 24.6 ns |
+| largest device voltage (step, vmax_v) | ≤ 1.37 V | 1.233 V | 1.126 V | 1.258 V | 1.356 V |
 
-At ss_cold and ss_bcs settling takes 30.5 and 31.1 ns against the plan's 27 ns budget, within the
-row's 40 ns. The first long hold of the step bench runs while the output common mode is still
-rising from start-up, and the larger Miller capacitors of the noise redesign slow the first stage.
+At ss_cold and ff_low_hot settling takes 29.0 and 27.5 ns against the plan's 27 ns budget, within
+the row's 40 ns. Before the common-mode change the step bench read 30.5, 23.0, 31.1 and 23.3 ns at
+these four corners (commit 6eee363); which part of the loop moved ff_low_hot and ss_bcs was not
+measured.
 
 ### Bias start-up
 
@@ -280,7 +295,7 @@ At the slow corners the Cb bottom plate lags the input by 14 mV, against a budge
 with the schematic). The extraction puts 25 fF from each Cb bottom plate to vss and 41.5 fF between
 the two, which the differential input charges twice, so the transmission gates drive about five
 times the estimated load. The gate then follows the input with a small phase lag, and the SFDR row
-still holds (74.4 dB at ss_cold). At ff_wcs the gate-drain voltage at the start of track is 14 mV
+still holds (73.6 dB at ss_cold, CI run). At ff_wcs the gate-drain voltage at the start of track is 14 mV
 over its budget (1.326 V with the schematic), because the six-unit Cb boosts the gate to about
 0.97 VDD and at ff most of the boost arrives within about 0.2 ns while the plate is still behind the
 input. The device-voltage row holds there with 15 mV to spare.
@@ -301,24 +316,29 @@ Schematic, `signoff sim crossings/trackhold.toml ota_ac` and `ota_tran`.
 
 | figure | limit or budget | ss_cold | ff_low_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
-| DC gain at mid-swing (gain_db) | budget ≥ 72 dB | 76.5 dB | **67.8 dB** | 73.8 dB | 73.1 dB |
-| DC gain at ±0.25 V per side (gain_end_db) | budget ≥ 66 dB | 74.6 dB | **60.8 dB** | 70.6 dB | 72.4 dB |
-| loop unity-gain frequency (ugf_mhz) | budget ≥ 55 MHz | **41.4 MHz** | **48.7 MHz** | 57.2 MHz | **41.6 MHz** |
-| phase margin (pm_deg) | target 65° | 69.9° | 63.0° | 67.3° | 66.5° |
-| slew rate per side, 20 to 80 % (slew_vus) | budget ≥ 50 V/µs | **19.4 V/µs** | **30.4 V/µs** | **28.5 V/µs** | **24.6 V/µs** |
-| settling to 0.1 % (ota_tran, settle_ns) | | 21.8 ns | 19.0 ns | 11.0 ns | 19.0 ns |
-| output common mode (ota_tran, vocm_err_mv) | budget ±10 mV | −4.5 mV | −1.8 mV | 0.8 mV | −1.1 mV |
-| amplifier current (iota_ua) | budget ≤ 1.5 mA | 833 µA | 1377 µA | 1144 µA | 1149 µA |
+| DC gain at mid-swing (gain_db) | budget ≥ 72 dB | 76.6 dB | **67.7 dB** | 73.7 dB | 73.3 dB |
+| DC gain at ±0.25 V per side (gain_end_db) | budget ≥ 66 dB | 74.7 dB | **62.1 dB** | 71.2 dB | 72.5 dB |
+| loop unity-gain frequency (ugf_mhz) | budget ≥ 55 MHz | **41.7 MHz** | **48.8 MHz** | 57.5 MHz | **41.8 MHz** |
+| phase margin (pm_deg) | target 65° | 70.4° | 62.5° | 67.2° | 66.4° |
+| slew rate per side, 20 to 80 % (slew_vus) | budget ≥ 50 V/µs | **16.0 V/µs** | **23.5 V/µs** | **22.1 V/µs** | **21.5 V/µs** |
+| settling to 0.1 % (ota_tran, settle_ns) | | 26.2 ns | 24.0 ns | 17.6 ns | 22.2 ns |
+| output common mode (ota_tran, vocm_err_mv) | budget ±10 mV | −0.1 mV | −4.0 mV | −1.0 mV | 0.1 mV |
+| amplifier current (iota_ua) | budget ≤ 1.5 mA | 817 µA | 1404 µA | 1139 µA | 1173 µA |
 
 The loop's unity-gain frequency falls below the plan's 55 MHz at three crossings, because the
 noise redesign raised Cc to 4.25 pF and put 2.5 pF across the outputs. The plan's figure served
 the settling budget, and the settling row holds at every corner and crossing.
 
+This block bench's slew and settling figures fell with the common-mode change (19.4 V/µs and
+21.8 ns at ss_cold on commit 6eee363, 16.0 V/µs and 26.2 ns now), while the whole circuit's
+settling row at ss_cold went from 30.5 to 29.0 ns. The cause of the block bench's change was not
+measured.
+
 At ff_low_hot the first stage has no headroom left. The input pair sits at the edge of saturation
 (Vds 0.193 V against a Vdsat of 0.194 V), because its drain is held at the Vsg of the PMOS cascode
 (gate on vss) while its source follows vcmi, which falls with the supply. At 0.85 V out the output
 PMOS load has 0.23 V against a Vdsat of 0.25 V. The bcs rsil raises the reference current to
-12.9 µA, which raises every Vdsat. ff_hot reads 72.6 and 69.7 dB on the loop bench (CI run), and
+12.9 µA, which raises every Vdsat. ff_hot reads 72.6 and 69.4 dB on the loop bench (CI run), and
 the sfdr bench reads the figure below at these conditions. The slew figure is under its budget at
 every crossing, because it is taken over 20 to 80 % of a 0.24 V step per side and so includes
 linear settling, and the settling row holds at every corner.
@@ -353,16 +373,17 @@ Schematic, `signoff sim crossings/trackhold.toml clkgen_tran`.
 ### Linearity
 
 Extracted pair, `signoff sim crossings/trackhold.toml sfdr --corner CORNER --samples 0` on commit
-6eee363, 2026-12-25. The sfdr bench is not part of `make crossings`, since it is the longest run.
+9dc0334, 2026-12-25. The sfdr bench is not part of `make crossings`, since it is the longest run.
 
 | figure | limit or budget | ff_low_hot | ss_bcs |
 |---|---|---|---|
-| SFDR, fin = 31/64 · fs, 64 samples (sfdr_db) | ≥ 66 dB | 77.7 dB | 82.2 dB |
-| output common mode (vocm_err_mv) | ≤ 20 mV, budget 10 mV | 4.8 mV | 7.0 mV |
+| SFDR, fin = 31/64 · fs, 64 samples (sfdr_db) | ≥ 66 dB | 82.7 dB | 80.9 dB |
+| output common mode (vocm_err_mv) | ≤ 20 mV, budget 10 mV | 5.3 mV | 1.9 mV |
 
-Before the noise redesign (commit b0def67) the same runs read 81.8 and 82.6 dB. ff_low_hot is
-also where the amplifier's gain at full swing is lowest (60.8 dB, ota_ac above); which mechanism
-sets the lower figure there was not measured.
+Before the noise redesign (commit b0def67) the same runs read 81.8 and 82.6 dB, and before the
+common-mode change (commit 6eee363) 77.7 and 82.2 dB. ff_low_hot is also where the amplifier's
+gain at full swing is lowest (62.1 dB, ota_ac above); which mechanism sets these figures was not
+measured.
 
 ## Curves (tt, extracted pair, the same CI run)
 
@@ -399,12 +420,18 @@ sign in the middle of the hold (step bench), coupled through the off switches.
 - **Amplifier gain.** The NMOS intrinsic gain of sg13_lv is only 25 to 35 at these lengths, so a
   plain two-stage amplifier reached about 55 dB. The first stage is telescopic (PMOS input, PMOS
   cascode with its gate on vss, NMOS cascode) and reaches 72 to 76 dB.
-- **Common-mode loops.** The switched-capacitor CMFB drives only the second-stage PMOS loads, the
-  one place where its sign is right. A small PMOS differential pair holds the first-stage outputs at
-  the gate voltage of a driver replica, so the second-stage current does not follow first-stage
-  mismatch. That pair is wide and short (16u/0.5u each half) for a low Vsg, so its tail
-  keeps its Vdsat at 1.08 V with ss devices and bcs passives, where the first cut's 8u/1u pair left
-  the output common mode 37.9 mV off.
+- **Common-mode loops.** A small PMOS differential pair holds the first-stage outputs at its
+  reference gate by driving the first-stage NMOS loads, and the switched-capacitor CMFB drives
+  that reference gate. On the first-stage loads or the tail directly the CMFB's sign would be
+  wrong. The first cut drove the second-stage PMOS loads instead, where the loop reached only
+  about 11 dB and 6 MHz; by the analysis in the design notes, the drivers answered each correction
+  through the Miller capacitors.
+  Through the reference gate, the output common mode is held through the drivers (about 23 dB and
+  16 to 22 MHz), and the output loads sit on vbcm. The loop's branch runs at 60 µA so that its
+  mirror master's pole stays above that crossover, and 1 pF on the control node sets the crossover
+  for 64.5° of pm_cm1 at ff_hot. The pair is wide and short (48u/0.5u each half) for a low Vsg,
+  so its tail keeps its Vdsat at 1.08 V with ss devices and bcs passives, where the first cut's
+  8u/1u pair left the output common mode 37.9 mV off.
 - **Bias.** The beta multiplier runs on rsil, chosen for its positive temperature coefficient
   (+3100 ppm/K) against the multiplier's current that rises with temperature; the temperature effect
   alone was not measured, only the corners (8.4, 10.8 and 14.0 µA, bias_op block bench). Its NMOS
