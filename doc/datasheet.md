@@ -122,11 +122,10 @@ mode is. The loop bench reads 22.9 to 23.4 dB of plateau gain and a crossover of
 ss_cold, 19.2 MHz at tt and 21.9 MHz at ff_hot, with pm_cm at 74.0° or more and the first-stage
 loop's pm_cm1 at 64.5° or more. The plan's crossover above 20 MHz is reached only at ff_hot; a
 higher crossover (31 MHz at ff_hot without the 1 pF on the control node) left pm_cm1 at 56°.
-Over the 64 holds of the sfdr bench the common mode now moves by
-under 3 mV at each corner (sfdr bench at each corner and with the 8 seeds at ss_cold,
-2026-12-25, on the circuit of the CI run). The earlier arrangement, with the control on the output loads, reached
-about 11 dB and 6 MHz, and its end-of-hold error followed the held amplitude over a span of about
-20 mV at ss_cold.
+Over the 64 holds of the sfdr bench the common mode now moves by under 3 mV at each corner (sfdr
+bench at each corner and with the 8 seeds at ss_cold, 2026-12-25, on the circuit of the CI run).
+The earlier arrangement, with the control on the output loads, reached about 11 dB and 6 MHz,
+and its end-of-hold error followed the held amplitude over a span of about 20 mV at ss_cold.
 
 What is left is mostly static. The refresh capacitors hold the sense capacitors at vcm − vref, so
 offsets between the driver replica and the drivers, between the vbcm replica and the loads, and in

@@ -490,8 +490,8 @@ load control sees a low common-mode impedance at the outputs.
 - Attempt 4: 22 of the 44 load fingers per side took their gates from the drivers' gates through
   2 pF level shifts, reset to the CMFB control in track. With the reset to vbcm instead, a
   load-to-replica current error would have to be made up by half the fingers, doubling the static
-  offset. The common mode followed the held amplitude more, not less: at the start of every
-  track the level shifts carried the change of the first-stage outputs between hold and track
+  offset. The common mode followed the held amplitude more, not less. By analysis (not simulated
+  apart), at the start of every track the level shifts carried the change of the first-stage outputs between hold and track
   into the control node, 2 pF against its 0.5 pF sense capacitors. At ss_cold the first holds
   after start-up also ended 45 mV low. Not kept. (The reset to vbcm was started and stopped before
   its runs ended; the doubling is analysis.)
