@@ -4,8 +4,8 @@ BENCH ?= sfdr
 SAMPLES ?= 0
 NOISE_RUN ?= tt_temp_85
 PYTHON_EXE ?= python3
-CROSSINGS := ss_cold ff_low_hot ss_bcs ff_wcs
-CROSSING_BENCHES := function swpair_track swpair_step holdsw_ron ota_ac ota_tran bias_op clkgen_tran startup step
+CROSSINGS := ff_low_hot ss_bcs ff_wcs ss_high_hot
+CROSSING_BENCHES := function loop swpair_track swpair_step holdsw_ron ota_ac ota_tran bias_op clkgen_tran startup step
 
 .PHONY: all deps bench model layout plots crossings unit test clean
 
