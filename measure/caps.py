@@ -59,6 +59,12 @@ def unit_values(devices, values):
     return groups
 
 
+def spread_pct(farads):
+    """Largest minus smallest unit, as a share of the mean, in %."""
+    mean = sum(farads) / len(farads)
+    return 100 * (max(farads) - min(farads)) / mean
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.parse_args(argv)
@@ -70,7 +76,7 @@ def main(argv=None):
         mean = sum(farads) / len(farads)
         figure(f"{name}_units", len(farads))
         figure(f"{name}_mean_ff", mean * 1e15)
-        figure(f"{name}_spread_pct", 100 * (max(farads) - min(farads)) / mean)
+        figure(f"{name}_spread_pct", spread_pct(farads))
         first_path, first_value = sorted(units)[0]
         print(f"caps: {name} first unit {first_path} {first_value * 1e15:.4f} fF", file=sys.stderr)
 

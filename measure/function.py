@@ -26,6 +26,11 @@ def average_power(time, current, clock, vdd, periods=POWER_PERIODS):
     return power
 
 
+def held_error_mv(sampled, held):
+    """Largest distance of a held output from its sampled input, in mV."""
+    return 1e3 * np.max(np.abs(held - sampled))
+
+
 def vocm_error_mv(waves, instants):
     """Largest distance of the output common mode from VCM at the given instants, in mV."""
     common = np.interp(instants, waves["time"], (waves["v(outp)"] + waves["v(outn)"]) / 2)
@@ -39,7 +44,7 @@ def measure(waves, vdd, after):
     sampled, held, instants = held_samples(
         time, waves["v(xdut.phi1e)"], waves["v(xdut.phi2)"], input_diff, output_diff, vdd, after)
     return {
-        "held_err_mv": 1e3 * np.max(np.abs(held - sampled)),
+        "held_err_mv": held_error_mv(sampled, held),
         "vocm_err_mv": vocm_error_mv(waves, instants),
         "power_mw": 1e3 * average_power(time, waves["i(vdd)"], waves["v(clk)"], vdd),
         "samples": sampled.size,

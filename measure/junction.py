@@ -18,7 +18,7 @@ def main(argv=None):
     deck = read_deck(os.path.join(folder, "run.sp"))
     stress.switch_report(deck, name="junction")
     forward = stress.junction_report(deck.devices, waves, args.after, name="junction")
-    figure("vfwd_v", max(forward, 0.0))
+    figure("vfwd_v", stress.forward_figure(forward))
 
 
 if __name__ == "__main__":

@@ -136,6 +136,21 @@ def plateau_gain_db(frequency, loop_gain, at=CM_PLATEAU_HZ):
     return 20 * np.log10(np.abs(loop_gain[np.argmin(np.abs(np.log(frequency / at)))]))
 
 
+def worst_of_states(results):
+    """Row figures from lists of one value per state: the lowest margins, unity-gain frequencies and
+    common-mode plateau over the states, and the DC gain of each state."""
+    return {
+        "pm_dm_deg": min(results["pm_dm_deg"]),
+        "pm_cm_deg": min(results["pm_cm_deg"]),
+        "pm_cm1_deg": min(results["pm_cm1_deg"]),
+        "ugf_mhz": 1e-6 * min(results["ugf"]),
+        "gain_mid_db": results["gain"][0],
+        "gain_end_db": results["gain"][1],
+        "ugf_cm_mhz": 1e-6 * min(results["ugf_cm"]),
+        "gain_cm_db": min(results["gain_cm"]),
+    }
+
+
 def measure(folder):
     results = {"pm_dm_deg": [], "pm_cm_deg": [], "pm_cm1_deg": [], "ugf": [], "gain": [],
                "ugf_cm": [], "gain_cm": []}
@@ -152,16 +167,7 @@ def measure(folder):
         results["ugf_cm"].append(ugf_cm)
         results["gain_cm"].append(plateau_gain_db(frequency, common))
         results["pm_cm1_deg"].append(margin(*first_stage_loop_gain(folder, state), open_loop_rhp_poles=1)[1])
-    return {
-        "pm_dm_deg": min(results["pm_dm_deg"]),
-        "pm_cm_deg": min(results["pm_cm_deg"]),
-        "pm_cm1_deg": min(results["pm_cm1_deg"]),
-        "ugf_mhz": 1e-6 * min(results["ugf"]),
-        "gain_mid_db": results["gain"][0],
-        "gain_end_db": results["gain"][1],
-        "ugf_cm_mhz": 1e-6 * min(results["ugf_cm"]),
-        "gain_cm_db": min(results["gain_cm"]),
-    }
+    return worst_of_states(results)
 
 
 def main():

@@ -47,11 +47,16 @@ def measure(table, vdd):
     return fast, slow, coupled
 
 
+def slowest(fast, slow, coupled):
+    """Start-up time of the row: the slowest of the two ramps and the zero-current start."""
+    return max(fast, slow, coupled)
+
+
 def main():
     fast, slow, coupled = measure(read_wrdata(os.path.join(run_dir(), "startup.txt")), supply())
     print(f"startup: fast ramp {fast * 1e6:.3f} us, slow ramp {slow * 1e6:.3f} us, "
           f"from zero current {coupled * 1e6:.3f} us", file=sys.stderr)
-    figure("time_us", 1e6 * max(fast, slow, coupled))
+    figure("time_us", 1e6 * slowest(fast, slow, coupled))
 
 
 if __name__ == "__main__":

@@ -120,6 +120,11 @@ def junction_report(devices, waves, after, log=None, name="stress"):
     return forward
 
 
+def forward_figure(forward):
+    """Figure of the junction rows: the worst forward bias, or zero when every junction is reversed."""
+    return max(forward, 0.0)
+
+
 def report(deck, waves, after, log=None):
     log = log or sys.stderr
     circuit = read_deck(deck)
@@ -133,4 +138,4 @@ def figures(deck, waves, after):
     """Print vmax_v and vfwd_v, the figures of the stress and junction rows."""
     vmax, forward = report(deck, waves, after)
     figure("vmax_v", vmax)
-    figure("vfwd_v", max(forward, 0.0))
+    figure("vfwd_v", forward_figure(forward))
