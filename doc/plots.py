@@ -9,9 +9,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from measure import loop, spectrum
-from measure.samples import hold_windows, held_samples
-from measure.waves import read_raw, read_wrdata
+from measure import loop, spectrum, step
+from measure.samples import END_OF_HOLD_S, held_samples
+from measure.waves import MeasureError, command, read_raw, read_wrdata
 
 SIZE = (5.0, 3.2)
 
@@ -42,36 +42,59 @@ def plot_spectrum(run, vdd, after, folder):
     save(figure, folder, "spectrum.png")
 
 
-def plot_step(run, vdd, folder):
+def plot_step(run, vdd, after, folder):
     waves = read_raw(os.path.join(run, "step.raw"))
     time = waves["time"]
-    start, end = [window for window in hold_windows(time, waves["v(xdut.phi2)"], vdd) if window[0] > 1.2e-6][0]
-    inside = (time > start - 5e-9) & (time < end - 0.5e-9)
     output = waves["v(outp)"] - waves["v(outn)"]
-    final = np.interp(end - 0.2e-9, time, output)
+
+    # the hold that sets the row's figure
+    settling = {hold: step.settling_time(time, output, *hold)
+                for hold in step.long_holds(time, waves["v(xdut.phi2)"], vdd, after)}
+    (start, end), settle = max(settling.items(), key=lambda item: item[1])
+    final = np.interp(end - END_OF_HOLD_S, time, output)
+    band = 1e3 * step.TOLERANCE * abs(final)
+
+    inside = (time > start - 5e-9) & (time < end - END_OF_HOLD_S)
     figure, axes = plt.subplots(figsize=SIZE)
     axes.plot(1e9 * (time[inside] - start), 1e3 * (output[inside] - final))
-    axes.axhline(0.5, color="grey", linewidth=0.8)
-    axes.axhline(-0.5, color="grey", linewidth=0.8)
-    axes.set_ylim(-5, 5)
+    for level in (band, -band):
+        axes.axhline(level, color="grey", linewidth=0.8)
+    axes.axvline(1e9 * settle, color="tab:red", linewidth=0.8, linestyle="--")
+    axes.annotate(f"settled at {1e9 * settle:.1f} ns", (1e9 * settle, -4 * band), xytext=(6, 0),
+                  textcoords="offset points", color="tab:red", va="center")
+    axes.set_ylim(-10 * band, 10 * band)
     axes.set_xlabel("time from start of hold (ns)")
     axes.set_ylabel("error to final value (mV)")
-    axes.set_title("settling after a full-scale step, 0.1 % band")
+    axes.set_title(f"settling after a full-scale step, 0.1 % band (\u00b1{band:.2f} mV)", fontsize=10)
     save(figure, folder, "settling.png")
 
 
 def plot_loop(run, folder):
-    figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(5.0, 4.4), sharex=True)
-    for mode, label in (("dm", "differential"), ("cm", "common mode")):
-        frequency, gain = loop.loop_gain(run, 1, mode)
-        magnitude.semilogx(frequency, 20 * np.log10(np.abs(gain)), label=label)
-        phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(gain))), label=label)
+    loops = (
+        ("differential", *loop.loop_gain(run, 1, "dm"), 0),
+        ("output common mode", *loop.loop_gain(run, 1, "cm"), 0),
+        ("first-stage common mode", *loop.first_stage_loop_gain(run, 1), 1),
+    )
+    figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(5.0, 5.0), sharex=True)
+    for label, frequency, gain, rhp_poles in loops:
+        crossing, phase_margin = loop.margin(frequency, gain, open_loop_rhp_poles=rhp_poles)
+        degrees = np.degrees(np.unwrap(np.angle(gain)))
+
+        # the first-stage loop starts near +-180 deg, drawn from -180 so that every margin is read against -180
+        if rhp_poles:
+            degrees -= 360 * np.round((degrees[0] + 180) / 360)
+        line, = magnitude.semilogx(frequency, 20 * np.log10(np.abs(gain)), label=f"{label}, PM {phase_margin:.1f}\u00b0")
+        phase.semilogx(frequency, degrees, color=line.get_color())
+        magnitude.plot(crossing, 0, "o", color=line.get_color(), markersize=4)
+        phase.vlines(crossing, -180, phase_margin - 180, color=line.get_color(), linewidth=2)
     magnitude.axhline(0, color="grey", linewidth=0.8)
+    phase.axhline(-180, color="grey", linewidth=0.8)
     magnitude.set_ylabel("loop gain (dB)")
-    magnitude.legend()
+    magnitude.legend(fontsize=8)
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
-    magnitude.set_title("hold-state loop gain, mid-scale")
+    phase.set_ylim(-270, 45)
+    magnitude.set_title("hold-state loops at mid-scale, phase margin at unity gain", fontsize=10)
     save(figure, folder, "loop.png")
 
 
@@ -88,7 +111,10 @@ def plot_noise(run, folder):
 
 
 def plot_model(run, folder):
-    held = np.loadtxt(os.path.join(run, "model_4096_noise.txt"), ndmin=1)
+    path = os.path.join(run, "model_4096_noise.txt")
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    held = np.loadtxt(path, ndmin=1)
     level = levels_dbc(held)
     figures = spectrum.figures(held)
     figure, axes = plt.subplots(figsize=SIZE)
@@ -113,11 +139,11 @@ def main():
     args = parser.parse_args()
     os.makedirs(args.out, exist_ok=True)
     plot_spectrum(args.sfdr, args.vdd, 1.2e-6, args.out)
-    plot_step(args.step, args.vdd, args.out)
+    plot_step(args.step, args.vdd, 1.2e-6, args.out)
     plot_loop(args.loop, args.out)
     plot_noise(args.noise, args.out)
     plot_model(args.model, args.out)
 
 
 if __name__ == "__main__":
-    main()
+    command("plots", main)

@@ -1,7 +1,10 @@
 import os
 import sys
 
+import klayout.db as db
 import klayout.lay as lay
+
+SCALE_BAR_UM = 20
 
 gds, png = sys.argv[1], sys.argv[2]
 colours = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
@@ -23,5 +26,16 @@ while not layer.at_end():
         view.set_layer_properties(layer, properties)
     layer.next()
 
-view.zoom_fit()
+# scale bar below the lower left corner of the cell
+box = view.active_cellview().cell.dbbox()
+bar = lay.Annotation()
+bar.p1 = db.DPoint(box.left, box.bottom - 6)
+bar.p2 = db.DPoint(box.left + SCALE_BAR_UM, box.bottom - 6)
+bar.style = lay.Annotation.StyleRuler
+bar.outline = lay.Annotation.OutlineDiag
+bar.fmt = f"{SCALE_BAR_UM} \u00b5m"
+view.set_config("ruler-color", "#000000")
+view.insert_annotation(bar)
+
+view.zoom_box(box.enlarged(4, 4) + db.DPoint(box.left, box.bottom - 14))
 view.save_image(png, 900, 800)

@@ -30,14 +30,20 @@ def settling_time(time, output_diff, start, end):
     return float(times[last + 1] - start)
 
 
+def long_holds(time, phi2, vdd, after):
+    """(start, end) of the holds after start-up that are long enough for a full-scale step."""
+    holds = [(start, end) for start, end in hold_windows(time, phi2, vdd)
+             if start > after and end - start > LONG_HOLD_S]
+    if len(holds) < 2:
+        raise MeasureError(f"{len(holds)} long holds after start-up, at least two expected")
+    return holds
+
+
 def measure(waves, vdd, after):
     time = waves["time"]
     output_diff = waves["v(outp)"] - waves["v(outn)"]
-    long_holds = [(start, end) for start, end in hold_windows(time, waves["v(xdut.phi2)"], vdd)
-                  if start > after and end - start > LONG_HOLD_S]
-    if len(long_holds) < 2:
-        raise MeasureError(f"{len(long_holds)} long holds after start-up, at least two expected")
-    return max(settling_time(time, output_diff, start, end) for start, end in long_holds)
+    holds = long_holds(time, waves["v(xdut.phi2)"], vdd, after)
+    return max(settling_time(time, output_diff, start, end) for start, end in holds)
 
 
 def main(argv=None):
