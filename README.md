@@ -31,6 +31,40 @@ on the kit's PCells in `layout/`, and every whole-circuit bench simulates its ex
 | clkgen | circuits/clkgen.sp | NAND-latch non-overlap generator with poly-MIM RC delays, the early phase phi1e, complements and drivers |
 | trackhold | circuits/trackhold.sp | the top level |
 
+## Getting started
+
+A build machine needs the IHP SG13G2 kit, with `PDK_ROOT` set to the folder that holds
+`ihp-sg13g2`, and these programs:
+
+| program | used by |
+|---|---|
+| `signoff` (`signoff help`) | every bench and the sign-off |
+| ngspice | every bench |
+| Magic and Netgen | extraction and LVS of the drawn pair |
+| Python 3 with KLayout's module (named by `PYTHON_EXE` when it is not python3) | the layout scripts |
+| Python 3 with its venv module (python3-venv on Debian) | the measurements, tests and plots |
+| Icarus Verilog (iverilog and vvp) | the model |
+| GNU make | |
+
+Two commands are run from the root of a clone:
+
+    make
+    make test
+
+On first use `make` creates a virtual environment in build/venv and installs NumPy, pytest and
+matplotlib from `requirements.txt` into it, because a distribution's python3 refuses `pip install`.
+Every python3 that make, `.ci/run` and the benches' post scripts call is the one in build/venv. `make`
+then draws the switch pair and runs the sfdr bench at tt with the extracted pair. It prints the
+bench's figures (`sfdr_db`, `sndr_db`, `thd_db`, `vocm_err_mv`), the rows that read them with their
+limits, and a last line that starts with "Not a sign-off". On a clean clone of commit f68ea23 with
+an empty HOME it took 3 min 38 s of wall time (2026-12-25), and printed sfdr_db = 84.096.
+
+`make test` runs the measurement tests, for which pytest prints the count passed, draws the switch
+pair, and runs `signoff run` on the drawn pair and then on the whole circuit. Each run prints its
+table of rows and ends with its verdict line, and only SIGNOFF PASS is a sign-off. Without
+`PDK_ROOT`, and for `make plots` before any `make test`, make stops with one line that says what to
+do.
+
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of commit 9dc0334 with an
@@ -78,10 +112,8 @@ Every row is met, and `signoff/pending`, which CI prints, holds no row.
 
 The project needs the `signoff` command (installed on the build machine; `signoff help`), ngspice
 with the IHP SG13G2 kit under `$PDK_ROOT`, Magic and Netgen, KLayout's Python module, Icarus Verilog
-(iverilog and vvp), GNU make and
-Python 3 with NumPy, pytest and matplotlib (`requirements.txt`, which `make` installs when they are
-missing). `signoff run signoff/swpair.toml` signs off the drawn pair (kind analog): DRC, LVS,
-extraction, its boost row at three corners and its two planted faults. `signoff run
+(iverilog and vvp), GNU make and Python 3 with its venv module (see Getting started). `signoff run
+signoff/swpair.toml` signs off the drawn pair (kind analog): DRC, LVS, extraction, its boost row at three corners and its two planted faults. `signoff run
 signoff/trackhold.toml` judges every row of the locked limits at the three corners and in the
 fixed-seed mismatch run, with the extracted pair, the model's rows and goal at tt, the project's own
 rows and the two planted circuit faults (the start-up device, and the swtiming clamp on the model's
@@ -101,8 +133,8 @@ kit's main and maximal decks, which contain both rules, and the layout keeps sub
     make -k -j4 crossings             # the crossing corners, outside CI
     make plots                        # the datasheet's curves, from the last signoff run
 
-`.ci/run` installs what it uses (Icarus too, when it is missing), prints `signoff/pending` and runs
-`make test`. On a clean clone of commit 9dc0334 with an empty HOME it took 15 min 41 s of wall time
+`.ci/run` installs what it uses (Icarus and python3-venv too, when they are missing), makes the
+virtual environment, prints `signoff/pending` and runs `make test`. On a clean clone of commit 9dc0334 with an empty HOME it took 15 min 41 s of wall time
 on 8 cores (2026-12-25) and ended SIGNOFF PASS for swpair and SIGNOFF PASS for trackhold.
 
 ## Layout of the project
