@@ -7,7 +7,7 @@ import pytest
 from conftest import CASES
 from measure import caps, function, loop, startup, stress
 from measure.netlist import devices_of_deck
-from measure.waves import MeasureError
+from measure.waves import MeasureError, value_at
 
 DECK = os.path.join(CASES, "stress_deck.sp")
 VDD = 1.2
@@ -166,3 +166,27 @@ def test_start_up_row_without_its_table_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     with pytest.raises(MeasureError):
         startup.main()
+
+
+# instants checked against both ends of the record
+
+@pytest.mark.parametrize("instants", [[-1e-9, 5e-9], [5e-9, 11e-9], [11e-9, 5e-9], [5e-9, -1e-9]])
+def test_an_instant_outside_the_record_fails_at_either_end(instants):
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(MeasureError):
+        value_at(time, time, instants)
+
+
+def test_instants_inside_the_record_are_read():
+    time = np.linspace(0, 10e-9, 11)
+    assert value_at(time, 2 * time, [10e-9, 0.0, 2.5e-9]) == pytest.approx([20e-9, 0.0, 5e-9])
+
+
+# power over the last clock periods of the record
+
+@pytest.mark.parametrize("early_current", [-5e-3, -0.2e-3])
+def test_power_is_read_over_the_last_periods_only(early_current):
+    time = np.arange(0, 2e-6, 0.05e-9)
+    clock = np.where(np.mod(time, 100e-9) < 50e-9, VDD, 0.0)
+    current = np.where(time < 250e-9, early_current, -1e-3)
+    assert function.average_power(time, current, clock, VDD) == pytest.approx(1.2e-3, rel=1e-6)

@@ -113,12 +113,13 @@ Every row is met, and `signoff/pending`, which CI prints, holds no row.
 The project needs the `signoff` command (installed on the build machine; `signoff help`), ngspice
 with the IHP SG13G2 kit under `$PDK_ROOT`, Magic and Netgen, KLayout's Python module, Icarus Verilog
 (iverilog and vvp), GNU make and Python 3 with its venv module (see Getting started). `signoff run
-signoff/swpair.toml` signs off the drawn pair (kind analog): DRC, LVS, extraction, its boost row at three corners and its two planted faults. `signoff run
-signoff/trackhold.toml` judges every row of the locked limits at the three corners and in the
-fixed-seed mismatch run, with the extracted pair, the model's rows and goal at tt, the project's own
-rows and the two planted circuit faults (the start-up device, and the swtiming clamp on the model's
-row). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-all that failed is on the pending list, and is not a sign-off.
+signoff/swpair.toml` signs off the drawn pair (kind analog): DRC, LVS, extraction, its boost row at
+three corners and its two planted faults. `signoff run signoff/trackhold.toml` judges every row of
+the locked limits at the three corners and in the fixed-seed mismatch run, with the extracted pair,
+the model's rows and goal at tt, the project's own rows and the two planted circuit faults (the
+start-up device, and the swtiming clamp on the model's row). Only a run whose last line is SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list, and is not a
+sign-off.
 
 The specification also asks for a script of the project's own that measures two of the kit's rules
 (LU.b and the wide-line spacing rules). That script is not written, because signoff's DRC runs the
