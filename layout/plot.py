@@ -7,6 +7,8 @@ import klayout.lay as lay
 SCALE_BAR_UM = 20
 
 gds, png = sys.argv[1], sys.argv[2]
+if not os.environ.get("PDK_ROOT"):
+    sys.exit("plot: set PDK_ROOT to the folder that holds the IHP SG13G2 kit, whose layer colours the picture uses.")
 colours = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
 view = lay.LayoutView()
