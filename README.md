@@ -57,7 +57,7 @@ Every python3 that make, `.ci/run` and the benches' post scripts call is the one
 then draws the switch pair and runs the sfdr bench at tt with the extracted pair. It prints the
 bench's figures (`sfdr_db`, `sndr_db`, `thd_db`, `vocm_err_mv`), the rows that read them with their
 limits, and a last line that starts with "Not a sign-off". On a clean clone of commit f68ea23 with
-an empty HOME it took 3 min 38 s of wall time (2026-12-25), and printed sfdr_db = 84.096.
+an empty HOME it took 3 min 38 s of wall time (2026-12-25) and printed sfdr_db=84.096.
 
 `make test` runs the measurement tests, for which pytest prints the count passed, draws the switch
 pair, and runs `signoff run` on the drawn pair and then on the whole circuit. Each run prints its
