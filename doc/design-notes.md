@@ -529,3 +529,39 @@ load control sees a low common-mode impedance at the outputs.
   parameters did not move, reads 85.7 dB at tt, 1.6 dB above the transistors.
 - Noise at ff_hot and 85 °C read 139.8 µV (hold 126.3 µV), as before. The other rows are read
   from the CI run that the datasheet names.
+
+## Five corners: measurement tests
+
+- Single-line mutations of the measurements in a copy left every test passing, because the
+  pickers of a worst value sat inline in `main()` or `measure()`, where no test reached them. Each
+  is now a named function (`caps.spread_pct`, `function.held_error_mv`, `stress.forward_figure`,
+  `loop.worst_of_states`, `startup.slowest`), tested in tests/test_worst.py with its worst value
+  first and last, and with negative values where the figure is a magnitude.
+- Taking the first state instead of the worse one (pm_cm1 read from state 1 only) still passed a
+  test that gave the worse state first, so every picker is tested in both orders.
+- The power figure read over the first periods of the record passed every test until a test gave
+  the record unequal currents in its first and last periods.
+- `loop.margin` reads the first unity crossing. A loop that crosses unity again higher up is not
+  covered by a test in either direction.
+
+A rerun of the mutations on a copy of commit 6d83d87, one edit at a time, each followed by
+`python3 -m pytest -q tests` (167 tests pass on the clean copy), gave the first failing test below
+for each. No mutation of this set passes.
+
+| mutation | file | test that now fails |
+|---|---|---|
+| phase-margin minimum taken as a maximum | measure/loop.py | test_worst::test_loop_figures_take_the_worse_state_in_either_order |
+| start-up's slowest case taken as the fastest | measure/startup.py | test_worst::test_start_up_is_the_slowest_case_in_any_order |
+| held error taken as a mean | measure/function.py | test_worst::test_held_error_is_the_largest_in_either_order_and_sign |
+| pm_cm taken as a maximum, pm_cm1 from state 1 only, ugf as a maximum, ugf_cm as a mean, gain_cm as a maximum, gain_mid from state 2 | measure/loop.py | test_worst::test_loop_figures_take_the_worse_state_in_either_order |
+| capacitor spread from the first unit, or over the largest unit | measure/caps.py | test_caps::test_units_group_by_their_nets_in_either_order |
+| common-mode error without its sign | measure/function.py | test_sfdr::test_spur_and_common_mode_of_a_known_record |
+| power over the first periods | measure/function.py | test_worst::test_power_is_read_over_the_last_periods_only |
+| device voltage without abs, or the least-stressed pair kept | measure/stress.py | test_worst::test_worst_voltage_over_devices_and_time_in_either_order, test_stress::test_capacitor_voltage_counts |
+| junction at the smallest bias, the least forward device, NMOS and PMOS signs swapped, instant read before the window, figure as a minimum with zero | measure/stress.py | test_worst::test_worst_junction_over_devices_terminals_and_time…, test_junction::test_extracted_pair_logs_its_switches_and_worst_junction, test_worst::test_worst_junction_time_counts_from_the_start_of_the_record, test_worst::test_forward_figure_is_never_negative |
+| settling from the fastest hold, from the first sample outside the band, or with the short holds kept | measure/step.py | test_step::test_slower_hold_counts_in_either_order, test_step::test_settling_of_an_exponential |
+| SFDR from the mean spur, the fundamental as the smallest bin, the upper alias fold, the floor as a minimum | measure/spectrum.py | test_spectrum::test_sfdr_takes_the_largest_spur_in_either_order, test_spectrum::test_sfdr_of_one_spur, test_model::test_gain_curvature_gives_its_hd3 |
+| the last sample below unity, the farthest frequency for the plateau | measure/loop.py | test_loop::test_margin_of_a_two_pole_loop, test_loop::test_plateau_gain_reads_the_flat_part_of_the_loop |
+| the last fall for a hold, the last hold for a sample | measure/samples.py | test_samples::test_hold_windows_pair_rise_with_following_fall, test_samples::test_input_at_the_fall_of_phi1e_output_at_the_end_of_hold |
+| start-up from the last supply sample above 90 %, from the first low sample, its end clamp as a maximum, its zero clamp as abs | measure/startup.py | test_startup::test_both_ramps_are_timed_from_ninety_percent_supply, test_startup::test_reference_up_before_the_supply_counts_as_zero |
+| the ends of value_at's range swapped | measure/waves.py | test_worst::test_an_instant_outside_the_record_fails_at_either_end |
