@@ -129,7 +129,7 @@ foreach state 1 2
   alter @vprbn[acmag] = 1
   alter @vprbn[acphase] = 180
   ac dec 20 1k 10g
-  wrdata loop_state{$state}_dm_v.txt v(drvp) v(drvn) v(outp) v(outn)
+  wrdata loop_state{$state}_dm_v.txt v(drvp) v(drvn) v(outp) v(outn) v(topp) v(topn)
   alter @vprbp[acmag] = 0
   alter @vprbn[acmag] = 0
   alter @iprbp[acmag] = 1
@@ -165,6 +165,25 @@ foreach state 1 2
   ac dec 20 1k 10g
   wrdata loop_state{$state}_cm1_i.txt i(vprbc)
   alter @iprbc[acmag] = 0
+end
+
+* amplifier gain across the swing: the mid-scale state, with the holder moving the output difference
+* The holder closes a unity loop, so the output follows vhod to within 1/A of it.
+alter vhtp dc = tran1.tp1
+alter vhtn dc = tran1.tn1
+alter vhoc dc = (tran1.op1 + tran1.on1) / 2
+alter vhvc dc = tran1.vc1
+echo "levels" > loop_levels.txt
+foreach target -0.5 -0.375 -0.25 -0.125 0 0.125 0.25 0.375 0.5
+  alter vhod dc = $target
+  op
+  let out = v(outp) - v(outn)
+  echo "op $target $&out" >> loop_levels.txt
+  * vhod moves both top plates, in opposite directions; a source on one side alone would add the
+  * common-mode loop's response, which a large output difference turns differential
+  tf v(outp,outn) vhod
+  let gain = transfer_function / (1 - transfer_function)
+  echo "gain $&gain" >> loop_levels.txt
 end
 .endc
 .end

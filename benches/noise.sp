@@ -74,8 +74,18 @@ meas tran ho_bn find v(xdut.xsw.cbtopn) at=1.595u
 meas tran ho_op find v(outp) at=1.595u
 meas tran ho_on find v(outn) at=1.595u
 
+* sources at their final values, and the clock at each state's level, for the operating points;
+* these fall back on a transient ramp of their own (optran) where gmin and source stepping fail, and
+* at ss_cold and -20 C gmin stepping lands on a state with both outputs near -0.24 V
+alter @vdd[pwl] = [ 0 $&supply 1 $&supply ]
+alter @vvcm[pwl] = [ 0 0.6 1 0.6 ]
+alter @vinp[pwl] = [ 0 0.6 1 0.6 ]
+alter @vinn[pwl] = [ 0 0.6 1 0.6 ]
+optran 0 0 0 1n 2u 0
+
 * track: the clock high at DC
 alter vclk dc = tran1.supply
+alter @vclk[pulse] = [ $&supply $&supply 0 200p 200p 49.8n 100n ]
 alter vhtp dc = tran1.tr_tp
 alter vhtn dc = tran1.tr_tn
 alter vhod dc = tran1.tr_op - tran1.tr_on
@@ -96,6 +106,7 @@ echo "total $&onoise_total" >> noise_track.txt
 
 * hold: the clock low at DC
 alter vclk dc = 0
+alter @vclk[pulse] = [ 0 0 0 200p 200p 49.8n 100n ]
 alter vhtp dc = tran1.ho_tp
 alter vhtn dc = tran1.ho_tn
 alter vhod dc = tran1.ho_op - tran1.ho_on

@@ -12,6 +12,15 @@ STATE = {"tran": 2, "op": 2, "tf": 1}
 # the control node's 1 Gohm holder still adds to the common-mode loop near 1 kHz
 CM_PLATEAU_HZ = 100e3
 
+# gain sweep across the swing, differential output levels
+LEVELS = "loop_levels.txt"
+SWING_V = 0.5
+LEVEL_TOLERANCE_V = 5e-3
+MIN_LEVELS = 5
+# feedback factor read well above the holders' corner and well below the flip switches' pole
+BETA_HZ = 10e6
+BETA_PHASE_DEG = 10
+
 
 def tian(voltage_driver, voltage_load, probe_current):
     """Loop gain from the voltage run (driver and load sides) and the current run (probe current)."""
@@ -136,6 +145,79 @@ def plateau_gain_db(frequency, loop_gain, at=CM_PLATEAU_HZ):
     return 20 * np.log10(np.abs(loop_gain[np.argmin(np.abs(np.log(frequency / at)))]))
 
 
+def read_levels(path):
+    """(targets, levels, gains) of the gain sweep: a first line "levels", then for each level an
+    "op target level" line and a "gain value" line."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines or lines[0] != ["levels"]:
+        raise MeasureError(f"{path}: no levels header")
+    rows = []
+    body = lines[1:]
+    if len(body) % 2:
+        raise MeasureError(f"{path}: a level without its gain")
+    for op_line, gain_line in zip(body[::2], body[1::2]):
+        if len(op_line) != 3 or op_line[0] != "op" or len(gain_line) != 2 or gain_line[0] != "gain":
+            raise MeasureError(f"{path}: garbled lines {' '.join(op_line)!r}, {' '.join(gain_line)!r}")
+        try:
+            rows.append([float(op_line[1]), float(op_line[2]), float(gain_line[1])])
+        except ValueError:
+            raise MeasureError(f"{path}: garbled lines {' '.join(op_line)!r}, {' '.join(gain_line)!r}")
+    if not rows:
+        raise MeasureError(f"{path}: no levels")
+    targets, levels, gains = np.array(rows).T
+    return targets, levels, gains
+
+
+def level_gains(folder, swing=SWING_V):
+    """(levels, gains) of the amplifier across the swing. Fails unless every level lies where the
+    holder put it, every gain is above one, and the levels reach both ends of the swing."""
+    targets, levels, gains = read_levels(os.path.join(folder, LEVELS))
+    off = np.abs(levels - targets)
+    if off.max() > LEVEL_TOLERANCE_V:
+        raise MeasureError(f"output {1e3 * off.max():.2f} mV away from its level")
+    if not np.all(np.isfinite(gains)) or np.any(gains <= 1):
+        raise MeasureError("an amplifier gain is not above one")
+    if levels.size < MIN_LEVELS or levels.min() > -swing + LEVEL_TOLERANCE_V or levels.max() < swing - LEVEL_TOLERANCE_V:
+        raise MeasureError(f"the levels do not span +-{swing:g} V in {MIN_LEVELS} steps")
+    return levels, gains
+
+
+def lowest_gain_db(levels, gains, swing=SWING_V):
+    """Lowest gain in dB at any level within the swing."""
+    inside = np.abs(levels) <= swing + LEVEL_TOLERANCE_V
+    if not inside.any():
+        raise MeasureError("no level within the swing")
+    return float(20 * np.log10(np.min(gains[inside])))
+
+
+def level_name(level):
+    """gain_m250mv_db for -0.25 V, gain_p500mv_db for +0.5 V, gain_0mv_db at mid-scale."""
+    millivolts = int(round(1e3 * level))
+    sign = "m" if millivolts < 0 else "p" if millivolts > 0 else ""
+    return f"gain_{sign}{abs(millivolts)}mv_db"
+
+
+def feedback_factor(folder, state, at=BETA_HZ):
+    """Top-plate difference over output difference in the differential voltage injection."""
+    table = read_wrdata(os.path.join(folder, f"loop_state{state}_dm_v.txt"))
+    frequency = np.real(column(table, "frequency"))
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"the sweep does not reach {at:g} Hz")
+    index = np.argmin(np.abs(np.log(frequency / at)))
+    ratio = (column(table, "v(topp)")[index] - column(table, "v(topn)")[index]) / (
+        column(table, "v(outp)")[index] - column(table, "v(outn)")[index])
+    phase = np.degrees(np.angle(ratio))
+    if min(abs(phase), 180 - abs(phase)) > BETA_PHASE_DEG:
+        raise MeasureError(f"feedback factor has a phase of {phase:.1f} deg at {at:g} Hz")
+    beta = float(abs(ratio))
+    if not 0 < beta < 1:
+        raise MeasureError(f"feedback factor {beta:.4g} is not between 0 and 1")
+    return beta
+
+
 def measure(folder):
     results = {"pm_dm_deg": [], "pm_cm_deg": [], "pm_cm1_deg": [], "ugf": [], "gain": [],
                "ugf_cm": [], "gain_cm": []}
@@ -152,7 +234,8 @@ def measure(folder):
         results["ugf_cm"].append(ugf_cm)
         results["gain_cm"].append(plateau_gain_db(frequency, common))
         results["pm_cm1_deg"].append(margin(*first_stage_loop_gain(folder, state), open_loop_rhp_poles=1)[1])
-    return {
+    levels, gains = level_gains(folder)
+    figures = {
         "pm_dm_deg": min(results["pm_dm_deg"]),
         "pm_cm_deg": min(results["pm_cm_deg"]),
         "pm_cm1_deg": min(results["pm_cm1_deg"]),
@@ -161,7 +244,13 @@ def measure(folder):
         "gain_end_db": results["gain"][1],
         "ugf_cm_mhz": 1e-6 * min(results["ugf_cm"]),
         "gain_cm_db": min(results["gain_cm"]),
+        "ugf_mid_mhz": 1e-6 * results["ugf"][0],
+        "beta": feedback_factor(folder, STATES[0]),
+        "gain_min_db": lowest_gain_db(levels, gains),
     }
+    for level, gain in zip(levels, gains):
+        figures[level_name(level)] = 20 * np.log10(gain)
+    return figures
 
 
 def main():

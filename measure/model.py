@@ -7,38 +7,58 @@ import subprocess
 
 import numpy as np
 
-from measure import noise, spectrum
+from measure import loop, noise, spectrum
 from measure.samples import END_OF_HOLD_S, hold_windows
 from measure.waves import (MeasureError, command, crossings, figure, read_raw, read_wrdata, run_dir, supply,
                            value_at)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-DECKS = ("benches/model/switch.sp", "benches/model/amplifier.sp", "benches/model/hold.sp", "benches/noise.sp")
+DECKS = ("benches/model/switch.sp", "benches/model/hold.sp", "benches/loop.sp", "benches/noise.sp")
 SOURCES = ("model/trackhold.sv", "model/bench.sv")
 
 FAILURE = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector"
                      r"|unable to open|undefined parameter", re.IGNORECASE | re.MULTILINE)
 
-# windows of the switch run: vcmi settles within about 8 samples of the first clock (switch deck, tt)
-SETTLED_S = 0.8e-6
-LAW_AFTER_S = 1.3e-6
-LAW_SAMPLES = 16
-TRACK_MARGIN_S = (6e-9, 0.5e-9)
+# a law is kept only where the halves of its window agree, and only if it explains its data
+EFFECT_SHARE = 0.1
+# twice the input frequency aliases to fs/32, so each half of the vcmi window holds a whole period of it
+LAW_SAMPLES = 64
+TRACK_PERIODS = 48
+SLEW_HOLDS = 4
+TIMING_AFTER_S = 0.8e-6
+# the bottom plate still settles from its jump 9 ns into track at ss_hot
+TRACK_MARGIN_S = (12e-9, 1e-9)
 RON_CURRENT_SHARE = 0.3
 VCMI_BEFORE_EDGE_S = 0.3e-9
 SLOPE_STEP_S = 0.1e-9
-HOLD_AFTER_S = 1.2e-6
 SLEW_MIN_STEP_V = 0.15
+# ngspice crowds its points near the clock edges, so the switch record is fitted on a uniform grid
+GRID_S = 0.05e-9
 
 RECORD = {"samples": 64, "cycles": 31}
 LONG_RECORD = {"samples": 4096, "cycles": 1983}
 LONG_SEED = 1
 
 ORDER = ("source_ohm", "ron_center_v", "ron_ohm", "ron_ohm_per_v", "ron_ohm_per_v2",
+         "lag_s", "lag_s_per_v", "lag_s_per_v2", "lag_s_per_v3",
+         "lag_s_per_v4", "lag_s_per_v5", "lag_s_per_v6", "ron_ohm_per_lag_v", "ron_ohm_per_lag_v2",
          "track_farad", "sampling_farad", "top_ohm", "top_ohm_per_v",
          "vcmi_v", "vcmi_level_per_v2", "vcmi_cross_per_v2", "vcmi_radps",
          "gain_inv0", "gain_inv1", "gain_inv2", "beta",
          "loop_ugf_hz", "slew_v_per_s", "sampled_noise_v", "hold_noise_v")
+
+# the lag's time constant against level, a polynomial: the transmission gate that drives Cb's
+# bottom plate is weakest near mid-rail at the slow corners, where both its devices are near threshold
+LAG_NAMES = ("lag_s", "lag_s_per_v", "lag_s_per_v2", "lag_s_per_v3", "lag_s_per_v4", "lag_s_per_v5", "lag_s_per_v6")
+LAG_STATIC_DEGREE = 4
+
+# each mechanism of the third harmonic alone: the others' coefficients are set to zero
+MECHANISMS = {
+    "ron": ("ron_ohm_per_v", "ron_ohm_per_v2"),
+    "lag": LAG_NAMES + ("ron_ohm_per_lag_v", "ron_ohm_per_lag_v2"),
+    "top": ("top_ohm_per_v",),
+    "gain": ("gain_inv1", "gain_inv2"),
+}
 
 
 def deck_text(path, header, netlist):
@@ -64,54 +84,186 @@ def simulate(deck, folder, header, netlist):
         raise MeasureError(f"{deck}: ngspice failed ({reason}); see {log}")
 
 
-def track_mask(time, phi1, phi1e, vdd, after):
-    """Settled part of every track phase after `after`: from 6 ns after phi1 rises to 0.5 ns before phi1e falls."""
-    mask = np.zeros(time.shape, dtype=bool)
+def rms(values):
+    values = np.asarray(values, dtype=float)
+    return float(np.sqrt(np.mean(values * values))) if values.size else 0.0
+
+
+def settled_law(name, target, regressors, groups, minimum, effect=None):
+    """Least-squares law target = regressors . c over the settled end of a record.
+
+    groups numbers each row by its clock period (or sample), and -1 leaves a row out. For each
+    start, the law is fitted on the first and on the second half of the periods from there on, and
+    the start is settled when the two fits' predictions differ by at most a tenth of the effect, in
+    rms over those rows, and the law fitted on them all leaves at most a tenth of the effect. The
+    window begins at the first start from which every later one is settled, with at least `minimum`
+    periods. The effect is the rms variation of the law's
+    prediction, or what `effect(coefficients, rows)` returns. Returns the coefficients, the first
+    period of the window, the rms residual and the effect; fails when the record never settles or
+    when the residual exceeds a tenth of the effect."""
+    target = np.asarray(target, dtype=float)
+    regressors = np.asarray(regressors, dtype=float).reshape(target.size, -1)
+    groups = np.asarray(groups)
+    count = int(groups.max()) + 1 if groups.size else 0
+    if count < minimum:
+        raise MeasureError(f"{name}: {count} periods in the record, {minimum} needed")
+
+    def solve(rows):
+        if rows.sum() < regressors.shape[1] or np.linalg.matrix_rank(regressors[rows]) < regressors.shape[1]:
+            raise MeasureError(f"{name}: the data do not determine the law")
+        return np.linalg.lstsq(regressors[rows], target[rows], rcond=None)[0]
+
+    def size(coefficients, rows):
+        if effect is not None:
+            return effect(coefficients, rows)
+        return float(np.std(regressors[rows] @ coefficients))
+
+    drifts, residuals = [], []
+    for start in range(count - minimum + 1):
+        middle = start + (count - start) // 2
+        rows = groups >= start
+        first = solve(rows & (groups < middle))
+        second = solve(groups >= middle)
+        whole = solve(rows)
+        limit = EFFECT_SHARE * size(whole, rows)
+        drifts.append(rms(regressors[rows] @ (first - second)) <= limit)
+        residuals.append(rms(target[rows] - regressors[rows] @ whole) <= limit)
+    steady = [start for start in range(len(drifts)) if all(drifts[start:])]
+    if not steady:
+        raise MeasureError(f"{name}: the record has not settled; its two halves disagree by more than "
+                           f"a tenth of the effect from every start that leaves {minimum} periods")
+    explained = [start for start in steady if all(residuals[start:])]
+    start = explained[0] if explained else steady[0]
+    rows = groups >= start
+    coefficients, residual, size_of_effect = checked_fit(name, target[rows], regressors[rows],
+                                                         None if effect is None else lambda c: effect(c, rows))
+    return coefficients, start, residual, size_of_effect
+
+
+def checked_fit(name, target, regressors, effect=None):
+    """Least-squares law target = regressors . c, failing when its rms residual exceeds a tenth of
+    the effect (the rms variation of its prediction, or effect(coefficients)). Returns the
+    coefficients, the rms residual and the effect."""
+    target = np.asarray(target, dtype=float)
+    regressors = np.asarray(regressors, dtype=float).reshape(target.size, -1)
+    if target.size < regressors.shape[1] or np.linalg.matrix_rank(regressors) < regressors.shape[1]:
+        raise MeasureError(f"{name}: the data do not determine the law")
+    coefficients = np.linalg.lstsq(regressors, target, rcond=None)[0]
+    residual = rms(target - regressors @ coefficients)
+    size_of_effect = effect(coefficients) if effect is not None else float(np.std(regressors @ coefficients))
+    if not size_of_effect > 0:
+        raise MeasureError(f"{name}: the law has no effect")
+    if residual > EFFECT_SHARE * size_of_effect:
+        raise MeasureError(f"{name}: rms residual {residual:.4g} is more than a tenth of the effect "
+                           f"{size_of_effect:.4g}")
+    return coefficients, residual, size_of_effect
+
+
+def track_periods(time, phi1, phi1e, vdd):
+    """Period number of every point in the settled part of a track phase (12 ns after phi1 rises to
+    1 ns before phi1e falls), -1 elsewhere."""
+    groups = np.full(time.shape, -1)
     rises = crossings(time, phi1, vdd / 2, "rise")
     falls = crossings(time, phi1e, vdd / 2, "fall")
-    for rise in rises[rises > after]:
+    period = 0
+    for rise in rises:
         later = falls[falls > rise]
         if later.size:
-            mask |= (time > rise + TRACK_MARGIN_S[0]) & (time < later[0] - TRACK_MARGIN_S[1])
-    if not mask.any():
-        raise MeasureError("no settled track phase in the record")
-    return mask
+            groups[(time > rise + TRACK_MARGIN_S[0]) & (time < later[0] - TRACK_MARGIN_S[1])] = period
+            period += 1
+    if period == 0:
+        raise MeasureError("no track phase in the record")
+    return groups
 
 
-def fit_ron(level, drop, current, center):
-    """Quadratic on-resistance against the level at the switch, from the drop across it where the current is large."""
-    level, drop, current = (np.asarray(value, dtype=float) for value in (level, drop, current))
-    large = np.abs(current) > RON_CURRENT_SHARE * np.abs(current).max()
-    if large.sum() < 20:
-        raise MeasureError("too few points with signal current for the on-resistance")
-    second, first, zeroth = np.polyfit(level[large] - center, drop[large] / current[large], 2)
-    if zeroth <= 0:
-        raise MeasureError(f"on-resistance {zeroth:.4g} ohm is not positive")
-    return zeroth, first, second
-
-
-def fit_capacitance(current, voltage, time, mask):
-    """C of i = C dv/dt over the mask, by least squares."""
-    rate = np.gradient(np.asarray(voltage, dtype=float), np.asarray(time, dtype=float))[mask]
-    current = np.asarray(current, dtype=float)[mask]
-    energy = np.sum(rate * rate)
-    if energy <= 0:
-        raise MeasureError("the voltage does not move")
-    value = np.sum(current * rate) / energy
+def fit_capacitance(current, voltage, time, groups, name="capacitance"):
+    """C of i = C dv/dt over the settled track phases."""
+    rate = np.gradient(np.asarray(voltage, dtype=float), np.asarray(time, dtype=float))
+    rows = groups >= 0
+    if np.sum(rate[rows] ** 2) <= 0:
+        raise MeasureError(f"{name}: the voltage does not move")
+    (value,), *_ = settled_law(name, np.asarray(current)[rows], rate[rows], groups[rows], TRACK_PERIODS,
+                               effect=lambda c, r: rms(np.asarray(current)[rows][r]))
     if value <= 0:
-        raise MeasureError(f"capacitance {value:.4g} F is not positive")
+        raise MeasureError(f"{name}: {value:.4g} F is not positive")
     return value
 
 
-def fit_vcmi(level, slope, vcmi):
-    """vcmi = v0 + k_level (v^2 - s^2) + k_cross v s over the sampling instants, with v the differential
-    input and s its slope over the angular frequency: the even part of the signal state, at that frequency."""
-    level, slope, vcmi = (np.asarray(value, dtype=float) for value in (level, slope, vcmi))
-    matrix = np.column_stack([np.ones(level.size), level ** 2 - slope ** 2, level * slope])
-    if level.size < 3 or np.linalg.matrix_rank(matrix) < 3:
-        raise MeasureError("the sampling instants do not span the input's phases")
-    (center, per_level, per_cross), *_ = np.linalg.lstsq(matrix, vcmi, rcond=None)
-    return center, per_level, per_cross
+def fit_lag(level, rate, lag, groups, center):
+    """lag = a(x) + tau(x) dv/dt of Cb's bottom plate behind the input, with x the level from centre
+    and a and tau polynomials: the coefficients of tau."""
+    x = np.asarray(level, dtype=float) - center
+    rate = np.asarray(rate, dtype=float)
+    columns = [x ** power for power in range(LAG_STATIC_DEGREE + 1)]
+    columns += [x ** power * rate for power in range(len(LAG_NAMES))]
+    coefficients, *_ = settled_law("bottom-plate lag", lag, np.column_stack(columns), groups, TRACK_PERIODS)
+    return tuple(coefficients[LAG_STATIC_DEGREE + 1:])
+
+
+def dynamic_lag(x, rate, lag):
+    return sum(coefficient * x ** power for power, coefficient in enumerate(lag)) * rate
+
+
+def fit_ron(level, drop, current, rate, groups, center, lag=(0.0,)):
+    """drop = i (r0 + r1 x + r2 x^2 + (g0 + g1 x) d) over the points with signal current, x the level
+    from centre and d = tau(x) dv/dt the dynamic part of the bottom-plate lag: (r0, r1, r2, g0, g1)."""
+    level, drop, current, rate = (np.asarray(value, dtype=float) for value in (level, drop, current, rate))
+    groups = np.asarray(groups)
+    large = (np.abs(current) > RON_CURRENT_SHARE * np.abs(current[groups >= 0]).max()) & (groups >= 0)
+    if large.sum() < 20:
+        raise MeasureError("too few points with signal current for the on-resistance")
+    x = level[large] - center
+    dynamic = dynamic_lag(x, rate[large], lag)
+    i = current[large]
+    if np.any(dynamic != 0):
+        matrix = np.column_stack([i, i * x, i * x * x, i * dynamic, i * x * dynamic])
+    else:
+        matrix = np.column_stack([i, i * x, i * x * x])
+    coefficients, *_ = settled_law("sampling switch on-resistance", drop[large], matrix, groups[large],
+                                   TRACK_PERIODS, effect=lambda c, r: rms(drop[large][r]))
+    coefficients = list(coefficients) + [0.0] * (5 - len(coefficients))
+    if coefficients[0] <= 0:
+        raise MeasureError(f"on-resistance {coefficients[0]:.4g} ohm is not positive")
+    return tuple(coefficients)
+
+
+def vcmi_matrix(level, slope):
+    level, slope = np.asarray(level, dtype=float), np.asarray(slope, dtype=float)
+    return np.column_stack([np.ones(level.size), level ** 2 - slope ** 2, level * slope])
+
+
+def fit_vcmi(level, slope, vcmi, minimum=LAW_SAMPLES):
+    """vcmi = v0 + k_level (v^2 - s^2) + k_cross v s over the settled sampling instants, with v the
+    differential input and s its slope over the angular frequency: the even part of the signal
+    state, at that frequency. Returns (v0, k_level, k_cross) and the first sample of the window."""
+    vcmi = np.asarray(vcmi, dtype=float)
+    coefficients, start, *_ = settled_law("vcmi law", vcmi, vcmi_matrix(level, slope), np.arange(vcmi.size),
+                                          minimum)
+    return tuple(coefficients), start
+
+
+def sampling_instants(time, source, phi1e, vcmi, vdd, radps):
+    """Differential input, its slope over the angular frequency and vcmi at every fall of phi1e."""
+    edges = crossings(time, phi1e, vdd / 2, "fall")
+    edges = edges[(edges - SLOPE_STEP_S > time[0]) & (edges + SLOPE_STEP_S < time[-1])]
+    level = value_at(time, source, edges)
+    slope = (value_at(time, source, edges + SLOPE_STEP_S) - value_at(time, source, edges - SLOPE_STEP_S)) / (
+        2 * SLOPE_STEP_S * radps)
+    return level, slope, value_at(time, vcmi, edges - VCMI_BEFORE_EDGE_S)
+
+
+def clock_timing(time, phi1, phi1e, phi2, vdd, after=TIMING_AFTER_S):
+    """Sampling edge, start and end of hold, in ps after phi1 rises, averaged over the periods."""
+    rises = crossings(time, phi1, vdd / 2, "rise")
+    rises = rises[(rises > after) & (rises < time[-1] - 100e-9)]
+    if rises.size == 0:
+        raise MeasureError("no complete period in the switch record")
+    timing = {}
+    for key, signal, edge in (("sample_ps", phi1e, "fall"), ("hold_start_ps", phi2, "rise"),
+                              ("hold_end_ps", phi2, "fall")):
+        found = crossings(time, signal, vdd / 2, edge)
+        timing[key] = 1e12 * np.mean([found[found > rise][0] - rise for rise in rises])
+    return timing
 
 
 def top_resistance(vcmi_sweep, resistance, at, span=0.03):
@@ -129,61 +281,51 @@ def top_resistance(vcmi_sweep, resistance, at, span=0.03):
 def static_inverse_gain(levels, gains):
     """Coefficients of the static 1/A(v) = g0 + g1 v + g2 v^2 from small-signal gains a(v).
     The input that the amplifier needs is the integral of 1/a, so each coefficient of 1/a
-    is divided by its power plus one."""
+    is divided by its power plus one. Fails when the quadratic leaves more than a tenth of the
+    variation of 1/a over the levels unexplained."""
     levels, gains = np.asarray(levels, dtype=float), np.asarray(gains, dtype=float)
     if levels.size < 5:
         raise MeasureError(f"{levels.size} gain levels, at least 5 needed")
     if np.any(gains <= 1):
         raise MeasureError("an amplifier gain is not above one")
-    second, first, zeroth = np.polyfit(levels, 1 / gains, 2)
+    matrix = np.column_stack([np.ones(levels.size), levels, levels ** 2])
+    coefficients, *_ = checked_fit("amplifier gain", 1 / gains, matrix)
+    zeroth, first, second = coefficients
     return zeroth, first / 2, second / 3
 
 
-def slew_rate(time, outp, outn, phi2, vdd, after):
-    """Per-side slew between 20 % and 80 % of each large output step in hold, averaged, V/s."""
-    rates = []
-    for start, end in hold_windows(time, phi2, vdd):
-        if start < after:
-            continue
+def hold_slews(time, outp, outn, phi2, vdd):
+    """(hold index, slew) of every hold that starts a large step: each side's rate between 20 % and
+    80 % of its step, the two sides averaged, since one rises while the other falls."""
+    indices, rates = [], []
+    for index, (start, end) in enumerate(hold_windows(time, phi2, vdd)):
+        sides = []
         for side in (outp, outn):
             first, last = value_at(time, side, [start, end - END_OF_HOLD_S])
             if abs(last - first) < SLEW_MIN_STEP_V:
-                continue
+                break
             edge = "rise" if last > first else "fall"
             window = (time >= start) & (time <= end)
             low = crossings(time[window], side[window], first + 0.2 * (last - first), edge)
             high = crossings(time[window], side[window], first + 0.8 * (last - first), edge)
-            if low.size and high.size and high[0] > low[0]:
-                rates.append(0.6 * abs(last - first) / (high[0] - low[0]))
-    if not rates:
+            if not (low.size and high.size and high[0] > low[0]):
+                break
+            sides.append(0.6 * abs(last - first) / (high[0] - low[0]))
+        if len(sides) == 2:
+            indices.append(index)
+            rates.append(np.mean(sides))
+    return np.array(indices, dtype=int), np.array(rates)
+
+
+def slew_rate(time, outp, outn, phi2, vdd, minimum=SLEW_HOLDS):
+    """Per-side slew over the settled holds, V/s."""
+    indices, rates = hold_slews(time, outp, outn, phi2, vdd)
+    if rates.size == 0:
         raise MeasureError("no full-scale step in hold to read the slew from")
-    return float(np.mean(rates))
-
-
-def read_amplifier(path):
-    """ugf, beta and (level, gain) rows written by the amplifier deck."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: missing")
-    values, rows = {}, []
-    with open(path) as handle:
-        for line in handle:
-            words = line.split()
-            if not words:
-                continue
-            try:
-                numbers = [float(word) for word in words[1:]]
-            except ValueError:
-                raise MeasureError(f"{path}: garbled line {line.strip()!r}")
-            if words[0] == "gain" and len(numbers) == 2:
-                rows.append(numbers)
-            elif words[0] in ("ugf", "beta") and len(numbers) == 1:
-                values[words[0]] = numbers[0]
-            else:
-                raise MeasureError(f"{path}: garbled line {line.strip()!r}")
-    for key in ("ugf", "beta"):
-        if key not in values:
-            raise MeasureError(f"{path}: no {key} line")
-    return values["ugf"], values["beta"], np.array(rows).reshape(-1, 2)
+    groups = np.searchsorted(np.unique(indices), indices)
+    (rate,), *_ = settled_law("slew rate", rates, np.ones(rates.size), groups, minimum,
+                              effect=lambda c, r: abs(c[0]))
+    return float(rate)
 
 
 def read_sweep(path):
@@ -194,74 +336,77 @@ def read_sweep(path):
     return table["v-sweep"], table["ron_top"]
 
 
-def switch_parameters(folder, vdd):
-    waves = read_raw(os.path.join(folder, "switch.raw"))
-    time = waves["time"]
-    mask = track_mask(time, waves["v(phi1)"], waves["v(phi1e)"], vdd, SETTLED_S)
-    center = float(np.mean((waves["v(inp)"][mask] + waves["v(inn)"][mask]) / 2))
+def uniform(waves, step=GRID_S):
+    """The record on a uniform time grid, so that every part of it weighs by its duration."""
+    time = np.arange(waves["time"][0], waves["time"][-1], step)
+    return {name: np.interp(time, waves["time"], values) for name, values in waves.items()}
 
-    # sampling switch: drop and current of both sides together
-    level = np.concatenate([waves["v(inp)"][mask], waves["v(inn)"][mask]])
-    drop = np.concatenate([(waves["v(inp)"] - waves["v(botp)"])[mask], (waves["v(inn)"] - waves["v(botn)"])[mask]])
-    current = np.concatenate([waves["i(vswp)"][mask], waves["i(vswn)"][mask]])
-    ron = fit_ron(level, drop, current, center)
+
+def switch_parameters(folder, vdd):
+    waves = uniform(read_raw(os.path.join(folder, "switch.raw")))
+    time = waves["time"]
+    groups = track_periods(time, waves["v(phi1)"], waves["v(phi1e)"], vdd)
+    inside = groups >= 0
+    center = float(np.mean((waves["v(inp)"][inside] + waves["v(inn)"][inside]) / 2))
+
+    # both sides stacked
+    def sides(*names):
+        return np.concatenate([waves[name.format(side=side)] for side in "pn"]) if len(names) == 1 else [
+            np.concatenate([waves[name.format(side=side)] for side in "pn"]) for name in names]
+
+    stacked_time = np.concatenate([time, time])
+    stacked_groups = np.concatenate([groups, groups])
+    level, bottom, top, plate, swcurrent, topcurrent = sides(
+        "v(in{side})", "v(bot{side})", "v(top{side})", "v(cbbot{side})", "i(vsw{side})", "i(vtop{side})")
+    rate = np.concatenate([np.gradient(waves[f"v(in{side})"], time) for side in "pn"])
 
     # capacitance behind the switch, and the sampling capacitor alone from the top-plate current
-    track = np.mean([fit_capacitance(waves[f"i(vsw{side})"], waves[f"v(bot{side})"], time, mask) for side in "pn"])
+    track = fit_capacitance(swcurrent, np.concatenate([waves[f"v(bot{side})"] for side in "pn"]),
+                            stacked_time, stacked_groups, "capacitance behind the switch")
     sampling = np.mean([fit_capacitance(waves[f"i(vtop{side})"], waves[f"v(bot{side})"] - waves[f"v(top{side})"],
-                                        time, mask) for side in "pn"])
+                                        time, groups, "sampling capacitance") for side in "pn"])
+
+    # cb bottom plate behind the input, then the sampling switch with it
+    lag = fit_lag(level, rate, level - plate, stacked_groups, center)
+    ron = fit_ron(level, level - bottom, swcurrent, rate, stacked_groups, center, lag)
 
     # vcmi at the sampling instants against the input's level and slope
     source = waves["v(inpsrc)"] - waves["v(innsrc)"]
     zeros = crossings(time, source, 0.0, "rise")
-    zeros = zeros[zeros > SETTLED_S]
+    zeros = zeros[zeros > TIMING_AFTER_S]
     if zeros.size < 2:
         raise MeasureError("the input sine is not in the switch record")
     radps = 2 * math.pi / np.mean(np.diff(zeros))
-    edges = crossings(time, waves["v(phi1e)"], vdd / 2, "fall")
-    edges = edges[edges > LAW_AFTER_S]
-    if edges.size < LAW_SAMPLES:
-        raise MeasureError(f"{edges.size} sampling edges after {LAW_AFTER_S:g} s, {LAW_SAMPLES} needed")
-    level = value_at(time, source, edges)
-    slope = (value_at(time, source, edges + SLOPE_STEP_S) - value_at(time, source, edges - SLOPE_STEP_S)) / (
-        2 * SLOPE_STEP_S * radps)
-    vcmi = value_at(time, waves["v(vcmi)"], edges - VCMI_BEFORE_EDGE_S)
-    vcmi_center, per_level, per_cross = fit_vcmi(level, slope, vcmi)
+    law_level, law_slope, vcmi = sampling_instants(time, source, waves["v(phi1e)"], waves["v(vcmi)"], vdd, radps)
+    (vcmi_center, per_level, per_cross), _ = fit_vcmi(law_level, law_slope, vcmi)
 
     sweep, resistance = read_sweep(os.path.join(folder, "switch_top.txt"))
     top, top_slope = top_resistance(sweep, resistance, vcmi_center)
 
-    # clock phases, from phi1 rising
-    rises = crossings(time, waves["v(phi1)"], vdd / 2, "rise")
-    rises = rises[(rises > SETTLED_S) & (rises < time[-1] - 100e-9)]
-    if rises.size == 0:
-        raise MeasureError("no complete period in the switch record")
-    timing = {}
-    for key, signal, edge in (("sample_ps", "v(phi1e)", "fall"), ("hold_start_ps", "v(phi2)", "rise"),
-                              ("hold_end_ps", "v(phi2)", "fall")):
-        found = crossings(time, waves[signal], vdd / 2, edge)
-        timing[key] = 1e12 * np.mean([found[found > rise][0] - rise for rise in rises])
-
+    timing = clock_timing(time, waves["v(phi1)"], waves["v(phi1e)"], waves["v(phi2)"], vdd)
     parameters = {
         "ron_center_v": center, "ron_ohm": ron[0], "ron_ohm_per_v": ron[1], "ron_ohm_per_v2": ron[2],
+        "ron_ohm_per_lag_v": ron[3], "ron_ohm_per_lag_v2": ron[4],
         "track_farad": track, "sampling_farad": sampling, "top_ohm": top, "top_ohm_per_v": top_slope,
         "vcmi_v": vcmi_center, "vcmi_level_per_v2": per_level, "vcmi_cross_per_v2": per_cross, "vcmi_radps": radps,
     }
+    parameters.update(zip(LAG_NAMES, lag))
     return parameters, timing
 
 
 def amplifier_parameters(folder):
-    ugf, beta, rows = read_amplifier(os.path.join(folder, "amplifier.txt"))
-    inverse = static_inverse_gain(rows[:, 0], rows[:, 1])
-    if not 0 < beta < 1:
-        raise MeasureError(f"feedback factor {beta:.4g} is not between 0 and 1")
-    return {"gain_inv0": inverse[0], "gain_inv1": inverse[1], "gain_inv2": inverse[2], "beta": beta,
-            "loop_ugf_hz": ugf}
+    """beta, the loop's unity-gain frequency and A(v) from the loop bench's run of the whole circuit
+    in hold."""
+    figures = loop.measure(folder)
+    levels, gains = loop.level_gains(folder)
+    inverse = static_inverse_gain(levels, gains)
+    return {"gain_inv0": inverse[0], "gain_inv1": inverse[1], "gain_inv2": inverse[2], "beta": figures["beta"],
+            "loop_ugf_hz": 1e6 * figures["ugf_mid_mhz"]}, figures
 
 
 def hold_parameters(folder, vdd):
     waves = read_raw(os.path.join(folder, "hold.raw"))
-    rate = slew_rate(waves["time"], waves["v(outp)"], waves["v(outn)"], waves["v(xdut.phi2)"], vdd, HOLD_AFTER_S)
+    rate = slew_rate(waves["time"], waves["v(outp)"], waves["v(outn)"], waves["v(xdut.phi2)"], vdd)
     return {"slew_v_per_s": rate}
 
 
@@ -294,9 +439,9 @@ def build_model(folder):
     return target
 
 
-def run_model(program, folder, parameters_path, timing, samples, cycles, noisy=False, seed=1):
+def run_model(program, folder, parameters_path, timing, samples, cycles, noisy=False, seed=1, tag=""):
     """The held outputs of one record of the model."""
-    output = os.path.join(folder, f"model_{samples}{'_noise' if noisy else ''}.txt")
+    output = os.path.join(folder, f"model_{samples}{'_noise' if noisy else ''}{'_' + tag if tag else ''}.txt")
     arguments = [f"+parameters={parameters_path}", f"+samples={samples}", f"+cycles={cycles}", f"+out={output}",
                  f"+seed={seed}"] + [f"+{key}={value:.6f}" for key, value in timing.items()]
     if noisy:
@@ -316,6 +461,35 @@ def run_model(program, folder, parameters_path, timing, samples, cycles, noisy=F
     return held
 
 
+def harmonic(record, order=3):
+    """Complex amplitude of a harmonic over that of the fundamental (the largest bin)."""
+    record = np.asarray(record, dtype=float)
+    coefficients = np.fft.rfft(record - record.mean())
+    fundamental = int(np.argmax(np.abs(coefficients[1:]))) + 1
+    index = spectrum.alias(order * fundamental, record.size)
+    # a harmonic that folds onto the lower half of the band comes back conjugated
+    folded = (order * fundamental) % record.size > record.size // 2
+    value = coefficients[index]
+    return (np.conj(value) if folded else value) / coefficients[fundamental] ** order * abs(
+        coefficients[fundamental]) ** (order - 1)
+
+
+def mechanism_parameters(parameters, mechanism):
+    """The parameters with every third-harmonic mechanism but one switched off."""
+    if mechanism not in MECHANISMS:
+        raise MeasureError(f"no mechanism {mechanism}")
+    result = dict(parameters)
+    for other, names in MECHANISMS.items():
+        if other != mechanism:
+            for name in names:
+                result[name] = 0.0
+    return result
+
+
+def dbc(value):
+    return 20 * math.log10(max(abs(value), 1e-15))
+
+
 def main():
     folder = run_dir()
     vdd = supply()
@@ -328,29 +502,45 @@ def main():
     parameters = {"source_ohm": 50.0}
     switch, timing = switch_parameters(folder, vdd)
     parameters.update(switch)
-    parameters.update(amplifier_parameters(folder))
+    amplifier, loop_figures = amplifier_parameters(folder)
+    parameters.update(amplifier)
     parameters.update(hold_parameters(folder, vdd))
     parameters.update(noise_parameters(folder))
     parameters_path = os.path.join(folder, "trackhold.par")
     write_parameters(parameters_path, parameters)
 
     program = build_model(folder)
-    short = spectrum.figures(run_model(program, folder, parameters_path, timing, **RECORD))
+    short_record = run_model(program, folder, parameters_path, timing, **RECORD)
+    short = spectrum.figures(short_record)
     long = spectrum.figures(run_model(program, folder, parameters_path, timing, noisy=True, seed=LONG_SEED,
                                       **LONG_RECORD))
+
+    # third harmonic of each mechanism alone, on the short record without noise
+    split = {}
+    for mechanism in MECHANISMS:
+        path = os.path.join(folder, f"trackhold_{mechanism}.par")
+        write_parameters(path, mechanism_parameters(parameters, mechanism))
+        split[mechanism] = harmonic(run_model(program, folder, path, timing, tag=mechanism, **RECORD))
 
     ripple = 0.25 * math.hypot(parameters["vcmi_level_per_v2"], parameters["vcmi_cross_per_v2"] / 2)
     figure("ron_ohm", parameters["ron_ohm"])
     figure("ron_ohm_per_v2", parameters["ron_ohm_per_v2"])
+    figure("lag_ns", 1e9 * parameters["lag_s"])
     figure("top_ohm", parameters["top_ohm"])
     figure("top_ohm_per_mv", 1e-3 * parameters["top_ohm_per_v"])
     figure("vcmi_ripple_mv", 1e3 * ripple)
     figure("gain_mid_db", -20 * math.log10(parameters["gain_inv0"]))
+    figure("gain_min_db", loop_figures["gain_min_db"])
+    figure("beta", parameters["beta"])
     figure("ugf_mhz", 1e-6 * parameters["loop_ugf_hz"])
     figure("slew_vus", 1e-6 * parameters["slew_v_per_s"])
     figure("sampled_uv", 1e6 * parameters["sampled_noise_v"])
     figure("hold_uv", 1e6 * parameters["hold_noise_v"])
     figure("sfdr_db", short["sfdr_db"])
+    figure("hd3_dbc", dbc(harmonic(short_record)))
+    for mechanism, value in split.items():
+        figure(f"hd3_{mechanism}_dbc", dbc(value))
+    figure("hd3_sum_dbc", dbc(sum(split.values())))
     figure("long_sfdr_db", long["sfdr_db"])
     figure("sndr_db", long["sndr_db"])
 

@@ -16,6 +16,8 @@ module trackhold (
 
   // parameters, read once from the file named by +parameters=
   real source_ohm, ron_center_v, ron_ohm, ron_ohm_per_v, ron_ohm_per_v2;
+  real lag_s, lag_s_per_v, lag_s_per_v2, lag_s_per_v3, lag_s_per_v4, lag_s_per_v5, lag_s_per_v6;
+  real ron_ohm_per_lag_v, ron_ohm_per_lag_v2;
   real track_farad, sampling_farad;
   real top_ohm, top_ohm_per_v;
   real vcmi_v, vcmi_level_per_v2, vcmi_cross_per_v2, vcmi_radps;
@@ -28,10 +30,10 @@ module trackhold (
 
   // state: the two bottom plates in track, the held value in hold
   real bottomp, bottomn, slopep, slopen;
-  real input_slope, last_input, last_time;
+  real input_slope, last_input, last_inp, last_inn, last_time;
   real target, hold_start;
 
-  localparam int COUNT = 21;
+  localparam int COUNT = 30;
 
   function automatic string parameter_name(int index);
     case (index)
@@ -40,22 +42,31 @@ module trackhold (
       2: return "ron_ohm";
       3: return "ron_ohm_per_v";
       4: return "ron_ohm_per_v2";
-      5: return "track_farad";
-      6: return "sampling_farad";
-      7: return "top_ohm";
-      8: return "top_ohm_per_v";
-      9: return "vcmi_v";
-      10: return "vcmi_level_per_v2";
-      11: return "vcmi_cross_per_v2";
-      12: return "vcmi_radps";
-      13: return "gain_inv0";
-      14: return "gain_inv1";
-      15: return "gain_inv2";
-      16: return "beta";
-      17: return "loop_ugf_hz";
-      18: return "slew_v_per_s";
-      19: return "sampled_noise_v";
-      20: return "hold_noise_v";
+      5: return "lag_s";
+      6: return "lag_s_per_v";
+      7: return "lag_s_per_v2";
+      8: return "lag_s_per_v3";
+      9: return "lag_s_per_v4";
+      10: return "lag_s_per_v5";
+      11: return "lag_s_per_v6";
+      12: return "ron_ohm_per_lag_v";
+      13: return "ron_ohm_per_lag_v2";
+      14: return "track_farad";
+      15: return "sampling_farad";
+      16: return "top_ohm";
+      17: return "top_ohm_per_v";
+      18: return "vcmi_v";
+      19: return "vcmi_level_per_v2";
+      20: return "vcmi_cross_per_v2";
+      21: return "vcmi_radps";
+      22: return "gain_inv0";
+      23: return "gain_inv1";
+      24: return "gain_inv2";
+      25: return "beta";
+      26: return "loop_ugf_hz";
+      27: return "slew_v_per_s";
+      28: return "sampled_noise_v";
+      29: return "hold_noise_v";
       default: return "";
     endcase
   endfunction
@@ -93,22 +104,31 @@ module trackhold (
     ron_ohm = values[2];
     ron_ohm_per_v = values[3];
     ron_ohm_per_v2 = values[4];
-    track_farad = values[5];
-    sampling_farad = values[6];
-    top_ohm = values[7];
-    top_ohm_per_v = values[8];
-    vcmi_v = values[9];
-    vcmi_level_per_v2 = values[10];
-    vcmi_cross_per_v2 = values[11];
-    vcmi_radps = values[12];
-    gain_inv0 = values[13];
-    gain_inv1 = values[14];
-    gain_inv2 = values[15];
-    beta = values[16];
-    loop_ugf_hz = values[17];
-    slew_v_per_s = values[18];
-    sampled_noise_v = values[19];
-    hold_noise_v = values[20];
+    lag_s = values[5];
+    lag_s_per_v = values[6];
+    lag_s_per_v2 = values[7];
+    lag_s_per_v3 = values[8];
+    lag_s_per_v4 = values[9];
+    lag_s_per_v5 = values[10];
+    lag_s_per_v6 = values[11];
+    ron_ohm_per_lag_v = values[12];
+    ron_ohm_per_lag_v2 = values[13];
+    track_farad = values[14];
+    sampling_farad = values[15];
+    top_ohm = values[16];
+    top_ohm_per_v = values[17];
+    vcmi_v = values[18];
+    vcmi_level_per_v2 = values[19];
+    vcmi_cross_per_v2 = values[20];
+    vcmi_radps = values[21];
+    gain_inv0 = values[22];
+    gain_inv1 = values[23];
+    gain_inv2 = values[24];
+    beta = values[25];
+    loop_ugf_hz = values[26];
+    slew_v_per_s = values[27];
+    sampled_noise_v = values[28];
+    hold_noise_v = values[29];
     if (track_farad <= 0 || sampling_farad <= 0 || beta <= 0 || loop_ugf_hz <= 0 || slew_v_per_s <= 0
         || vcmi_radps <= 0 || sampled_noise_v < 0 || hold_noise_v < 0)
       $fatal(1, "model: %s: a capacitance, beta, bandwidth, slew, frequency or noise is out of range", path);
@@ -117,6 +137,15 @@ module trackhold (
   function automatic real ron(real side);
     real x = side - ron_center_v;
     return ron_ohm + ron_ohm_per_v * x + ron_ohm_per_v2 * x * x;
+  endfunction
+
+  // Cb's bottom plate lags the input by tau(x) dv/dt, which takes as much from the boost
+  function automatic real ron_lagging(real side, real rate);
+    real x = side - ron_center_v;
+    real tau = lag_s + x * (lag_s_per_v + x * (lag_s_per_v2 + x * (lag_s_per_v3 + x * (lag_s_per_v4
+               + x * (lag_s_per_v5 + x * lag_s_per_v6)))));
+    real lag = tau * rate;
+    return ron(side) + (ron_ohm_per_lag_v + ron_ohm_per_lag_v2 * x) * lag;
   endfunction
 
   // static inverse gain at differential output v: the input the amplifier needs is v / A(v)
@@ -139,6 +168,8 @@ module trackhold (
     slopen = 0.0;
     input_slope = 0.0;
     last_input = 0.0;
+    last_inp = 0.0;
+    last_inn = 0.0;
     last_time = 0.0;
   end
 
@@ -156,8 +187,8 @@ module trackhold (
     if (step > 0) begin
       input_slope = (inp - inn - last_input) / step;
       if (track) begin
-        gp = step / ((source_ohm + ron(bottomp)) * track_farad);
-        gn = step / ((source_ohm + ron(bottomn)) * track_farad);
+        gp = step / ((source_ohm + ron_lagging(bottomp, (inp - last_inp) / step)) * track_farad);
+        gn = step / ((source_ohm + ron_lagging(bottomn, (inn - last_inn) / step)) * track_farad);
         slopep = ((bottomp + gp * inp) / (1 + gp) - bottomp) / step;
         slopen = ((bottomn + gn * inn) / (1 + gn) - bottomn) / step;
         bottomp = bottomp + slopep * step;
@@ -165,6 +196,8 @@ module trackhold (
       end
     end
     last_input = inp - inn;
+    last_inp = inp;
+    last_inn = inn;
     last_time = now;
   end
 

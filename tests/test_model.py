@@ -1,3 +1,4 @@
+import json
 import math
 import os
 
@@ -8,6 +9,7 @@ from conftest import CASES
 from measure import model, spectrum
 from measure.waves import MeasureError
 
+VDD = 1.2
 TIMING = {"sample_ps": 47500.0, "hold_start_ps": 50000.0, "hold_end_ps": 98300.0}
 FIN_RADPS = 2 * math.pi * 31 / 64 * 10e6
 AMPLITUDE = 0.25
@@ -135,32 +137,151 @@ def test_missing_parameter_is_not_written():
         model.write_parameters(os.devnull, values)
 
 
-def test_ron_fit_recovers_its_curve():
-    level = 0.6 + 0.25 * np.sin(np.linspace(0, 20, 2000))
-    current = 20e-6 * np.cos(np.linspace(0, 20, 2000))
-    resistance = 50 + 16 * (level - 0.6) + 40 * (level - 0.6) ** 2
-    assert model.fit_ron(level, resistance * current, current, 0.6) == pytest.approx((50, 16, 40), rel=1e-6)
+def synthetic():
+    with open(os.path.join(CASES, "model_synthetic.json")) as handle:
+        return json.load(handle)
+
+
+def pulse(in_period, rise, fall, ramp=0.2e-9):
+    """A clock level between rise and fall within each period, with linear edges centred on them."""
+    return VDD * np.clip(np.minimum(in_period - rise, fall - in_period) / ramp + 0.5, 0.0, 1.0)
+
+
+def clock_record(case, step=0.05e-9):
+    """Time, phi1, phi1e, phi2 and the differential input of the synthetic switch record: phi1e falls
+    at sample_s and phi1 1 ns later, both rising 0.5 ns into each period."""
+    period = case["period_s"]
+    time = np.arange(0.0, case["clock_start_s"] + case["samples"] * period, step)
+    running = time >= case["clock_start_s"]
+    in_period = np.where(running, np.mod(time - case["clock_start_s"], period), -1.0)
+    phi1 = pulse(in_period, 0.5e-9, case["sample_s"] + 1e-9)
+    phi1e = pulse(in_period, 0.5e-9, case["sample_s"])
+    phi2 = pulse(in_period, case["hold_start_s"], case["hold_end_s"])
+    radps = 2 * math.pi * case["cycles_per_sample"] / period
+    return time, phi1, phi1e, phi2, case["amplitude_v"] * np.sin(radps * time), radps
+
+
+def vcmi_record(case, law=None, settle=True, drift=None, noise_v=0.0):
+    """vcmi held in each period at the law's value for that period's sampling instant, plus an
+    exponential start-up, a slow drift or seeded noise."""
+    time, _, phi1e, _, source, radps = clock_record(case)
+    law = law or case["vcmi"]
+    period = case["period_s"]
+    edges = case["clock_start_s"] + period * np.arange(case["samples"]) + case["sample_s"]
+    level = case["amplitude_v"] * np.sin(radps * edges)
+    slope = case["amplitude_v"] * np.cos(radps * edges)
+    values = law["center_v"] + law["per_level_per_v2"] * (level ** 2 - slope ** 2) + law["per_cross_per_v2"] * level * slope
+    if settle:
+        values = values + law["startup_v"] * np.exp(-(edges - edges[0]) / law["startup_s"])
+    if drift:
+        values = values + drift["drift_v"] * np.exp(-(edges - edges[0]) / drift["drift_s"])
+    if noise_v:
+        values = values + noise_v * np.random.default_rng(5).standard_normal(values.size)
+    index = np.clip(np.floor((time - case["clock_start_s"]) / period).astype(int), 0, case["samples"] - 1)
+    return time, source, phi1e, values[index], radps
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_vcmi_law_recovers_its_coefficients(sign):
+    case = synthetic()
+    law = dict(case["vcmi"], per_cross_per_v2=sign * case["vcmi"]["per_cross_per_v2"])
+    time, source, phi1e, vcmi, radps = vcmi_record(case, law, settle=False)
+    (center, per_level, per_cross), start = model.fit_vcmi(
+        *model.sampling_instants(time, source, phi1e, vcmi, VDD, radps))
+    assert start == 0
+    assert (center, per_level, per_cross) == pytest.approx(
+        (law["center_v"], law["per_level_per_v2"], law["per_cross_per_v2"]), rel=1e-4)
+
+
+def test_vcmi_law_from_a_settling_record():
+    case = synthetic()
+    time, source, phi1e, vcmi, radps = vcmi_record(case)
+    level, slope, held = model.sampling_instants(time, source, phi1e, vcmi, VDD, radps)
+    (center, per_level, per_cross), start = model.fit_vcmi(level, slope, held)
+    law = case["vcmi"]
+    # the start-up, 50 mV falling e-fold in 1.5 samples, stays out of the window
+    assert 6 <= start <= 16
+    assert center == pytest.approx(law["center_v"], abs=5e-5)
+    assert per_level == pytest.approx(law["per_level_per_v2"], rel=0.05)
+    assert per_cross == pytest.approx(law["per_cross_per_v2"], rel=0.05)
+
+
+def test_unsettled_vcmi_record_fails_the_fit():
+    case = synthetic()
+    time, source, phi1e, vcmi, radps = vcmi_record(case, drift=case["vcmi_unsettled"])
+    with pytest.raises(MeasureError, match="not settled"):
+        model.fit_vcmi(*model.sampling_instants(time, source, phi1e, vcmi, VDD, radps))
+
+
+def test_vcmi_law_that_leaves_its_data_unexplained_fails():
+    case = synthetic()
+    time, source, phi1e, vcmi, radps = vcmi_record(case, noise_v=0.3e-3)
     with pytest.raises(MeasureError):
-        model.fit_ron(level, -resistance * current, current, 0.6)
+        model.fit_vcmi(*model.sampling_instants(time, source, phi1e, vcmi, VDD, radps))
+
+
+def test_short_vcmi_record_fails():
+    case = synthetic()
+    time, source, phi1e, vcmi, radps = vcmi_record(case)
+    level, slope, held = model.sampling_instants(time, source, phi1e, vcmi, VDD, radps)
+    with pytest.raises(MeasureError):
+        model.fit_vcmi(level[:60], slope[:60], held[:60])
+
+
+def test_clock_timing_from_the_edges():
+    case = synthetic()
+    time, phi1, phi1e, phi2, _, _ = clock_record(case)
+    timing = model.clock_timing(time, phi1, phi1e, phi2, VDD)
+    # phi1 rises 0.5 ns into each period
+    assert timing["sample_ps"] == pytest.approx(1e12 * case["sample_s"] - 500, abs=0.5)
+    assert timing["hold_start_ps"] == pytest.approx(1e12 * case["hold_start_s"] - 500, abs=0.5)
+    assert timing["hold_end_ps"] == pytest.approx(1e12 * case["hold_end_s"] - 500, abs=0.5)
+
+
+def sampling_network(case):
+    """Both sides of the synthetic track record, stacked: level, rate, lag, drop, current, groups."""
+    time, phi1, phi1e, _, _, radps = clock_record(case)
+    groups = model.track_periods(time, phi1, phi1e, VDD)
+    ron, lag = case["ron"], case["lag"]
+    levels, rates = [], []
+    for sign in (1, -1):
+        levels.append(ron["center_v"] + sign * case["amplitude_v"] / 2 * np.sin(radps * time))
+        rates.append(sign * case["amplitude_v"] / 2 * radps * np.cos(radps * time))
+    level, rate = np.concatenate(levels), np.concatenate(rates)
+    x = level - ron["center_v"]
+    dynamic = (lag["s"] + lag["s_per_v"] * x + lag["s_per_v2"] * x * x + lag["s_per_v3"] * x ** 3) * rate
+    plate_lag = lag["offset_v"] + lag["per_v"] * x + lag["per_v2"] * x * x + dynamic
+    current = case["track_farad"] * rate
+    resistance = (ron["ohm"] + ron["per_v"] * x + ron["per_v2"] * x * x
+                  + (ron["per_lag_v"] + ron["per_lag_v2"] * x) * dynamic)
+    return level, rate, plate_lag, resistance * current, current, np.concatenate([groups, groups]), time
+
+
+def test_bottom_plate_lag_and_on_resistance_recover_their_laws():
+    case = synthetic()
+    level, rate, plate_lag, drop, current, groups, _ = sampling_network(case)
+    lag = model.fit_lag(level, rate, plate_lag, groups, case["ron"]["center_v"])
+    expected = [case["lag"][key] for key in ("s", "s_per_v", "s_per_v2", "s_per_v3", "s_per_v4", "s_per_v5", "s_per_v6")]
+    assert lag == pytest.approx(expected, rel=1e-6, abs=1e-16)
+    ron = model.fit_ron(level, drop, current, rate, groups, case["ron"]["center_v"], lag)
+    expected = tuple(case["ron"][key] for key in ("ohm", "per_v", "per_v2", "per_lag_v", "per_lag_v2"))
+    assert ron == pytest.approx(expected, rel=1e-4)
+
+
+def test_on_resistance_of_the_wrong_sign_fails():
+    case = synthetic()
+    level, rate, _, drop, current, groups, _ = sampling_network(case)
+    with pytest.raises(MeasureError):
+        model.fit_ron(level, -drop, current, rate, groups, case["ron"]["center_v"])
 
 
 def test_capacitance_fit():
-    time = np.linspace(0, 1e-6, 5001)
-    voltage = 0.25 * np.sin(2 * np.pi * 4.84e6 * time)
-    current = 3e-12 * np.gradient(voltage, time)
-    mask = np.ones(time.size, dtype=bool)
-    assert model.fit_capacitance(current, voltage, time, mask) == pytest.approx(3e-12, rel=1e-9)
+    case = synthetic()
+    level, _, _, _, current, groups, time = sampling_network(case)
+    stacked = np.concatenate([time, time])
+    assert model.fit_capacitance(current, level, stacked, groups) == pytest.approx(case["track_farad"], rel=1e-3)
     with pytest.raises(MeasureError):
-        model.fit_capacitance(-current, voltage, time, mask)
-
-
-def test_vcmi_law_recovers_its_coefficients():
-    phase = 2 * np.pi * 31 / 64 * np.arange(24) + 0.3
-    level, slope = 0.5 * np.sin(phase), 0.5 * np.cos(phase)
-    vcmi = 0.46 - 0.003 * (level ** 2 - slope ** 2) + 0.006 * level * slope
-    assert model.fit_vcmi(level, slope, vcmi) == pytest.approx((0.46, -0.003, 0.006), abs=1e-12)
-    with pytest.raises(MeasureError):
-        model.fit_vcmi(level[:1], slope[:1], vcmi[:1])
+        model.fit_capacitance(-current, level, stacked, groups)
 
 
 def test_top_resistance_and_slope():
@@ -172,7 +293,7 @@ def test_top_resistance_and_slope():
 
 
 def test_static_gain_from_small_signal_gain():
-    levels = np.linspace(-0.6, 0.6, 9)
+    levels = np.linspace(-0.5, 0.5, 9)
     gains = 1 / (1 / 5800 + 2e-4 * levels ** 2 + 1e-5 * levels)
     zeroth, first, second = model.static_inverse_gain(levels, gains)
     assert (zeroth, first, second) == pytest.approx((1 / 5800, 0.5e-5, 2e-4 / 3), rel=1e-6)
@@ -180,32 +301,67 @@ def test_static_gain_from_small_signal_gain():
         model.static_inverse_gain(levels[:3], gains[:3])
 
 
-def test_slew_rate_of_steps():
-    period, vdd = 100e-9, 1.2
-    time = np.arange(0, 4 * period, 0.05e-9)
+def test_gain_curve_that_a_quadratic_cannot_follow_fails():
+    levels = np.linspace(-0.5, 0.5, 9)
+    gains = 1 / (1 / 5800 + 2e-2 * levels ** 6)
+    with pytest.raises(MeasureError, match="residual"):
+        model.static_inverse_gain(levels, gains)
+
+
+def hold_record(rate, periods=8, vdd=VDD):
+    """Outputs that step by 0.5 V each hold at a known rate per side (or a rate for each period),
+    the sign alternating."""
+    period = 100e-9
+    time = np.arange(0, periods * period, 0.05e-9)
     phase = np.mod(time, period)
+    index = np.floor(time / period).astype(int)
+    rates = np.broadcast_to(np.asarray(rate, dtype=float), (periods,))[index]
     phi2 = np.interp(phase, [0, 50e-9, 50.1e-9, 98e-9, 98.1e-9, period], [0, 0, vdd, vdd, 0, 0])
-    sign = np.where(np.floor(time / period) % 2 == 0, 1.0, -1.0)
-    ramp = np.clip((phase - 50.1e-9) * 40e6, 0, 0.25) * (phase < 98.1e-9)
-    outp, outn = 0.6 + sign * ramp, 0.6 - sign * ramp
-    assert model.slew_rate(time, outp, outn, phi2, vdd, 0.0) == pytest.approx(40e6, rel=0.01)
-    with pytest.raises(MeasureError):
-        model.slew_rate(time, 0.6 + 0 * time, 0.6 + 0 * time, phi2, vdd, 0.0)
+    sign = np.where(index % 2 == 0, 1.0, -1.0)
+    ramp = np.clip((phase - 50.1e-9) * rates, 0, 0.25) * (phase < 98.1e-9)
+    return time, 0.6 + sign * ramp, 0.6 - sign * ramp, phi2
 
 
-def test_amplifier_file_readers(tmp_path):
-    path = tmp_path / "amplifier.txt"
-    path.write_text("ugf 8.4e7\nbeta 0.867\n" + "".join(f"gain {v} {5000 - v * v}\n" for v in (-0.5, 0, 0.5)))
-    ugf, beta, rows = model.read_amplifier(str(path))
-    assert (ugf, beta, rows.shape) == (8.4e7, 0.867, (3, 2))
-    path.write_text("ugf 8.4e7\ngain 0 x\n")
+def test_slew_rate_of_steps():
+    slew = synthetic()["slew_v_per_s"]
+    time, outp, outn, phi2 = hold_record(slew)
+    assert model.slew_rate(time, outp, outn, phi2, VDD) == pytest.approx(slew, rel=0.005)
     with pytest.raises(MeasureError):
-        model.read_amplifier(str(path))
-    path.write_text("gain 0 5000\n")
+        model.slew_rate(time, 0.6 + 0 * time, 0.6 + 0 * time, phi2, VDD)
+
+
+def test_slew_that_still_changes_from_hold_to_hold_fails():
+    slew = synthetic()["slew_v_per_s"]
+    # the rate falls from twice its final value over the record
+    time, outp, outn, phi2 = hold_record(slew * np.linspace(2.0, 1.0, 8))
+    with pytest.raises(MeasureError, match="not settled"):
+        model.slew_rate(time, outp, outn, phi2, VDD)
+
+
+def test_noise_parameters_take_each_state_once():
+    case = synthetic()["noise"]
+    values = model.noise_parameters(os.path.join(CASES, "model_noise"))
+    assert values["sampled_noise_v"] == pytest.approx(case["sampled_v"], rel=1e-6)
+    assert values["hold_noise_v"] == pytest.approx(case["hold_v"], rel=1e-6)
+
+
+def test_harmonic_phasor_of_a_known_record():
+    count, fundamental = 64, 31
+    phase = 2 * np.pi * fundamental * np.arange(count) / count
+    record = 0.5 * np.cos(phase + 0.4) + 0.5e-4 * np.cos(3 * (phase + 0.4) + 1.0)
+    value = model.harmonic(record)
+    assert abs(value) == pytest.approx(1e-4, rel=1e-6)
+    assert np.angle(value) == pytest.approx(1.0, abs=1e-6)
+
+
+def test_each_mechanism_keeps_only_its_own_terms():
+    values = parameters(ron_ohm_per_v2=3.0, ron_ohm_per_lag_v2=-100.0, top_ohm_per_v=1000.0, gain_inv2=1e-5)
+    alone = model.mechanism_parameters(values, "top")
+    assert alone["top_ohm_per_v"] == 1000.0
+    assert alone["ron_ohm_per_v2"] == alone["ron_ohm_per_lag_v2"] == alone["gain_inv2"] == 0.0
+    assert alone["ron_ohm"] == values["ron_ohm"] and alone["gain_inv0"] == values["gain_inv0"]
     with pytest.raises(MeasureError):
-        model.read_amplifier(str(path))
-    with pytest.raises(MeasureError):
-        model.read_amplifier(str(tmp_path / "none.txt"))
+        model.mechanism_parameters(values, "nomechanism")
 
 
 def test_deck_gets_models_and_netlist_under_its_title(tmp_path):

@@ -42,11 +42,13 @@ vtns tons vcms -1m
 vbots bots 0 0.6
 xtop bots bots tops tons bots bots vcms gnds vdds vdds gnds gnds vdds vdds gnds holdsw
 
-.save v(inpsrc) v(innsrc) v(inp) v(inn) v(botp) v(botn) v(topp) v(topn) v(phi1) v(phi1e) v(phi2) v(vcmi) i(vswp) i(vswn) i(vtopp) i(vtopn) i(vtps) i(vtns)
+.save v(inpsrc) v(innsrc) v(inp) v(inn) v(botp) v(botn) v(topp) v(topn) v(cbbotp) v(cbbotn) v(phi1) v(phi1e) v(phi2)
++ v(vcmi) i(vswp) i(vswn) i(vtopp) i(vtopn) i(vtps) i(vtns)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 3.65u 0 0.5n uic
+* 91 samples: vcmi settles within about 12, and its law needs 64 after that
+tran 0.1n 9.65u 0 0.5n uic
 set filetype=binary
 write switch.raw
 dc vcms 0.3 0.6 0.005
