@@ -54,6 +54,17 @@ def test_ideal_parameters_leave_no_spur(program, tmp_path):
     assert np.max(np.abs(held)) == pytest.approx(0.5, abs=0.01)
 
 
+def test_ideal_record_holds_the_input_at_the_sampling_edge(program, tmp_path):
+    held = record(program, str(tmp_path))
+    frequency = 31 / 64 * 10e6
+    instants = np.arange(64) * 100e-9
+    matrix = np.column_stack([np.sin(2 * np.pi * frequency * instants), np.cos(2 * np.pi * frequency * instants)])
+    (in_phase, quadrature), *_ = np.linalg.lstsq(matrix, held, rcond=None)
+    # the bottom plates lag the input by (source + ron) C, 0.3 ns
+    delay = math.atan2(quadrature, in_phase) / (2 * np.pi * frequency)
+    assert delay == pytest.approx(1e-12 * TIMING["sample_ps"] - 0.3e-9, abs=0.1e-9)
+
+
 def test_ron_curvature_gives_the_sampling_equations_hd3(program, tmp_path):
     # differential error -2 C dv/dt (R0 + R2 v^2) on a per-side sine of amplitude A: HD3 = C R2 A^2 w / 4
     curvature = 1000.0
