@@ -40,24 +40,25 @@ LONG_RECORD = {"samples": 4096, "cycles": 1983}
 LONG_SEED = 1
 
 ORDER = ("source_ohm", "ron_center_v", "ron_ohm", "ron_ohm_per_v", "ron_ohm_per_v2",
-         "lag_s", "lag_s_per_v", "lag_s_per_v2", "lag_s_per_v3",
-         "lag_s_per_v4", "lag_s_per_v5", "lag_s_per_v6", "ron_ohm_per_lag_v", "ron_ohm_per_lag_v2",
+         "plate_hz", "plate_hz_per_v", "plate_hz_per_v2", "plate_hz_per_v3", "plate_hz_per_v4",
+         "ron_ohm_per_lag_v", "ron_ohm_per_lag_v2",
          "track_farad", "sampling_farad", "top_ohm", "top_ohm_per_v",
          "vcmi_v", "vcmi_level_per_v2", "vcmi_cross_per_v2", "vcmi_radps",
-         "gain_inv0", "gain_inv1", "gain_inv2", "beta",
+         "gain_inv0", "gain_inv1", "gain_inv2", "gain_inv3", "gain_inv4", "beta",
          "loop_ugf_hz", "slew_v_per_s", "sampled_noise_v", "hold_noise_v")
 
-# the lag's time constant against level, a polynomial: the transmission gate that drives Cb's
-# bottom plate is weakest near mid-rail at the slow corners, where both its devices are near threshold
-LAG_NAMES = ("lag_s", "lag_s_per_v", "lag_s_per_v2", "lag_s_per_v3", "lag_s_per_v4", "lag_s_per_v5", "lag_s_per_v6")
-LAG_STATIC_DEGREE = 4
+# conductance per farad of the transmission gate that drives Cb's bottom plate, a polynomial in the
+# level: at the slow corners both its devices are near threshold at mid-rail
+PLATE_NAMES = ("plate_hz", "plate_hz_per_v", "plate_hz_per_v2", "plate_hz_per_v3", "plate_hz_per_v4")
 
-# each mechanism of the third harmonic alone: the others' coefficients are set to zero
+# each mechanism of the third harmonic alone: the others' coefficients are set to these values, and
+# a slew rate of 1e15 V/s leaves the hold to linear settling
 MECHANISMS = {
-    "ron": ("ron_ohm_per_v", "ron_ohm_per_v2"),
-    "lag": LAG_NAMES + ("ron_ohm_per_lag_v", "ron_ohm_per_lag_v2"),
-    "top": ("top_ohm_per_v",),
-    "gain": ("gain_inv1", "gain_inv2"),
+    "ron": {"ron_ohm_per_v": 0.0, "ron_ohm_per_v2": 0.0},
+    "lag": {"ron_ohm_per_lag_v": 0.0, "ron_ohm_per_lag_v2": 0.0},
+    "top": {"top_ohm_per_v": 0.0},
+    "gain": {"gain_inv1": 0.0, "gain_inv2": 0.0, "gain_inv3": 0.0, "gain_inv4": 0.0},
+    "slew": {"slew_v_per_s": 1e15},
 }
 
 
@@ -189,34 +190,29 @@ def fit_capacitance(current, voltage, time, groups, name="capacitance"):
     return value
 
 
-def fit_lag(level, rate, lag, groups, center):
-    """lag = a(x) + tau(x) dv/dt of Cb's bottom plate behind the input, with x the level from centre
-    and a and tau polynomials: the coefficients of tau."""
+def fit_plate(level, plate_rate, lag, groups, center):
+    """dv_plate/dt = g(x) lag for Cb's bottom plate, with lag the input less the plate, x the input's
+    level from centre and g a polynomial: the coefficients of g."""
     x = np.asarray(level, dtype=float) - center
-    rate = np.asarray(rate, dtype=float)
-    columns = [x ** power for power in range(LAG_STATIC_DEGREE + 1)]
-    columns += [x ** power * rate for power in range(len(LAG_NAMES))]
-    coefficients, *_ = settled_law("bottom-plate lag", lag, np.column_stack(columns), groups, TRACK_PERIODS)
-    return tuple(coefficients[LAG_STATIC_DEGREE + 1:])
+    lag = np.asarray(lag, dtype=float)
+    matrix = np.column_stack([lag * x ** power for power in range(len(PLATE_NAMES))])
+    coefficients, *_ = settled_law("bottom-plate lag", plate_rate, matrix, groups, TRACK_PERIODS)
+    return tuple(coefficients)
 
 
-def dynamic_lag(x, rate, lag):
-    return sum(coefficient * x ** power for power, coefficient in enumerate(lag)) * rate
-
-
-def fit_ron(level, drop, current, rate, groups, center, lag=(0.0,)):
-    """drop = i (r0 + r1 x + r2 x^2 + (g0 + g1 x) d) over the points with signal current, x the level
-    from centre and d = tau(x) dv/dt the dynamic part of the bottom-plate lag: (r0, r1, r2, g0, g1)."""
-    level, drop, current, rate = (np.asarray(value, dtype=float) for value in (level, drop, current, rate))
+def fit_ron(level, drop, current, lag, groups, center):
+    """drop = i (r0 + r1 x + r2 x^2 + (g0 + g1 x) lag) over the points with signal current, x the level
+    from centre and lag that of Cb's bottom plate behind the input (or None): (r0, r1, r2, g0, g1)."""
+    level, drop, current = (np.asarray(value, dtype=float) for value in (level, drop, current))
     groups = np.asarray(groups)
     large = (np.abs(current) > RON_CURRENT_SHARE * np.abs(current[groups >= 0]).max()) & (groups >= 0)
     if large.sum() < 20:
         raise MeasureError("too few points with signal current for the on-resistance")
     x = level[large] - center
-    dynamic = dynamic_lag(x, rate[large], lag)
     i = current[large]
-    if np.any(dynamic != 0):
-        matrix = np.column_stack([i, i * x, i * x * x, i * dynamic, i * x * dynamic])
+    if lag is not None:
+        plate = np.asarray(lag, dtype=float)[large]
+        matrix = np.column_stack([i, i * x, i * x * x, i * plate, i * x * plate])
     else:
         matrix = np.column_stack([i, i * x, i * x * x])
     coefficients, *_ = settled_law("sampling switch on-resistance", drop[large], matrix, groups[large],
@@ -278,20 +274,19 @@ def top_resistance(vcmi_sweep, resistance, at, span=0.03):
     return zeroth, first
 
 
-def static_inverse_gain(levels, gains):
-    """Coefficients of the static 1/A(v) = g0 + g1 v + g2 v^2 from small-signal gains a(v).
-    The input that the amplifier needs is the integral of 1/a, so each coefficient of 1/a
-    is divided by its power plus one. Fails when the quadratic leaves more than a tenth of the
-    variation of 1/a over the levels unexplained."""
+def static_inverse_gain(levels, gains, degree=4):
+    """Coefficients of the static 1/A(v) = g0 + g1 v + ... + g4 v^4 from small-signal gains a(v).
+    The input that the amplifier needs is the integral of 1/a, so each coefficient of 1/a is divided
+    by its power plus one. A quadratic leaves a quarter of the variation unexplained at ss_hot,
+    where the gain falls fastest at the ends of the swing."""
     levels, gains = np.asarray(levels, dtype=float), np.asarray(gains, dtype=float)
-    if levels.size < 5:
-        raise MeasureError(f"{levels.size} gain levels, at least 5 needed")
+    if levels.size < degree + 3:
+        raise MeasureError(f"{levels.size} gain levels, at least {degree + 3} needed")
     if np.any(gains <= 1):
         raise MeasureError("an amplifier gain is not above one")
-    matrix = np.column_stack([np.ones(levels.size), levels, levels ** 2])
+    matrix = np.column_stack([levels ** power for power in range(degree + 1)])
     coefficients, *_ = checked_fit("amplifier gain", 1 / gains, matrix)
-    zeroth, first, second = coefficients
-    return zeroth, first / 2, second / 3
+    return tuple(coefficient / (power + 1) for power, coefficient in enumerate(coefficients))
 
 
 def hold_slews(time, outp, outn, phi2, vdd):
@@ -351,14 +346,12 @@ def switch_parameters(folder, vdd):
 
     # both sides stacked
     def sides(*names):
-        return np.concatenate([waves[name.format(side=side)] for side in "pn"]) if len(names) == 1 else [
-            np.concatenate([waves[name.format(side=side)] for side in "pn"]) for name in names]
+        return [np.concatenate([waves[name.format(side=side)] for side in "pn"]) for name in names]
 
     stacked_time = np.concatenate([time, time])
     stacked_groups = np.concatenate([groups, groups])
-    level, bottom, top, plate, swcurrent, topcurrent = sides(
-        "v(in{side})", "v(bot{side})", "v(top{side})", "v(cbbot{side})", "i(vsw{side})", "i(vtop{side})")
-    rate = np.concatenate([np.gradient(waves[f"v(in{side})"], time) for side in "pn"])
+    level, bottom, plate, swcurrent = sides("v(in{side})", "v(bot{side})", "v(cbbot{side})", "i(vsw{side})")
+    plate_rate = np.concatenate([np.gradient(waves[f"v(cbbot{side})"], time) for side in "pn"])
 
     # capacitance behind the switch, and the sampling capacitor alone from the top-plate current
     track = fit_capacitance(swcurrent, np.concatenate([waves[f"v(bot{side})"] for side in "pn"]),
@@ -367,8 +360,8 @@ def switch_parameters(folder, vdd):
                                         time, groups, "sampling capacitance") for side in "pn"])
 
     # cb bottom plate behind the input, then the sampling switch with it
-    lag = fit_lag(level, rate, level - plate, stacked_groups, center)
-    ron = fit_ron(level, level - bottom, swcurrent, rate, stacked_groups, center, lag)
+    conductance = fit_plate(level, plate_rate, level - plate, stacked_groups, center)
+    ron = fit_ron(level, level - bottom, swcurrent, level - plate, stacked_groups, center)
 
     # vcmi at the sampling instants against the input's level and slope
     source = waves["v(inpsrc)"] - waves["v(innsrc)"]
@@ -390,7 +383,7 @@ def switch_parameters(folder, vdd):
         "track_farad": track, "sampling_farad": sampling, "top_ohm": top, "top_ohm_per_v": top_slope,
         "vcmi_v": vcmi_center, "vcmi_level_per_v2": per_level, "vcmi_cross_per_v2": per_cross, "vcmi_radps": radps,
     }
-    parameters.update(zip(LAG_NAMES, lag))
+    parameters.update(zip(PLATE_NAMES, conductance))
     return parameters, timing
 
 
@@ -399,9 +392,9 @@ def amplifier_parameters(folder):
     in hold."""
     figures = loop.measure(folder)
     levels, gains = loop.level_gains(folder)
-    inverse = static_inverse_gain(levels, gains)
-    return {"gain_inv0": inverse[0], "gain_inv1": inverse[1], "gain_inv2": inverse[2], "beta": figures["beta"],
-            "loop_ugf_hz": 1e6 * figures["ugf_mid_mhz"]}, figures
+    parameters = {f"gain_inv{power}": value for power, value in enumerate(static_inverse_gain(levels, gains))}
+    parameters.update(beta=figures["beta"], loop_ugf_hz=1e6 * figures["ugf_mid_mhz"])
+    return parameters, figures
 
 
 def hold_parameters(folder, vdd):
@@ -479,10 +472,9 @@ def mechanism_parameters(parameters, mechanism):
     if mechanism not in MECHANISMS:
         raise MeasureError(f"no mechanism {mechanism}")
     result = dict(parameters)
-    for other, names in MECHANISMS.items():
+    for other, values in MECHANISMS.items():
         if other != mechanism:
-            for name in names:
-                result[name] = 0.0
+            result.update(values)
     return result
 
 
@@ -512,8 +504,8 @@ def main():
     program = build_model(folder)
     short_record = run_model(program, folder, parameters_path, timing, **RECORD)
     short = spectrum.figures(short_record)
-    long = spectrum.figures(run_model(program, folder, parameters_path, timing, noisy=True, seed=LONG_SEED,
-                                      **LONG_RECORD))
+    long_record = run_model(program, folder, parameters_path, timing, noisy=True, seed=LONG_SEED, **LONG_RECORD)
+    long = spectrum.figures(long_record)
 
     # third harmonic of each mechanism alone, on the short record without noise
     split = {}
@@ -525,7 +517,7 @@ def main():
     ripple = 0.25 * math.hypot(parameters["vcmi_level_per_v2"], parameters["vcmi_cross_per_v2"] / 2)
     figure("ron_ohm", parameters["ron_ohm"])
     figure("ron_ohm_per_v2", parameters["ron_ohm_per_v2"])
-    figure("lag_ns", 1e9 * parameters["lag_s"])
+    figure("plate_ns", 1e9 / parameters["plate_hz"])
     figure("top_ohm", parameters["top_ohm"])
     figure("top_ohm_per_mv", 1e-3 * parameters["top_ohm_per_v"])
     figure("vcmi_ripple_mv", 1e3 * ripple)
@@ -542,6 +534,7 @@ def main():
         figure(f"hd3_{mechanism}_dbc", dbc(value))
     figure("hd3_sum_dbc", dbc(sum(split.values())))
     figure("long_sfdr_db", long["sfdr_db"])
+    figure("long_hd3_dbc", dbc(harmonic(long_record)))
     figure("sndr_db", long["sndr_db"])
 
 

@@ -1,10 +1,12 @@
 `timescale 1ps / 1fs
 
-// The third harmonic of the transistors at tt comes from vcmi, not from the sampling switch's
+// The third harmonic of the transistors comes mostly from vcmi, not from the sampling switch's
 // body effect or the amplifier's gain curve. The charge that the sampling network trades with
 // vcmi in each track phase is an even function of the signal, so vcmi moves at twice the input
 // frequency, and the top-plate switches, whose on-resistance follows vcmi, carry the signal
-// current at the sampling instant. The two mix into 3 fin. Both other mechanisms are modelled too.
+// current at the sampling instant. The two mix into 3 fin. The switch's Ron(v), the lag of Cb's
+// bottom plate, the gain curve and slewing in hold are modelled too, each with coefficients that
+// can be set to zero on their own.
 module trackhold (
   input real inp,
   input real inn,
@@ -16,12 +18,12 @@ module trackhold (
 
   // parameters, read once from the file named by +parameters=
   real source_ohm, ron_center_v, ron_ohm, ron_ohm_per_v, ron_ohm_per_v2;
-  real lag_s, lag_s_per_v, lag_s_per_v2, lag_s_per_v3, lag_s_per_v4, lag_s_per_v5, lag_s_per_v6;
+  real plate_hz, plate_hz_per_v, plate_hz_per_v2, plate_hz_per_v3, plate_hz_per_v4;
   real ron_ohm_per_lag_v, ron_ohm_per_lag_v2;
   real track_farad, sampling_farad;
   real top_ohm, top_ohm_per_v;
   real vcmi_v, vcmi_level_per_v2, vcmi_cross_per_v2, vcmi_radps;
-  real gain_inv0, gain_inv1, gain_inv2, beta;
+  real gain_inv0, gain_inv1, gain_inv2, gain_inv3, gain_inv4, beta;
   real loop_ugf_hz, slew_v_per_s;
   real sampled_noise_v, hold_noise_v;
 
@@ -30,7 +32,8 @@ module trackhold (
 
   // state: the two bottom plates in track, the held value in hold
   real bottomp, bottomn, slopep, slopen;
-  real input_slope, last_input, last_inp, last_inn, last_time;
+  real platep, platen;
+  real input_slope, last_input, last_time;
   real target, hold_start;
 
   localparam int COUNT = 30;
@@ -42,26 +45,26 @@ module trackhold (
       2: return "ron_ohm";
       3: return "ron_ohm_per_v";
       4: return "ron_ohm_per_v2";
-      5: return "lag_s";
-      6: return "lag_s_per_v";
-      7: return "lag_s_per_v2";
-      8: return "lag_s_per_v3";
-      9: return "lag_s_per_v4";
-      10: return "lag_s_per_v5";
-      11: return "lag_s_per_v6";
-      12: return "ron_ohm_per_lag_v";
-      13: return "ron_ohm_per_lag_v2";
-      14: return "track_farad";
-      15: return "sampling_farad";
-      16: return "top_ohm";
-      17: return "top_ohm_per_v";
-      18: return "vcmi_v";
-      19: return "vcmi_level_per_v2";
-      20: return "vcmi_cross_per_v2";
-      21: return "vcmi_radps";
-      22: return "gain_inv0";
-      23: return "gain_inv1";
-      24: return "gain_inv2";
+      5: return "plate_hz";
+      6: return "plate_hz_per_v";
+      7: return "plate_hz_per_v2";
+      8: return "plate_hz_per_v3";
+      9: return "plate_hz_per_v4";
+      10: return "ron_ohm_per_lag_v";
+      11: return "ron_ohm_per_lag_v2";
+      12: return "track_farad";
+      13: return "sampling_farad";
+      14: return "top_ohm";
+      15: return "top_ohm_per_v";
+      16: return "vcmi_v";
+      17: return "vcmi_level_per_v2";
+      18: return "vcmi_cross_per_v2";
+      19: return "vcmi_radps";
+      20: return "gain_inv0";
+      21: return "gain_inv1";
+      22: return "gain_inv2";
+      23: return "gain_inv3";
+      24: return "gain_inv4";
       25: return "beta";
       26: return "loop_ugf_hz";
       27: return "slew_v_per_s";
@@ -104,26 +107,26 @@ module trackhold (
     ron_ohm = values[2];
     ron_ohm_per_v = values[3];
     ron_ohm_per_v2 = values[4];
-    lag_s = values[5];
-    lag_s_per_v = values[6];
-    lag_s_per_v2 = values[7];
-    lag_s_per_v3 = values[8];
-    lag_s_per_v4 = values[9];
-    lag_s_per_v5 = values[10];
-    lag_s_per_v6 = values[11];
-    ron_ohm_per_lag_v = values[12];
-    ron_ohm_per_lag_v2 = values[13];
-    track_farad = values[14];
-    sampling_farad = values[15];
-    top_ohm = values[16];
-    top_ohm_per_v = values[17];
-    vcmi_v = values[18];
-    vcmi_level_per_v2 = values[19];
-    vcmi_cross_per_v2 = values[20];
-    vcmi_radps = values[21];
-    gain_inv0 = values[22];
-    gain_inv1 = values[23];
-    gain_inv2 = values[24];
+    plate_hz = values[5];
+    plate_hz_per_v = values[6];
+    plate_hz_per_v2 = values[7];
+    plate_hz_per_v3 = values[8];
+    plate_hz_per_v4 = values[9];
+    ron_ohm_per_lag_v = values[10];
+    ron_ohm_per_lag_v2 = values[11];
+    track_farad = values[12];
+    sampling_farad = values[13];
+    top_ohm = values[14];
+    top_ohm_per_v = values[15];
+    vcmi_v = values[16];
+    vcmi_level_per_v2 = values[17];
+    vcmi_cross_per_v2 = values[18];
+    vcmi_radps = values[19];
+    gain_inv0 = values[20];
+    gain_inv1 = values[21];
+    gain_inv2 = values[22];
+    gain_inv3 = values[23];
+    gain_inv4 = values[24];
     beta = values[25];
     loop_ugf_hz = values[26];
     slew_v_per_s = values[27];
@@ -139,18 +142,25 @@ module trackhold (
     return ron_ohm + ron_ohm_per_v * x + ron_ohm_per_v2 * x * x;
   endfunction
 
-  // Cb's bottom plate lags the input by tau(x) dv/dt, which takes as much from the boost
-  function automatic real ron_lagging(real side, real rate);
+  // Cb's bottom plate follows the input through a transmission gate of conductance g(x) per farad;
+  // the lag behind the input takes as much from the boost
+  function automatic real plate_rate(real side);
     real x = side - ron_center_v;
-    real tau = lag_s + x * (lag_s_per_v + x * (lag_s_per_v2 + x * (lag_s_per_v3 + x * (lag_s_per_v4
-               + x * (lag_s_per_v5 + x * lag_s_per_v6)))));
-    real lag = tau * rate;
+    return plate_hz + x * (plate_hz_per_v + x * (plate_hz_per_v2 + x * (plate_hz_per_v3 + x * plate_hz_per_v4)));
+  endfunction
+
+  function automatic real ron_lagging(real side, real lag);
+    real x = side - ron_center_v;
     return ron(side) + (ron_ohm_per_lag_v + ron_ohm_per_lag_v2 * x) * lag;
   endfunction
 
   // static inverse gain at differential output v: the input the amplifier needs is v / A(v)
   function automatic real inverse_gain(real v);
-    return gain_inv0 + gain_inv1 * v + gain_inv2 * v * v;
+    return gain_inv0 + v * (gain_inv1 + v * (gain_inv2 + v * (gain_inv3 + v * gain_inv4)));
+  endfunction
+
+  function automatic real inverse_gain_slope(real v);
+    return gain_inv1 + v * (2 * gain_inv2 + v * (3 * gain_inv3 + v * 4 * gain_inv4));
   endfunction
 
   function automatic real gauss();
@@ -168,27 +178,32 @@ module trackhold (
     slopen = 0.0;
     input_slope = 0.0;
     last_input = 0.0;
-    last_inp = 0.0;
-    last_inn = 0.0;
     last_time = 0.0;
   end
 
-  // the bottom plates leave the outputs, which hold the last sample
+  // the bottom plates leave the outputs, which hold the last sample; Cb's plates start on the input
   always @(posedge track) begin
     bottomp = ron_center_v + out / 2;
     bottomn = ron_center_v - out / 2;
+    platep = inp;
+    platen = inn;
   end
 
   // track: each bottom plate charges through the source and the sampling switch, backward Euler
   always @(inp, inn) begin
-    real now, step, gp, gn;
+    real now, step, gp, gn, hp, hn;
     now = $realtime * 1e-12;
     step = now - last_time;
     if (step > 0) begin
       input_slope = (inp - inn - last_input) / step;
       if (track) begin
-        gp = step / ((source_ohm + ron_lagging(bottomp, (inp - last_inp) / step)) * track_farad);
-        gn = step / ((source_ohm + ron_lagging(bottomn, (inn - last_inn) / step)) * track_farad);
+        hp = step * plate_rate(inp);
+        hn = step * plate_rate(inn);
+        if (hp <= 0 || hn <= 0) $fatal(1, "model: Cb's plate conductance is not positive at %g V", hp <= 0 ? inp : inn);
+        platep = (platep + hp * inp) / (1 + hp);
+        platen = (platen + hn * inn) / (1 + hn);
+        gp = step / ((source_ohm + ron_lagging(bottomp, inp - platep)) * track_farad);
+        gn = step / ((source_ohm + ron_lagging(bottomn, inn - platen)) * track_farad);
         slopep = ((bottomp + gp * inp) / (1 + gp) - bottomp) / step;
         slopen = ((bottomn + gn * inn) / (1 + gn) - bottomn) / step;
         bottomp = bottomp + slopep * step;
@@ -196,8 +211,6 @@ module trackhold (
       end
     end
     last_input = inp - inn;
-    last_inp = inp;
-    last_inn = inn;
     last_time = now;
   end
 
@@ -216,7 +229,7 @@ module trackhold (
     v = held;
     for (step = 0; step < 8; step++) begin
       error = v + v * inverse_gain(v) / beta - held;
-      v = v - error / (1 + (inverse_gain(v) + v * (gain_inv1 + 2 * gain_inv2 * v)) / beta);
+      v = v - error / (1 + (inverse_gain(v) + v * inverse_gain_slope(v)) / beta);
     end
     target = v;
   end

@@ -250,40 +250,46 @@ def test_clock_timing_from_the_edges():
 
 
 def sampling_network(case):
-    """Both sides of the synthetic track record, stacked: level, rate, lag, drop, current, groups."""
+    """Both sides of the synthetic track record, stacked: level, plate rate, lag, drop, current,
+    groups and time. Cb's plate follows each input through the plate law, integrated finely."""
     time, phi1, phi1e, _, _, radps = clock_record(case)
     groups = model.track_periods(time, phi1, phi1e, VDD)
-    ron, lag = case["ron"], case["lag"]
-    levels, rates = [], []
+    ron, plate = case["ron"], case["plate"]
+    conductance = [plate[key] for key in ("hz", "per_v", "per_v2", "per_v3", "per_v4")]
+    levels, rates, lags = [], [], []
     for sign in (1, -1):
-        levels.append(ron["center_v"] + sign * case["amplitude_v"] / 2 * np.sin(radps * time))
-        rates.append(sign * case["amplitude_v"] / 2 * radps * np.cos(radps * time))
-    level, rate = np.concatenate(levels), np.concatenate(rates)
+        level = ron["center_v"] + sign * case["amplitude_v"] / 2 * np.sin(radps * time)
+        x = level - ron["center_v"]
+        rate = np.polynomial.polynomial.polyval(x, conductance)
+        # steady state of dp/dt = g (v - p) to second order in 1/g: p = v - v'/g + (v'/g)'/g
+        slope = sign * case["amplitude_v"] / 2 * radps * np.cos(radps * time)
+        lag = slope / rate - np.gradient(slope / rate, time) / rate
+        levels.append(level)
+        lags.append(lag)
+        rates.append(rate * lag)
+    level, plate_rate, lag = np.concatenate(levels), np.concatenate(rates), np.concatenate(lags)
     x = level - ron["center_v"]
-    dynamic = (lag["s"] + lag["s_per_v"] * x + lag["s_per_v2"] * x * x + lag["s_per_v3"] * x ** 3) * rate
-    plate_lag = lag["offset_v"] + lag["per_v"] * x + lag["per_v2"] * x * x + dynamic
-    current = case["track_farad"] * rate
-    resistance = (ron["ohm"] + ron["per_v"] * x + ron["per_v2"] * x * x
-                  + (ron["per_lag_v"] + ron["per_lag_v2"] * x) * dynamic)
-    return level, rate, plate_lag, resistance * current, current, np.concatenate([groups, groups]), time
+    current = case["track_farad"] * np.concatenate([np.gradient(side, time) for side in levels])
+    resistance = ron["ohm"] + ron["per_v"] * x + ron["per_v2"] * x * x + (ron["per_lag_v"] + ron["per_lag_v2"] * x) * lag
+    return level, plate_rate, lag, resistance * current, current, np.concatenate([groups, groups]), time
 
 
 def test_bottom_plate_lag_and_on_resistance_recover_their_laws():
     case = synthetic()
-    level, rate, plate_lag, drop, current, groups, _ = sampling_network(case)
-    lag = model.fit_lag(level, rate, plate_lag, groups, case["ron"]["center_v"])
-    expected = [case["lag"][key] for key in ("s", "s_per_v", "s_per_v2", "s_per_v3", "s_per_v4", "s_per_v5", "s_per_v6")]
-    assert lag == pytest.approx(expected, rel=1e-6, abs=1e-16)
-    ron = model.fit_ron(level, drop, current, rate, groups, case["ron"]["center_v"], lag)
+    level, plate_rate, lag, drop, current, groups, _ = sampling_network(case)
+    conductance = model.fit_plate(level, plate_rate, lag, groups, case["ron"]["center_v"])
+    expected = [case["plate"][key] for key in ("hz", "per_v", "per_v2", "per_v3", "per_v4")]
+    assert conductance == pytest.approx(expected, rel=1e-6)
+    ron = model.fit_ron(level, drop, current, lag, groups, case["ron"]["center_v"])
     expected = tuple(case["ron"][key] for key in ("ohm", "per_v", "per_v2", "per_lag_v", "per_lag_v2"))
-    assert ron == pytest.approx(expected, rel=1e-4)
+    assert ron == pytest.approx(expected, rel=1e-6)
 
 
 def test_on_resistance_of_the_wrong_sign_fails():
     case = synthetic()
-    level, rate, _, drop, current, groups, _ = sampling_network(case)
+    level, _, lag, drop, current, groups, _ = sampling_network(case)
     with pytest.raises(MeasureError):
-        model.fit_ron(level, -drop, current, rate, groups, case["ron"]["center_v"])
+        model.fit_ron(level, -drop, current, lag, groups, case["ron"]["center_v"])
 
 
 def test_capacitance_fit():
@@ -305,16 +311,16 @@ def test_top_resistance_and_slope():
 
 def test_static_gain_from_small_signal_gain():
     levels = np.linspace(-0.5, 0.5, 9)
-    gains = 1 / (1 / 5800 + 2e-4 * levels ** 2 + 1e-5 * levels)
-    zeroth, first, second = model.static_inverse_gain(levels, gains)
-    assert (zeroth, first, second) == pytest.approx((1 / 5800, 0.5e-5, 2e-4 / 3), rel=1e-6)
+    gains = 1 / (1 / 5800 + 1e-5 * levels + 2e-4 * levels ** 2 + 3e-5 * levels ** 3 + 8e-4 * levels ** 4)
+    inverse = model.static_inverse_gain(levels, gains)
+    assert inverse == pytest.approx((1 / 5800, 1e-5 / 2, 2e-4 / 3, 3e-5 / 4, 8e-4 / 5), rel=1e-6)
     with pytest.raises(MeasureError):
-        model.static_inverse_gain(levels[:3], gains[:3])
+        model.static_inverse_gain(levels[:5], gains[:5])
 
 
-def test_gain_curve_that_a_quadratic_cannot_follow_fails():
+def test_gain_curve_that_the_law_cannot_follow_fails():
     levels = np.linspace(-0.5, 0.5, 9)
-    gains = 1 / (1 / 5800 + 2e-2 * levels ** 6)
+    gains = 1 / (1 / 5800 + 2e-1 * levels ** 10)
     with pytest.raises(MeasureError, match="residual"):
         model.static_inverse_gain(levels, gains)
 
@@ -366,10 +372,11 @@ def test_harmonic_phasor_of_a_known_record():
 
 
 def test_each_mechanism_keeps_only_its_own_terms():
-    values = parameters(ron_ohm_per_v2=3.0, ron_ohm_per_lag_v2=-100.0, top_ohm_per_v=1000.0, gain_inv2=1e-5)
+    values = parameters(ron_ohm_per_v2=3.0, ron_ohm_per_lag_v2=-100.0, top_ohm_per_v=1000.0, gain_inv4=1e-5)
     alone = model.mechanism_parameters(values, "top")
     assert alone["top_ohm_per_v"] == 1000.0
-    assert alone["ron_ohm_per_v2"] == alone["ron_ohm_per_lag_v2"] == alone["gain_inv2"] == 0.0
+    assert alone["ron_ohm_per_v2"] == alone["ron_ohm_per_lag_v2"] == alone["gain_inv4"] == 0.0
+    assert alone["slew_v_per_s"] > 1e12
     assert alone["ron_ohm"] == values["ron_ohm"] and alone["gain_inv0"] == values["gain_inv0"]
     with pytest.raises(MeasureError):
         model.mechanism_parameters(values, "nomechanism")
