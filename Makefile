@@ -19,8 +19,8 @@ deps:
 bench: deps layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES) --out build/$(BENCH)_$(CORNER)
 
-# the real-number model and its block simulations at one corner; 2 min 20 s at tt on one thread
-# (signoff sim, 2026-12-25)
+# the real-number model and its block simulations at one corner; 6 min 42 s at tt and 7 min 41 s at
+# ss_cold on one thread (signoff sim, 2026-12-25)
 model: deps layout
 	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model_$(CORNER)
 
