@@ -270,7 +270,9 @@ def top_resistance(vcmi_sweep, resistance, at, span=0.03):
         raise MeasureError(f"vcmi {at:.4g} V lies outside the top-switch sweep")
     if np.any(resistance[near] <= 0):
         raise MeasureError("top-switch resistance is not positive")
-    second, first, zeroth = np.polyfit(vcmi_sweep[near] - at, resistance[near], 2)
+    offset = vcmi_sweep[near] - at
+    (zeroth, first, _), *_ = checked_fit("top-plate switch", resistance[near],
+                                         np.column_stack([np.ones(offset.size), offset, offset ** 2]))
     return zeroth, first
 
 
