@@ -25,6 +25,8 @@ EFFECT_SHARE = 0.1
 LAW_SAMPLES = 64
 TRACK_PERIODS = 48
 SLEW_HOLDS = 4
+# a constant's effect is itself, and the slew rate creeps down by 15 % over the first holds at ss_cold
+SLEW_DRIFT_SHARE = 0.01
 TIMING_AFTER_S = 0.8e-6
 # the bottom plate still settles from its jump 9 ns into track at ss_hot
 TRACK_MARGIN_S = (12e-9, 1e-9)
@@ -90,18 +92,18 @@ def rms(values):
     return float(np.sqrt(np.mean(values * values))) if values.size else 0.0
 
 
-def settled_law(name, target, regressors, groups, minimum, effect=None):
+def settled_law(name, target, regressors, groups, minimum, effect=None, drift_share=EFFECT_SHARE):
     """Least-squares law target = regressors . c over the settled end of a record.
 
     groups numbers each row by its clock period (or sample), and -1 leaves a row out. For each
     start, the law is fitted on the first and on the second half of the periods from there on, and
-    the start is settled when the two fits' predictions differ by at most a tenth of the effect, in
-    rms over those rows, and the law fitted on them all leaves at most a tenth of the effect. The
+    the start is settled when the two fits' predictions differ by at most drift_share of the effect,
+    in rms over those rows, and the law fitted on them all leaves at most a tenth of the effect. The
     window begins at the first start from which every later one is settled, with at least `minimum`
-    periods. The effect is the rms variation of the law's
-    prediction, or what `effect(coefficients, rows)` returns. Returns the coefficients, the first
-    period of the window, the rms residual and the effect; fails when the record never settles or
-    when the residual exceeds a tenth of the effect."""
+    periods. The effect is the rms variation of the law's prediction, or what
+    `effect(coefficients, rows)` returns. Returns the coefficients, the first period of the window,
+    the rms residual and the effect; fails when the record never settles or when the residual
+    exceeds a tenth of the effect."""
     target = np.asarray(target, dtype=float)
     regressors = np.asarray(regressors, dtype=float).reshape(target.size, -1)
     groups = np.asarray(groups)
@@ -126,9 +128,9 @@ def settled_law(name, target, regressors, groups, minimum, effect=None):
         first = solve(rows & (groups < middle))
         second = solve(groups >= middle)
         whole = solve(rows)
-        limit = EFFECT_SHARE * size(whole, rows)
-        drifts.append(rms(regressors[rows] @ (first - second)) <= limit)
-        residuals.append(rms(target[rows] - regressors[rows] @ whole) <= limit)
+        limit = size(whole, rows)
+        drifts.append(rms(regressors[rows] @ (first - second)) <= drift_share * limit)
+        residuals.append(rms(target[rows] - regressors[rows] @ whole) <= EFFECT_SHARE * limit)
     steady = [start for start in range(len(drifts)) if all(drifts[start:])]
     if not steady:
         raise MeasureError(f"{name}: the record has not settled; its two halves disagree by more than "
@@ -321,7 +323,7 @@ def slew_rate(time, outp, outn, phi2, vdd, minimum=SLEW_HOLDS):
         raise MeasureError("no full-scale step in hold to read the slew from")
     groups = np.searchsorted(np.unique(indices), indices)
     (rate,), *_ = settled_law("slew rate", rates, np.ones(rates.size), groups, minimum,
-                              effect=lambda c, r: abs(c[0]))
+                              effect=lambda c, r: abs(c[0]), drift_share=SLEW_DRIFT_SHARE)
     return float(rate)
 
 
