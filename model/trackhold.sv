@@ -1,10 +1,12 @@
 `timescale 1ps / 1fs
 
-// The third harmonic of the transistors at tt comes from vcmi, not from the sampling switch's
+// The third harmonic of the transistors comes mostly from vcmi, not from the sampling switch's
 // body effect or the amplifier's gain curve. The charge that the sampling network trades with
 // vcmi in each track phase is an even function of the signal, so vcmi moves at twice the input
 // frequency, and the top-plate switches, whose on-resistance follows vcmi, carry the signal
-// current at the sampling instant. The two mix into 3 fin. Both other mechanisms are modelled too.
+// current at the sampling instant. The two mix into 3 fin. The switch's Ron(v), the lag of Cb's
+// bottom plate, the gain curve and slewing in hold are modelled too, each with coefficients that
+// can be set to zero on their own.
 module trackhold (
   input real inp,
   input real inn,
@@ -16,10 +18,12 @@ module trackhold (
 
   // parameters, read once from the file named by +parameters=
   real source_ohm, ron_center_v, ron_ohm, ron_ohm_per_v, ron_ohm_per_v2;
+  real plate_hz, plate_hz_per_v, plate_hz_per_v2, plate_hz_per_v3, plate_hz_per_v4;
+  real ron_ohm_per_lag_v, ron_ohm_per_lag_v2;
   real track_farad, sampling_farad;
   real top_ohm, top_ohm_per_v;
   real vcmi_v, vcmi_level_per_v2, vcmi_cross_per_v2, vcmi_radps;
-  real gain_inv0, gain_inv1, gain_inv2, beta;
+  real gain_inv0, gain_inv1, gain_inv2, gain_inv3, gain_inv4, beta;
   real loop_ugf_hz, slew_v_per_s;
   real sampled_noise_v, hold_noise_v;
 
@@ -28,10 +32,11 @@ module trackhold (
 
   // state: the two bottom plates in track, the held value in hold
   real bottomp, bottomn, slopep, slopen;
+  real platep, platen;
   real input_slope, last_input, last_time;
   real target, hold_start;
 
-  localparam int COUNT = 21;
+  localparam int COUNT = 30;
 
   function automatic string parameter_name(int index);
     case (index)
@@ -40,22 +45,31 @@ module trackhold (
       2: return "ron_ohm";
       3: return "ron_ohm_per_v";
       4: return "ron_ohm_per_v2";
-      5: return "track_farad";
-      6: return "sampling_farad";
-      7: return "top_ohm";
-      8: return "top_ohm_per_v";
-      9: return "vcmi_v";
-      10: return "vcmi_level_per_v2";
-      11: return "vcmi_cross_per_v2";
-      12: return "vcmi_radps";
-      13: return "gain_inv0";
-      14: return "gain_inv1";
-      15: return "gain_inv2";
-      16: return "beta";
-      17: return "loop_ugf_hz";
-      18: return "slew_v_per_s";
-      19: return "sampled_noise_v";
-      20: return "hold_noise_v";
+      5: return "plate_hz";
+      6: return "plate_hz_per_v";
+      7: return "plate_hz_per_v2";
+      8: return "plate_hz_per_v3";
+      9: return "plate_hz_per_v4";
+      10: return "ron_ohm_per_lag_v";
+      11: return "ron_ohm_per_lag_v2";
+      12: return "track_farad";
+      13: return "sampling_farad";
+      14: return "top_ohm";
+      15: return "top_ohm_per_v";
+      16: return "vcmi_v";
+      17: return "vcmi_level_per_v2";
+      18: return "vcmi_cross_per_v2";
+      19: return "vcmi_radps";
+      20: return "gain_inv0";
+      21: return "gain_inv1";
+      22: return "gain_inv2";
+      23: return "gain_inv3";
+      24: return "gain_inv4";
+      25: return "beta";
+      26: return "loop_ugf_hz";
+      27: return "slew_v_per_s";
+      28: return "sampled_noise_v";
+      29: return "hold_noise_v";
       default: return "";
     endcase
   endfunction
@@ -93,22 +107,31 @@ module trackhold (
     ron_ohm = values[2];
     ron_ohm_per_v = values[3];
     ron_ohm_per_v2 = values[4];
-    track_farad = values[5];
-    sampling_farad = values[6];
-    top_ohm = values[7];
-    top_ohm_per_v = values[8];
-    vcmi_v = values[9];
-    vcmi_level_per_v2 = values[10];
-    vcmi_cross_per_v2 = values[11];
-    vcmi_radps = values[12];
-    gain_inv0 = values[13];
-    gain_inv1 = values[14];
-    gain_inv2 = values[15];
-    beta = values[16];
-    loop_ugf_hz = values[17];
-    slew_v_per_s = values[18];
-    sampled_noise_v = values[19];
-    hold_noise_v = values[20];
+    plate_hz = values[5];
+    plate_hz_per_v = values[6];
+    plate_hz_per_v2 = values[7];
+    plate_hz_per_v3 = values[8];
+    plate_hz_per_v4 = values[9];
+    ron_ohm_per_lag_v = values[10];
+    ron_ohm_per_lag_v2 = values[11];
+    track_farad = values[12];
+    sampling_farad = values[13];
+    top_ohm = values[14];
+    top_ohm_per_v = values[15];
+    vcmi_v = values[16];
+    vcmi_level_per_v2 = values[17];
+    vcmi_cross_per_v2 = values[18];
+    vcmi_radps = values[19];
+    gain_inv0 = values[20];
+    gain_inv1 = values[21];
+    gain_inv2 = values[22];
+    gain_inv3 = values[23];
+    gain_inv4 = values[24];
+    beta = values[25];
+    loop_ugf_hz = values[26];
+    slew_v_per_s = values[27];
+    sampled_noise_v = values[28];
+    hold_noise_v = values[29];
     if (track_farad <= 0 || sampling_farad <= 0 || beta <= 0 || loop_ugf_hz <= 0 || slew_v_per_s <= 0
         || vcmi_radps <= 0 || sampled_noise_v < 0 || hold_noise_v < 0)
       $fatal(1, "model: %s: a capacitance, beta, bandwidth, slew, frequency or noise is out of range", path);
@@ -119,9 +142,25 @@ module trackhold (
     return ron_ohm + ron_ohm_per_v * x + ron_ohm_per_v2 * x * x;
   endfunction
 
+  // Cb's bottom plate follows the input through a transmission gate of conductance g(x) per farad;
+  // the lag behind the input takes as much from the boost
+  function automatic real plate_rate(real side);
+    real x = side - ron_center_v;
+    return plate_hz + x * (plate_hz_per_v + x * (plate_hz_per_v2 + x * (plate_hz_per_v3 + x * plate_hz_per_v4)));
+  endfunction
+
+  function automatic real ron_lagging(real side, real lag);
+    real x = side - ron_center_v;
+    return ron(side) + (ron_ohm_per_lag_v + ron_ohm_per_lag_v2 * x) * lag;
+  endfunction
+
   // static inverse gain at differential output v: the input the amplifier needs is v / A(v)
   function automatic real inverse_gain(real v);
-    return gain_inv0 + gain_inv1 * v + gain_inv2 * v * v;
+    return gain_inv0 + v * (gain_inv1 + v * (gain_inv2 + v * (gain_inv3 + v * gain_inv4)));
+  endfunction
+
+  function automatic real inverse_gain_slope(real v);
+    return gain_inv1 + v * (2 * gain_inv2 + v * (3 * gain_inv3 + v * 4 * gain_inv4));
   endfunction
 
   function automatic real gauss();
@@ -142,22 +181,29 @@ module trackhold (
     last_time = 0.0;
   end
 
-  // the bottom plates leave the outputs, which hold the last sample
+  // the bottom plates leave the outputs, which hold the last sample; Cb's plates start on the input
   always @(posedge track) begin
     bottomp = ron_center_v + out / 2;
     bottomn = ron_center_v - out / 2;
+    platep = inp;
+    platen = inn;
   end
 
   // track: each bottom plate charges through the source and the sampling switch, backward Euler
   always @(inp, inn) begin
-    real now, step, gp, gn;
+    real now, step, gp, gn, hp, hn;
     now = $realtime * 1e-12;
     step = now - last_time;
     if (step > 0) begin
       input_slope = (inp - inn - last_input) / step;
       if (track) begin
-        gp = step / ((source_ohm + ron(bottomp)) * track_farad);
-        gn = step / ((source_ohm + ron(bottomn)) * track_farad);
+        hp = step * plate_rate(inp);
+        hn = step * plate_rate(inn);
+        if (hp <= 0 || hn <= 0) $fatal(1, "model: Cb's plate conductance is not positive at %g V", hp <= 0 ? inp : inn);
+        platep = (platep + hp * inp) / (1 + hp);
+        platen = (platen + hn * inn) / (1 + hn);
+        gp = step / ((source_ohm + ron_lagging(bottomp, inp - platep)) * track_farad);
+        gn = step / ((source_ohm + ron_lagging(bottomn, inn - platen)) * track_farad);
         slopep = ((bottomp + gp * inp) / (1 + gp) - bottomp) / step;
         slopen = ((bottomn + gn * inn) / (1 + gn) - bottomn) / step;
         bottomp = bottomp + slopep * step;
@@ -183,7 +229,7 @@ module trackhold (
     v = held;
     for (step = 0; step < 8; step++) begin
       error = v + v * inverse_gain(v) / beta - held;
-      v = v - error / (1 + (inverse_gain(v) + v * (gain_inv1 + 2 * gain_inv2 * v)) / beta);
+      v = v - error / (1 + (inverse_gain(v) + v * inverse_gain_slope(v)) / beta);
     end
     target = v;
   end
