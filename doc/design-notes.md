@@ -565,3 +565,64 @@ for each. No mutation of this set passes.
 | the last fall for a hold, the last hold for a sample | measure/samples.py | test_samples::test_hold_windows_pair_rise_with_following_fall, test_samples::test_input_at_the_fall_of_phi1e_output_at_the_end_of_hold |
 | start-up from the last supply sample above 90 %, from the first low sample, its end clamp as a maximum, its zero clamp as abs | measure/startup.py | test_startup::test_both_ramps_are_timed_from_ninety_percent_supply, test_startup::test_reference_up_before_the_supply_counts_as_zero |
 | the ends of value_at's range swapped | measure/waves.py | test_worst::test_an_instant_outside_the_record_fails_at_either_end |
+
+## Real-number model at five corners
+
+The model (model/trackhold.sv) is run in Icarus by measure/model.py, which first simulates the
+blocks at the corner with four decks: benches/model/switch.sp and hold.sp, the loop bench and the
+noise bench. Figures below are from signoff sim runs of the model bench on 2026-12-25 at commit
+9355b61 with the extracted pair, and sfdr bench runs of the same circuits.
+
+- The vcmi law was fitted from 1.3 µs over 23 samples. Twice the input frequency aliases to fs/32,
+  so 23 samples cover less than one period of the ripple, and vcmi's start-up (halving every sample
+  from 54 mV) was still in them. The switch deck now runs 91 periods, and the window starts where
+  both halves of what remains agree to a tenth of the ripple and the law explains 90 % of it: sample
+  10 (1.55 µs) at tt, sample 9 at ss_hot and ss_cold. The cross term moved from −5.89 to
+  −6.79 mV/V² at tt and the ripple from 1.01 to 1.11 mV.
+- The capacitance behind the switch read 3.13 pF at tt, where it is 3.41 pF. ngspice crowds its
+  points near the clock edges, and a fit over points weighs those few nanoseconds most. The switch
+  record is now resampled on a 50 ps grid before any fit. The track window starts 12 ns after phi1
+  rises, because at ss_hot the bottom plate still settles from its jump 9 ns into track (27 µA of
+  residual against 60 µA of current between 6 and 9 ns).
+- Cb's bottom plate lags the input by 0.8 mV at tt and up to 14.1 mV at ss_cold, where both devices
+  of the transmission gate that drives it are near threshold at mid-rail. A time constant that is a
+  polynomial in the level does not follow it (47 % of the lag unexplained at ss_cold with a cubic),
+  because the gate's resistance peaks sharply at mid-rail. A conductance that is a quartic in the
+  level, with the plate integrated in the model, leaves 4.7 % at ss_cold and 2.5 % at ss_hot.
+- The amplifier's β, unity-gain frequency and gain curve now come from the loop bench. β is 0.857
+  at tt where the retired deck gave 0.867. The states' gain figure (tf from the holder of one top
+  plate) reads 72.0 dB at +0.5 V at tt, 64.1 dB at ss_hot. A source on one top plate also drives the
+  common-mode loop, and with a large output difference part of that response appears between the
+  outputs. With both top plates driven in opposite directions (the holder's vhod) the gain at
+  ±0.5 V reads 74.3 dB at tt and 68.4 dB at ss_hot, the same at both signs. A quadratic in 1/a
+  leaves 27 % of its variation unexplained at ss_hot, so the law is a quartic.
+- With a slew-limited hold, the settling error that remains after slewing grows exponentially with
+  the step, so it gives odd harmonics of its own: −91.1 dBc at ss_hot. Counted inside every other
+  mechanism's run, it made the split add up to −69.9 dBc against the model's −72.2 dBc. It is now a
+  mechanism of its own, and the five add up to within 0.01 dB.
+- The noise bench's operating points at ss_cold and −20 °C put both outputs at −0.24 V, in track
+  and in hold, against 0.60 V in the transient: gmin stepping converged on a state that the circuit
+  never reaches. The deck now holds its sources at their final values and takes both operating
+  points from a transient ramp of their own (optran with the first iteration, gmin and source
+  stepping off), with the clock at each state's level. At ss_cold the outputs then land within
+  0.02 mV of the transient, and at tt and 85 °C the noise row reads 128.45 µV, as before.
+- The slew rate was averaged over the holds after 1.2 µs. At ss_cold it still falls from 24.5 to
+  21.0 V/µs over the first holds of the step record, which a tenth of the rate itself does not
+  catch, so the halves of its window must agree to 1 %. The rate read at ss_cold moved from 21.55 to
+  21.07 V/µs.
+
+The mutations of the model named in the third round of the design review, each applied alone to a
+copy of commit 9355b61 and followed by `python3 -m pytest -q tests` (161 tests):
+
+| mutation (one line, in a copy) | file | test that fails |
+|---|---|---|
+| vcmi slope's sign flipped (the central difference taken backwards) | measure/model.py, sampling_instants | test_vcmi_law_recovers_its_coefficients[1], [-1], test_vcmi_law_from_a_settling_record |
+| slew rate doubled in the extraction (0.6 → 1.2 of the step over the 20–80 % time) | measure/model.py, hold_slews | test_slew_rate_of_steps |
+| slew rate doubled in the model (rate = 4 · slew_v_per_s) | model/trackhold.sv, hold block | test_slew_limits_a_short_hold |
+| hold noise counted twice in the extraction (hypot of hold with itself) | measure/model.py, noise_parameters | test_noise_parameters_take_each_state_once |
+| hold noise counted twice in the model (a second Gaussian draw of the hold size) | model/trackhold.sv, hold block | test_noise_has_its_measured_size |
+| sampling edge moved by 2 ns where the vcmi law is read | measure/model.py, sampling_instants | test_vcmi_law_recovers_its_coefficients[1], [-1], test_vcmi_law_from_a_settling_record |
+| sampling edge moved by 2 ns in the clock timing given to the model | measure/model.py, clock_timing | test_clock_timing_from_the_edges |
+| sampling edge moved by 2 ns in the model's testbench | model/bench.sv, sample loop | test_ideal_record_holds_the_input_at_the_sampling_edge |
+
+Each made the listed tests fail; none passed.
