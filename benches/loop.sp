@@ -42,6 +42,20 @@ xwp1b phi1b 0 cparasitic c=30f
 xwp2 phi2 0 cparasitic c=30f
 xwp2b phi2b 0 cparasitic c=30f
 xwvi vcmi 0 cparasitic c=10f
+xwp1e phi1e 0 cparasitic c=20f
+xwp1eb phi1eb 0 cparasitic c=20f
+xwcbp cbbotp 0 cparasitic c=15f
+xwcbn cbbotn 0 cparasitic c=15f
+xwsp serp 0 cparasitic c=8f
+xwsn sern 0 cparasitic c=8f
+xwdp dnp 0 cparasitic c=8f
+xwdn dnn 0 cparasitic c=8f
+xwip inp 0 cparasitic c=25f
+xwin inn 0 cparasitic c=25f
+xwvbp vbp 0 cparasitic c=30f
+xwvbn vbn 0 cparasitic c=30f
+xwvbc vbcm 0 cparasitic c=30f
+xwvcm vcm 0 cparasitic c=30f
 
 * tian probes: series voltage from driver to load, current into the load side
 vprbp outp drvp dc 0 ac 0

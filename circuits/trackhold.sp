@@ -26,4 +26,26 @@ xwp1b phi1b vss cparasitic c=30f
 xwp2 phi2 vss cparasitic c=30f
 xwp2b phi2b vss cparasitic c=30f
 xwvi vcmi vss cparasitic c=10f
+
+* sampling edge, clkgen to the top-plate switches beside the array, about 200 um
+xwp1e phi1e vss cparasitic c=20f
+xwp1eb phi1eb vss cparasitic c=20f
+
+* boost timing, swtiming abutting the drawn pair, under 100 um each
+xwcbp cbbotp vss cparasitic c=15f
+xwcbn cbbotn vss cparasitic c=15f
+xwsp serp vss cparasitic c=8f
+xwsn sern vss cparasitic c=8f
+xwdp dnp vss cparasitic c=8f
+xwdn dnn vss cparasitic c=8f
+
+* inputs, pad side to the switch and its transmission gates
+xwip inp vss cparasitic c=25f
+xwin inn vss cparasitic c=25f
+
+* bias lines across the amplifier, about 300 um
+xwvbp vbp vss cparasitic c=30f
+xwvbn vbn vss cparasitic c=30f
+xwvbc vbcm vss cparasitic c=30f
+xwvcm vcm vss cparasitic c=30f
 .ends trackhold
