@@ -1,4 +1,5 @@
-"""Largest device voltage of a run, and the worst forward-biased junction after start-up."""
+"""Largest device voltage of a run, the worst forward-biased junction and the worst rail overshoot
+after start-up."""
 
 import sys
 
@@ -11,6 +12,8 @@ from measure.waves import MeasureError, figure
 SWITCH_CELL = "swpair"
 SWITCH_SIDES = (("inp", "botp"), ("inn", "botn"))
 CHANNEL_ON_V = 0.3
+SUPPLY = "vdd"
+GROUND = "0"
 
 
 def node_voltage(waves, node, length):
@@ -120,6 +123,43 @@ def junction_report(devices, waves, after, log=None, name="stress"):
     return forward
 
 
+def boosted_nodes(devices, switches):
+    """Nodes held above the supply by design, found by their connections.
+
+    These are the gates of the sampling switches and every n-well that is not on the supply (Cb's
+    top plates, which are the wells of the charging and series PMOS, and the flip-switch wells).
+    """
+    fingers = set(switches)
+    nodes = set()
+    for path, kind, terminals in devices:
+        if path in fingers:
+            nodes.add(terminals[1])
+        elif kind == "p" and terminals[3] != SUPPLY:
+            nodes.add(terminals[3])
+    return nodes
+
+
+def worst_overshoot(devices, waves, after, exempt=()):
+    """(volts, node, side, time) of the largest excursion of any device node above the supply or
+    below ground, nodes in exempt left out."""
+    time = waves["time"]
+    window = time >= after
+    if not window.any():
+        raise MeasureError(f"the run ends before {after} s")
+    supply = node_voltage(waves, SUPPLY, time.size)[window]
+    nodes = sorted({node for _, _, terminals in devices for node in terminals} - {SUPPLY, GROUND} - set(exempt))
+    if not nodes:
+        raise MeasureError("no node to judge")
+    best = (-np.inf, None, None, None)
+    for node in nodes:
+        volts = node_voltage(waves, node, time.size)[window]
+        for side, excursion in (("above vdd", volts - supply), ("below ground", -volts)):
+            index = int(np.argmax(excursion))
+            if excursion[index] > best[0]:
+                best = (float(excursion[index]), node, side, float(time[window][index]))
+    return best
+
+
 def report(deck, waves, after, log=None):
     log = log or sys.stderr
     circuit = read_deck(deck)
@@ -129,8 +169,21 @@ def report(deck, waves, after, log=None):
     return value, junction_report(circuit.devices, waves, after, log)
 
 
+def overshoot_report(deck, waves, after, log=None):
+    """Log the nodes left out and the worst overshoot; return the overshoot in volts."""
+    log = log or sys.stderr
+    circuit = read_deck(deck)
+    boosted = boosted_nodes(circuit.devices, sum(sampling_switches(circuit), ()))
+    print(f"stress: left out of the overshoot as boosted: {' '.join(sorted(boosted))}", file=log)
+    over, node, side, instant = worst_overshoot(circuit.devices, waves, after, boosted)
+    print(f"stress: worst overshoot {node} {1e3 * over:.1f} mV {side} at {instant:.4e} s", file=log)
+    return over
+
+
 def figures(deck, waves, after):
-    """Print vmax_v and vfwd_v, the figures of the stress and junction rows."""
+    """Print vmax_v, vfwd_v and vover_mv, the figures of the stress, junction and overshoot rows."""
     vmax, forward = report(deck, waves, after)
+    over = overshoot_report(deck, waves, after)
     figure("vmax_v", vmax)
     figure("vfwd_v", max(forward, 0.0))
+    figure("vover_mv", 1e3 * max(over, 0.0))

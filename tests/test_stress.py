@@ -211,3 +211,76 @@ def test_report_names_the_switches_it_exempts():
     value, _ = stress.report(deck, held(read_deck(deck).devices, TRACK), after=0.0, log=log)
     assert log.getvalue().split("\n")[0] == "stress: sampling switches xdut.x7 and xdut.x3"
     assert value == pytest.approx(1.2)
+
+
+# rail overshoot
+
+def test_overshoot_known_answer_names_the_node():
+    devices = devices_of_deck(DECK)
+    case = waves(vdd=1.2, out=1.23, xdut_xsw_xcore_s1=-0.012)
+    over, node, side, _ = stress.worst_overshoot(devices, case, after=0.0)
+    assert (node, side) == ("out", "above vdd")
+    assert over == pytest.approx(0.03, abs=1e-9)
+
+
+@pytest.mark.parametrize("high, low, expected", [
+    (1.23, -0.05, ("xdut.xsw.xcore.s1", "below ground", 0.05)),
+    (1.25, -0.03, ("out", "above vdd", 0.05)),
+])
+def test_overshoot_worst_of_unequal_values_in_both_orders(high, low, expected):
+    devices = devices_of_deck(DECK)
+    case = waves(vdd=1.2, out=high, xdut_xsw_xcore_s1=low)
+    for order in (devices, list(reversed(devices))):
+        over, node, side, _ = stress.worst_overshoot(order, case, after=0.0)
+        assert (node, side, over) == (expected[0], expected[1], pytest.approx(expected[2], abs=1e-9))
+
+
+def test_overshoot_follows_the_supply_and_the_window():
+    devices = devices_of_deck(DECK)
+    case = waves(vdd=1.2, out=1.2)
+    case["v(vdd)"] = np.where(case["time"] < 5e-9, 1.0, 1.2)
+    case["v(out)"] = np.where(case["time"] < 5e-9, 1.18, 1.21)
+    over, node, _, instant = stress.worst_overshoot(devices, case, after=0.0)
+    assert (node, over) == ("out", pytest.approx(0.18))
+    over, node, _, instant = stress.worst_overshoot(devices, case, after=6e-9)
+    assert (node, over) == ("out", pytest.approx(0.01))
+    assert instant >= 6e-9
+    with pytest.raises(MeasureError):
+        stress.worst_overshoot(devices, case, after=1.0)
+
+
+def test_overshoot_leaves_out_only_the_exempt_nodes():
+    devices = devices_of_deck(DECK)
+    case = waves(vdd=1.2, xdut_xsw_boost=2.0, out=1.22)
+    over, node, _, _ = stress.worst_overshoot(devices, case, after=0.0)
+    assert (node, over) == ("xdut.xsw.boost", pytest.approx(0.8))
+    over, node, _, _ = stress.worst_overshoot(devices, case, after=0.0, exempt={"xdut.xsw.boost"})
+    assert (node, over) == ("out", pytest.approx(0.02))
+
+
+def test_overshoot_of_a_missing_node_fails():
+    devices = devices_of_deck(DECK)
+    case = waves(vdd=1.2)
+    del case["v(xdut.xsw.xcore.c)"]
+    with pytest.raises(MeasureError):
+        stress.worst_overshoot(devices, case, after=0.0)
+
+
+def test_boosted_nodes_are_the_switch_gates_and_the_wells_off_the_supply():
+    deck = read_deck(os.path.join(CASES, BLOCK))
+    boosted = stress.boosted_nodes(deck.devices, sum(stress.sampling_switches(deck), ()))
+    assert boosted == {"xdut.gatep", "xdut.gaten", "xdut.cbtopp", "xdut.cbtopn"}
+    # a track-phase transmission gate is judged like any other node
+    case = held(deck.devices, TRACK | {"trk": 1.25})
+    over, node, side, _ = stress.worst_overshoot(deck.devices, case, after=0.0, exempt=boosted)
+    assert (node, side, over) == ("trk", "above vdd", pytest.approx(0.05))
+
+
+def test_overshoot_report_logs_the_node():
+    deck = os.path.join(CASES, BLOCK)
+    log = io.StringIO()
+    over = stress.overshoot_report(deck, held(read_deck(deck).devices, TRACK | {"serp": -0.03}), after=0.0, log=log)
+    lines = log.getvalue().split("\n")
+    assert lines[0] == "stress: left out of the overshoot as boosted: xdut.cbtopn xdut.cbtopp xdut.gaten xdut.gatep"
+    assert lines[1].startswith("stress: worst overshoot serp 30.0 mV below ground")
+    assert over == pytest.approx(0.03)
