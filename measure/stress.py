@@ -123,18 +123,26 @@ def junction_report(devices, waves, after, log=None, name="stress"):
     return forward
 
 
-def boosted_nodes(devices, switches):
+def boosted_nodes(deck, switches):
     """Nodes held above the supply by design, found by their connections.
 
-    These are the gates of the sampling switches and every n-well that is not on the supply (Cb's
-    top plates, which are the wells of the charging and series PMOS, and the flip-switch wells).
+    Every node inside the switch pair that is none of its ports is boosted (the switch gates and
+    Cb's top plates). Outside it, a PMOS well on neither the supply nor the device's own source or
+    drain is a switched well (the flip-switch wells), which follows the output or the supply.
     """
+    pairs = [(path, ports) for path, cell, ports in deck.blocks if cell == SWITCH_CELL]
+    if len(pairs) != 1:
+        raise MeasureError(f"{len(pairs)} instances of {SWITCH_CELL} in the deck, one expected")
+    prefix, ports = pairs[0]
+    inside, outside = prefix + ".", set(ports.values())
     fingers = set(switches)
     nodes = set()
-    for path, kind, terminals in devices:
+    for path, kind, terminals in deck.devices:
         if path in fingers:
             nodes.add(terminals[1])
-        elif kind == "p" and terminals[3] != SUPPLY:
+        if path.startswith(inside):
+            nodes.update(node for node in terminals if node not in outside)
+        elif kind == "p" and terminals[3] not in (SUPPLY, terminals[0], terminals[2]):
             nodes.add(terminals[3])
     return nodes
 
@@ -173,7 +181,7 @@ def overshoot_report(deck, waves, after, log=None):
     """Log the nodes left out and the worst overshoot; return the overshoot in volts."""
     log = log or sys.stderr
     circuit = read_deck(deck)
-    boosted = boosted_nodes(circuit.devices, sum(sampling_switches(circuit), ()))
+    boosted = boosted_nodes(circuit, sum(sampling_switches(circuit), ()))
     print(f"stress: left out of the overshoot as boosted: {' '.join(sorted(boosted))}", file=log)
     over, node, side, instant = worst_overshoot(circuit.devices, waves, after, boosted)
     print(f"stress: worst overshoot {node} {1e3 * over:.1f} mV {side} at {instant:.4e} s", file=log)

@@ -268,12 +268,21 @@ def test_overshoot_of_a_missing_node_fails():
 
 def test_boosted_nodes_are_the_switch_gates_and_the_wells_off_the_supply():
     deck = read_deck(os.path.join(CASES, BLOCK))
-    boosted = stress.boosted_nodes(deck.devices, sum(stress.sampling_switches(deck), ()))
+    boosted = stress.boosted_nodes(deck, sum(stress.sampling_switches(deck), ()))
     assert boosted == {"xdut.gatep", "xdut.gaten", "xdut.cbtopp", "xdut.cbtopn"}
     # a track-phase transmission gate is judged like any other node
     case = held(deck.devices, TRACK | {"trk": 1.25})
     over, node, side, _ = stress.worst_overshoot(deck.devices, case, after=0.0, exempt=boosted)
     assert (node, side, over) == ("trk", "above vdd", pytest.approx(0.05))
+
+
+def test_a_pmos_well_off_the_supply_is_left_out_only_when_switched(tmp_path):
+    wells = ("xdut inp inn",
+             "xflip botp vss outp wellp sg13_lv_pmos w=2u l=0.13u\n"
+             "xpair drp vss src src sg13_lv_pmos w=2u l=0.13u\nxdut inp inn")
+    deck = read_deck(copy_case(tmp_path, BLOCK, [wells]))
+    boosted = stress.boosted_nodes(deck, sum(stress.sampling_switches(deck), ()))
+    assert "wellp" in boosted and "src" not in boosted
 
 
 def test_overshoot_report_logs_the_node():
