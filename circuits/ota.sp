@@ -3,15 +3,15 @@
 .subckt ota inp inn outp outn sensep sensen cm1o cm1i vbp vbn vbcm vcm phi1 phi1b phi2 phi2b vdd vss
 
 * input stage
-xtail s vbp vdd vdd sg13_lv_pmos w=112u l=0.5u ng=28 $ 28 bias units, 280 uA for slew at ss_cold
-xinp ap inp s s sg13_lv_pmos w=80u l=0.4u ng=10 $ gm 1.6 mS, gate area kept for beta 0.85
-xinn an inn s s sg13_lv_pmos w=80u l=0.4u ng=10 $ matches xinp
-xcpp o1p vss ap vdd sg13_lv_pmos w=64u l=1u ng=8 $ gate on vss, its vsg sets the pair drain
-xcpn o1n vss an vdd sg13_lv_pmos w=64u l=1u ng=8 $ matches xcpp
-xcnp o1p vnc bp vss sg13_lv_nmos w=160u l=0.5u ng=32 $ wide, low vdsat under the raised load drain
-xcnn o1n vnc bn vss sg13_lv_nmos w=160u l=0.5u ng=32 $ matches xcnp
-xldp bp cm1i vss vss sg13_lv_nmos w=112u l=1u ng=14 $ long for output resistance, wide for vdsat at ff_hot
-xldn bn cm1i vss vss sg13_lv_nmos w=112u l=1u ng=14 $ matches xldp
+xtail s vbp vdd vdd sg13_lv_pmos w=144u l=0.5u ng=36 $ 36 bias units, 360 uA, for gm1 and slew at ss_hot
+xinp ap inp s s sg13_lv_pmos w=102.8u l=0.4u ng=13 $ width follows the tail, density and vcmi replica kept
+xinn an inn s s sg13_lv_pmos w=102.8u l=0.4u ng=13 $ matches xinp
+xcpp o1p vss ap vdd sg13_lv_pmos w=82.3u l=1u ng=10 $ gate on vss, its vsg sets the pair drain
+xcpn o1n vss an vdd sg13_lv_pmos w=82.3u l=1u ng=10 $ matches xcpp
+xcnp o1p vnc bp vss sg13_lv_nmos w=205u l=0.5u ng=41 $ wide, low vdsat under the raised load drain
+xcnn o1n vnc bn vss sg13_lv_nmos w=205u l=0.5u ng=41 $ matches xcnp
+xldp bp cm1i vss vss sg13_lv_nmos w=144u l=1u ng=18 $ long for output resistance, wide for vdsat at ff_hot
+xldn bn cm1i vss vss sg13_lv_nmos w=144u l=1u ng=18 $ matches xldp
 
 * nmos cascode bias
 xvncs vnc vbp vdd vdd sg13_lv_pmos w=4u l=0.5u $ one bias unit, 10 uA
@@ -20,26 +20,26 @@ xvncb vncx vncx vss vss sg13_lv_nmos w=10u l=0.5u $ sets load vds, keeps xldp ou
 
 * first-stage common-mode loop
 * o1p and o1n are held at the cmfb control vctrl, which the sc-cmfb keeps near vref, the gate
-* voltage that gives the drivers 44 times the vbcm reference current. The output common mode is
+* voltage that gives the drivers 55 times the vbcm reference current. The output common mode is
 * so set through the drivers, whose gm and miller capacitors make it a loop like the
 * differential one, while the output loads stay at vbcm.
 * The loop leaves the mirror master on cm1o and reaches the load gates on cm1i; the top level
 * ties the two, and the loop bench opens the loop there.
-xcmt t vbp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6 $ six bias units, 60 uA, so the mirror master's pole stays above the output common-mode crossover
-xcmp cma o1p t t sg13_lv_pmos w=48u l=0.5u ng=12 $ half of the sense side, wide and short for a low vsg, so xcmt keeps its vdsat at ss with bcs
-xcmn cma o1n t t sg13_lv_pmos w=48u l=0.5u ng=12 $ half of the sense side
-xcmr cm1o vctrl t t sg13_lv_pmos w=96u l=0.5u ng=24 $ reference side, equal to both halves, its gate is the cmfb control
-* The mirror master and its dummy are 2 x 2 stacks of three xldp fingers for their offset. They are
-* 24.9u wide where three fingers are 24u, because a stack carries less than one device at the same
+xcmt t vbp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 $ eight bias units, 80 uA, so the mirror master's pole stays above the output common-mode crossover
+xcmp cma o1p t t sg13_lv_pmos w=64u l=0.5u ng=16 $ half of the sense side, wide and short for a low vsg, so xcmt keeps its vdsat at ss with bcs
+xcmn cma o1n t t sg13_lv_pmos w=64u l=0.5u ng=16 $ half of the sense side
+xcmr cm1o vctrl t t sg13_lv_pmos w=128u l=0.5u ng=32 $ reference side, equal to both halves, its gate is the cmfb control
+* The mirror master and its dummy are 2 x 2 stacks of four xldp fingers for their offset. They are
+* 33.2u wide where four fingers are 32u, because a stack carries less than one device at the same
 * gate. The master's pole (its gm against the xldp gates) limits the common-mode loops.
-xcma1a cma cma cma1 vss sg13_lv_nmos w=24.9u l=1u ng=3 $ dummy diode, matches xcmf
-xcma1b cma1 cma vss vss sg13_lv_nmos w=24.9u l=1u ng=3 $ series half
-xcma2a cma cma cma2 vss sg13_lv_nmos w=24.9u l=1u ng=3 $ second stack
-xcma2b cma2 cma vss vss sg13_lv_nmos w=24.9u l=1u ng=3 $ series half
-xcmf1a cm1o cm1o cmf1 vss sg13_lv_nmos w=24.9u l=1u ng=3 $ mirror master, 3:14 to xldp as xcmt is to the tail
-xcmf1b cmf1 cm1o vss vss sg13_lv_nmos w=24.9u l=1u ng=3 $ series half
-xcmf2a cm1o cm1o cmf2 vss sg13_lv_nmos w=24.9u l=1u ng=3 $ second stack
-xcmf2b cmf2 cm1o vss vss sg13_lv_nmos w=24.9u l=1u ng=3 $ series half
+xcma1a cma cma cma1 vss sg13_lv_nmos w=33.2u l=1u ng=4 $ dummy diode, matches xcmf
+xcma1b cma1 cma vss vss sg13_lv_nmos w=33.2u l=1u ng=4 $ series half
+xcma2a cma cma cma2 vss sg13_lv_nmos w=33.2u l=1u ng=4 $ second stack
+xcma2b cma2 cma vss vss sg13_lv_nmos w=33.2u l=1u ng=4 $ series half
+xcmf1a cm1o cm1o cmf1 vss sg13_lv_nmos w=33.2u l=1u ng=4 $ mirror master, 4:18 to xldp as xcmt is to the tail
+xcmf1b cmf1 cm1o vss vss sg13_lv_nmos w=33.2u l=1u ng=4 $ series half
+xcmf2a cm1o cm1o cmf2 vss sg13_lv_nmos w=33.2u l=1u ng=4 $ second stack
+xcmf2b cmf2 cm1o vss vss sg13_lv_nmos w=33.2u l=1u ng=4 $ series half
 
 * driver reference
 * 2 x 2 series-parallel stacks of one finger each, four times the area at the finger's current,
@@ -60,10 +60,10 @@ xtrn o1p phi1 o1n vss sg13_lv_nmos w=6u l=0.13u $ clears the held state through 
 xtrp o1p phi1b o1n vdd sg13_lv_pmos w=12u l=0.13u $ pmos half of the gate
 
 * output stage
-xdrp outp o1p vss vss sg13_lv_nmos w=110u l=1u ng=44 $ 44 driver fingers, gm2 for the second pole under the differential capacitor
-xdrn outn o1n vss vss sg13_lv_nmos w=110u l=1u ng=44 $ matches xdrp
-xlop outp vbcm vdd vdd sg13_lv_pmos w=198u l=1u ng=44 $ 44 fingers of xrefp at vbcm, sources the differential capacitor in a full-scale flip
-xlon outn vbcm vdd vdd sg13_lv_pmos w=198u l=1u ng=44 $ matches xlop
+xdrp outp o1p vss vss sg13_lv_nmos w=137.5u l=1u ng=55 $ 55 driver fingers, gm2 for the second pole under the differential capacitor
+xdrn outn o1n vss vss sg13_lv_nmos w=137.5u l=1u ng=55 $ matches xdrp
+xlop outp vbcm vdd vdd sg13_lv_pmos w=247.5u l=1u ng=55 $ 55 fingers of xrefp at vbcm, sources the differential capacitor in a full-scale flip
+xlon outn vbcm vdd vdd sg13_lv_pmos w=247.5u l=1u ng=55 $ matches xlop
 
 * miller compensation
 xrzp outp zp vss rppd w=1u l=2.1u $ about 610 ohm; larger puts a slow doublet into the settling
