@@ -66,8 +66,8 @@ xlop outp vbcm vdd vdd sg13_lv_pmos w=247.5u l=1u ng=55 $ 55 fingers of xrefp at
 xlon outn vbcm vdd vdd sg13_lv_pmos w=247.5u l=1u ng=55 $ matches xlop
 
 * miller compensation
-xrzp outp zp vss rppd w=1u l=2.1u $ about 610 ohm; larger puts a slow doublet into the settling
-xrzn outn zn vss rppd w=1u l=2.1u $ matches xrzp
+xrzp outp zp vss rppd w=1u l=2.35u $ about 610 ohm; larger puts a slow doublet into the settling
+xrzn outn zn vss rppd w=1u l=2.35u $ matches xrzp
 xccp zp o1p cap_cmim w=53.2u l=53.2u mm_ok=1 $ 4.25 pF, first-stage noise within the loop band
 xccn zn o1n cap_cmim w=53.2u l=53.2u mm_ok=1 $ matches xccp
 
