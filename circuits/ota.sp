@@ -20,7 +20,7 @@ xvncb vncx vncx vss vss sg13_lv_nmos w=10u l=0.5u $ sets load vds, keeps xldp ou
 
 * first-stage common-mode loop
 * o1p and o1n are held at the cmfb control vctrl, which the sc-cmfb keeps near vref, the gate
-* voltage that gives the drivers 55 times the vbcm reference current. The output common mode is
+* voltage that gives the drivers 60 times the vbcm reference current. The output common mode is
 * so set through the drivers, whose gm and miller capacitors make it a loop like the
 * differential one, while the output loads stay at vbcm.
 * The loop leaves the mirror master on cm1o and reaches the load gates on cm1i; the top level
@@ -60,10 +60,10 @@ xtrn o1p phi1 o1n vss sg13_lv_nmos w=6u l=0.13u $ clears the held state through 
 xtrp o1p phi1b o1n vdd sg13_lv_pmos w=12u l=0.13u $ pmos half of the gate
 
 * output stage
-xdrp outp o1p vss vss sg13_lv_nmos w=137.5u l=1u ng=55 $ 55 driver fingers, gm2 for the second pole under the differential capacitor
-xdrn outn o1n vss vss sg13_lv_nmos w=137.5u l=1u ng=55 $ matches xdrp
-xlop outp vbcm vdd vdd sg13_lv_pmos w=247.5u l=1u ng=55 $ 55 fingers of xrefp at vbcm, sources the differential capacitor in a full-scale flip
-xlon outn vbcm vdd vdd sg13_lv_pmos w=247.5u l=1u ng=55 $ matches xlop
+xdrp outp o1p vss vss sg13_lv_nmos w=150u l=1u ng=60 $ 60 driver fingers, gm2 for the second pole under the differential capacitor
+xdrn outn o1n vss vss sg13_lv_nmos w=150u l=1u ng=60 $ matches xdrp
+xlop outp vbcm vdd vdd sg13_lv_pmos w=270u l=1u ng=60 $ 60 fingers of xrefp at vbcm, sources the differential capacitor in a full-scale flip
+xlon outn vbcm vdd vdd sg13_lv_pmos w=270u l=1u ng=60 $ matches xlop
 
 * miller compensation
 xrzp outp zp vss rppd w=1u l=2.35u $ about 610 ohm; larger puts a slow doublet into the settling
