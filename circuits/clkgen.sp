@@ -21,8 +21,8 @@ xmn2b n2s ckb vss vss sg13_lv_nmos w=1u l=0.13u $ stacked pair
 xcn2s n2s vss cap_cmim w=2u l=2u mm_ok=1 $ 6 fF, as n1s
 xmn2c n2 ckb vdd vdd sg13_lv_pmos w=1u l=0.13u $ as the inverter p
 xmn2d n2 phi1b vdd vdd sg13_lv_pmos w=1u l=0.13u $ as the inverter p
-xcn1 n1 vss cap_cmim w=2u l=2u mm_ok=1 $ 6 fF against the fed-back clock edges
-xcn2 n2 vss cap_cmim w=2u l=2u mm_ok=1 $ 6 fF, as n1
+xcn1 n1 vss cap_cmim w=2.83u l=2.83u mm_ok=1 $ 12 fF against the fed-back clock edges
+xcn2 n2 vss cap_cmim w=2.83u l=2.83u mm_ok=1 $ 12 fF, as n1
 
 * phi1 early delay
 * the delays are poly-mim rc stages, because a long-channel inverter driven by a fast
@@ -55,13 +55,13 @@ xme1a x1 phi1 x1s vss sg13_lv_nmos w=2u l=0.13u $ stacked pair, phi1 on top as i
 xme1b x1s e1 vss vss sg13_lv_nmos w=2u l=0.13u $ stacked pair
 xme1c x1 e1 vdd vdd sg13_lv_pmos w=2u l=0.13u $ as the inverter p
 xme1d x1 phi1 vdd vdd sg13_lv_pmos w=2u l=0.13u $ as the inverter p
-xcx1 x1 vss cap_cmim w=2u l=2u mm_ok=1 $ 6 fF against the phi1 edge
+xcx1 x1 vss cap_cmim w=2.83u l=2.83u mm_ok=1 $ 12 fF against the phi1 edge
 xme11n y13 x1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ weak, a slower y13 kicks phi1eb less
 xme11p y13 x1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ twice n
 xcy13 y13 vss cap_cmim w=2u l=2u mm_ok=1 $ 6 fF against the x1 edge
 xme12n x1 vdd y14 vss sg13_lv_nmos w=0.75u l=0.13u $ pass gate matches the inverter delay
 xme12p x1 vss y14 vdd sg13_lv_pmos w=1.5u l=0.13u $ pass gate matches the inverter delay
-xcy14 y14 vss cap_cmim w=2u l=2u mm_ok=1 $ 6 fF, as y13
+xcy14 y14 vss cap_cmim w=2.83u l=2.83u mm_ok=1 $ 12 fF, as y13
 xme13n phi1e y14 vss vss sg13_lv_nmos w=2u l=0.13u $ 40 ff
 xme13p phi1e y14 vdd vdd sg13_lv_pmos w=4u l=0.13u $ 40 ff
 xme14n phi1eb y13 vss vss sg13_lv_nmos w=0.5u l=0.13u $ 10 ff

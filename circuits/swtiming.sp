@@ -7,7 +7,7 @@
 * because the stack node bootstraps them when the output swings.
 xc1n c1 phi1b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ fast first stage
 xc1p c1 phi1b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ fast first stage
-xc1c c1 vss cap_cmim w=2u l=2u mm_ok=1 $ 6 fF against the phi1b edge
+xc1c c1 vss cap_cmim w=2.83u l=2.83u mm_ok=1 $ 12 fF against the phi1b edge
 xc4n c4 c1 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ sets the track gate delay with xc4c
 xc4p c4 c1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ resets c4 in hold
 xc4c c4 vss cap_cmim w=6u l=6u mm_ok=1 $ 54 fF, large against the 1 fF gate-drain of xc4n
@@ -23,7 +23,7 @@ xtknb trkx phi1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ nand, stacked pair doub
 xtkpa trkn phi1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ nand pull-up
 xtkpb trkn c5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ nand pull-up
 xtknc trkn vss cap_cmim w=2u l=2u mm_ok=1 $ 6 fF against the phi1 edge
-xtkxc trkx vss cap_cmim w=2u l=2u mm_ok=1 $ 6 fF, holds the stack node when phi1 falls
+xtkxc trkx vss cap_cmim w=2.83u l=2.83u mm_ok=1 $ 12 fF, holds the stack node when phi1 falls
 xtan trka trkn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ light load
 xtap trka trkn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ light load
 xtac trka vss cap_cmim w=2.83u l=2.83u mm_ok=1 $ 12 fF, keeps the fast rise of trkn from lifting trka over vdd
@@ -33,7 +33,7 @@ xtcn trkc trka vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ slow fall, so xtrn cou
 xtcp trkc trka vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ light load
 xtrn trk trkc vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ fast turn-off of the nmos halves, sets the gate-off time at ss_cold
 xtrp trk trkc vdd vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 $ weak, ramps the boost over about 1 ns
-xtrc trk vss cap_cmim w=3.16u l=3.16u mm_ok=1 $ 15 fF against the trkc edge, also slows the boost at ff
+xtrc trk vss cap_cmim w=4.08u l=4.08u mm_ok=1 $ 25 fF against the trkc edge, also slows the boost at ff
 
 * bottom plate clamp
 * the clamp is the inverse of trk and lets go of the plate only once the input gate conducts.
@@ -54,8 +54,10 @@ xsena en clampd senx vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ nand, small to limit
 xsenb senx phi1b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ nand, stacked pair doubled
 xsepa en phi1b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ nand pull-up
 xsepb en clampd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ nand pull-up
-xenn enb en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ holds enb while serp swings
-xenp enb en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ holds enb while serp swings
+xenn enb en vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ holds enb while serp swings
+xenp enb en vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ holds enb while serp swings
+xenc enb vss cap_cmim w=4.47u l=4.47u mm_ok=1 $ 30 fF, the wider xsgpp gates kicked enb 43 mV below ground
+xenxc en vss cap_cmim w=2.6u l=2.6u mm_ok=1 $ 10 fF against the serp swing
 
 * gate pull-down enable, off at once and on well after the series pmos opens
 xed1n enx en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ releases the pull-down at once
@@ -63,17 +65,17 @@ xed1p enx en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ sets the delay with xed1
 xed1c enx vss cap_cmim w=2.2u l=2.2u mm_ok=1 $ 7 fF
 xed2n end enx vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ squares the ramp
 xed2p end enx vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ squares the ramp
-xed2c end vss cap_cmim w=5.16u l=5.16u mm_ok=1 $ 40 fF against bootstrap from xpdpb
+xed2c end vss cap_cmim w=6.32u l=6.32u mm_ok=1 $ 60 fF against bootstrap from xpdpb
 xpdna pd phi1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ nor, off before the gate starts to charge
 xpdnb pd end vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ nor
 xpdpa pdx phi1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ nor, stacked pair doubled
 xpdpb pd end pdx vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ nor, stacked pair doubled
-xpdxc pdx vss cap_cmim w=2u l=2u mm_ok=1 $ 6 fF, holds the stack node when phi1 rises
+xpdxc pdx vss cap_cmim w=2.83u l=2.83u mm_ok=1 $ 12 fF, holds the stack node when phi1 rises
 
 * p side drivers
 xsup serp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ opens the series pmos
-xsgnp serp en cbbotp vss sg13_lv_nmos w=0.9u l=0.3u ng=1 $ weak, keeps the series pmos from outrunning cb; three times 0.3u for the wire load
-xsgpp serp enb cbbotp vdd sg13_lv_pmos w=1.8u l=0.3u ng=1 $ as xsgnp
+xsgnp serp en cbbotp vss sg13_lv_nmos w=1.2u l=0.3u ng=1 $ weak, keeps the series pmos from outrunning cb; four times 0.3u for the wire load
+xsgpp serp enb cbbotp vdd sg13_lv_pmos w=2.4u l=0.3u ng=1 $ as xsgnp
 xtgnp cbbotp trk inp vss sg13_lv_nmos w=12u l=0.13u ng=6 $ boost lag about 5 mV at mid-rail, ss_cold
 xtgpp cbbotp trkb inp vdd sg13_lv_pmos w=12u l=0.13u ng=6 $ boost lag about 5 mV at mid-rail, ss_cold
 xgbp cbbotp clamp vss vss sg13_lv_nmos w=10u l=0.13u ng=5 $ holds the plate within 20 mV of ground while the gate charges
@@ -82,8 +84,8 @@ xdpp dnp pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ holds the cascode source at
 
 * n side drivers
 xsun sern en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ opens the series pmos
-xsgnn sern en cbbotn vss sg13_lv_nmos w=0.9u l=0.3u ng=1 $ weak, keeps the series pmos from outrunning cb; three times 0.3u for the wire load
-xsgpn sern enb cbbotn vdd sg13_lv_pmos w=1.8u l=0.3u ng=1 $ as xsgnn
+xsgnn sern en cbbotn vss sg13_lv_nmos w=1.2u l=0.3u ng=1 $ weak, keeps the series pmos from outrunning cb; four times 0.3u for the wire load
+xsgpn sern enb cbbotn vdd sg13_lv_pmos w=2.4u l=0.3u ng=1 $ as xsgnn
 xtgnn cbbotn trk inn vss sg13_lv_nmos w=12u l=0.13u ng=6 $ boost lag about 5 mV at mid-rail, ss_cold
 xtgpn cbbotn trkb inn vdd sg13_lv_pmos w=12u l=0.13u ng=6 $ boost lag about 5 mV at mid-rail, ss_cold
 xgbn cbbotn clamp vss vss sg13_lv_nmos w=10u l=0.13u ng=5 $ holds the plate within 20 mV of ground while the gate charges
