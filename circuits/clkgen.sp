@@ -55,7 +55,7 @@ xme1a x1 phi1 x1s vss sg13_lv_nmos w=2u l=0.13u $ stacked pair, phi1 on top as i
 xme1b x1s e1 vss vss sg13_lv_nmos w=2u l=0.13u $ stacked pair
 xme1c x1 e1 vdd vdd sg13_lv_pmos w=2u l=0.13u $ as the inverter p
 xme1d x1 phi1 vdd vdd sg13_lv_pmos w=2u l=0.13u $ as the inverter p
-xcx1 x1 vss cap_cmim w=2.83u l=2.83u mm_ok=1 $ 12 fF against the phi1 edge
+xcx1 x1 vss cap_cmim w=3.65u l=3.65u mm_ok=1 $ 20 fF against the phi1 edge
 xme11n y13 x1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ weak, a slower y13 kicks phi1eb less
 xme11p y13 x1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ twice n
 xcy13 y13 vss cap_cmim w=2u l=2u mm_ok=1 $ 6 fF against the x1 edge

@@ -25,21 +25,21 @@ xvncb vncx vncx vss vss sg13_lv_nmos w=10u l=0.5u $ sets load vds, keeps xldp ou
 * differential one, while the output loads stay at vbcm.
 * The loop leaves the mirror master on cm1o and reaches the load gates on cm1i; the top level
 * ties the two, and the loop bench opens the loop there.
-xcmt t vbp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 $ eight bias units, 80 uA, so the mirror master's pole stays above the output common-mode crossover
-xcmp cma o1p t t sg13_lv_pmos w=64u l=0.5u ng=16 $ half of the sense side, wide and short for a low vsg, so xcmt keeps its vdsat at ss with bcs
-xcmn cma o1n t t sg13_lv_pmos w=64u l=0.5u ng=16 $ half of the sense side
-xcmr cm1o vctrl t t sg13_lv_pmos w=128u l=0.5u ng=32 $ reference side, equal to both halves, its gate is the cmfb control
-* The mirror master and its dummy are 2 x 2 stacks of four xldp fingers for their offset. They are
-* 33.2u wide where four fingers are 32u, because a stack carries less than one device at the same
+xcmt t vbp vdd vdd sg13_lv_pmos w=40u l=0.5u ng=10 $ ten bias units, 100 uA, so the mirror master's pole stays above the output common-mode crossover
+xcmp cma o1p t t sg13_lv_pmos w=80u l=0.5u ng=20 $ half of the sense side, wide and short for a low vsg, so xcmt keeps its vdsat at ss with bcs
+xcmn cma o1n t t sg13_lv_pmos w=80u l=0.5u ng=20 $ half of the sense side
+xcmr cm1o vctrl t t sg13_lv_pmos w=160u l=0.5u ng=40 $ reference side, equal to both halves, its gate is the cmfb control
+* The mirror master and its dummy are 2 x 2 stacks of five xldp fingers for their offset. They are
+* 41.5u wide where five fingers are 40u, because a stack carries less than one device at the same
 * gate. The master's pole (its gm against the xldp gates) limits the common-mode loops.
-xcma1a cma cma cma1 vss sg13_lv_nmos w=33.2u l=1u ng=4 $ dummy diode, matches xcmf
-xcma1b cma1 cma vss vss sg13_lv_nmos w=33.2u l=1u ng=4 $ series half
-xcma2a cma cma cma2 vss sg13_lv_nmos w=33.2u l=1u ng=4 $ second stack
-xcma2b cma2 cma vss vss sg13_lv_nmos w=33.2u l=1u ng=4 $ series half
-xcmf1a cm1o cm1o cmf1 vss sg13_lv_nmos w=33.2u l=1u ng=4 $ mirror master, 4:18 to xldp as xcmt is to the tail
-xcmf1b cmf1 cm1o vss vss sg13_lv_nmos w=33.2u l=1u ng=4 $ series half
-xcmf2a cm1o cm1o cmf2 vss sg13_lv_nmos w=33.2u l=1u ng=4 $ second stack
-xcmf2b cmf2 cm1o vss vss sg13_lv_nmos w=33.2u l=1u ng=4 $ series half
+xcma1a cma cma cma1 vss sg13_lv_nmos w=41.5u l=1u ng=5 $ dummy diode, matches xcmf
+xcma1b cma1 cma vss vss sg13_lv_nmos w=41.5u l=1u ng=5 $ series half
+xcma2a cma cma cma2 vss sg13_lv_nmos w=41.5u l=1u ng=5 $ second stack
+xcma2b cma2 cma vss vss sg13_lv_nmos w=41.5u l=1u ng=5 $ series half
+xcmf1a cm1o cm1o cmf1 vss sg13_lv_nmos w=41.5u l=1u ng=5 $ mirror master, 5:18 to xldp as xcmt is to the tail
+xcmf1b cmf1 cm1o vss vss sg13_lv_nmos w=41.5u l=1u ng=5 $ series half
+xcmf2a cm1o cm1o cmf2 vss sg13_lv_nmos w=41.5u l=1u ng=5 $ second stack
+xcmf2b cmf2 cm1o vss vss sg13_lv_nmos w=41.5u l=1u ng=5 $ series half
 
 * driver reference
 * 2 x 2 series-parallel stacks of one finger each, four times the area at the finger's current,
@@ -66,8 +66,8 @@ xlop outp vbcm vdd vdd sg13_lv_pmos w=270u l=1u ng=60 $ 60 fingers of xrefp at v
 xlon outn vbcm vdd vdd sg13_lv_pmos w=270u l=1u ng=60 $ matches xlop
 
 * miller compensation
-xrzp outp zp vss rppd w=1u l=2.35u $ about 610 ohm; larger puts a slow doublet into the settling
-xrzn outn zn vss rppd w=1u l=2.35u $ matches xrzp
+xrzp outp zp vss rppd w=1u l=1.95u $ about 610 ohm; larger puts a slow doublet into the settling
+xrzn outn zn vss rppd w=1u l=1.95u $ matches xrzp
 xccp zp o1p cap_cmim w=53.2u l=53.2u mm_ok=1 $ 4.25 pF, first-stage noise within the loop band
 xccn zn o1n cap_cmim w=53.2u l=53.2u mm_ok=1 $ matches xccp
 

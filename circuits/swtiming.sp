@@ -23,7 +23,7 @@ xtknb trkx phi1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ nand, stacked pair doub
 xtkpa trkn phi1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ nand pull-up
 xtkpb trkn c5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ nand pull-up
 xtknc trkn vss cap_cmim w=2u l=2u mm_ok=1 $ 6 fF against the phi1 edge
-xtkxc trkx vss cap_cmim w=2.83u l=2.83u mm_ok=1 $ 12 fF, holds the stack node when phi1 falls
+xtkxc trkx vss cap_cmim w=4u l=4u mm_ok=1 $ 24 fF, holds the stack node when phi1 falls
 xtan trka trkn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ light load
 xtap trka trkn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ light load
 xtac trka vss cap_cmim w=2.83u l=2.83u mm_ok=1 $ 12 fF, keeps the fast rise of trkn from lifting trka over vdd
@@ -38,8 +38,8 @@ xtrc trk vss cap_cmim w=4.08u l=4.08u mm_ok=1 $ 25 fF against the trkc edge, als
 * bottom plate clamp
 * the clamp is the inverse of trk and lets go of the plate only once the input gate conducts.
 * a floating plate took the clamp's channel charge and went 60 mv below ground at ff_hot.
-xcln clamp trk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ drives two clamp gates
-xclp clamp trk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ drives two clamp gates
+xcln clamp trk vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ drives two clamp gates
+xclp clamp trk vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ drives two clamp gates
 
 * series pmos release delay
 xcd1n clampb clamp vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ with xcd2c, lets the gate follow cb down first
@@ -56,8 +56,8 @@ xsepa en phi1b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ nand pull-up
 xsepb en clampd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ nand pull-up
 xenn enb en vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ holds enb while serp swings
 xenp enb en vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ holds enb while serp swings
-xenc enb vss cap_cmim w=4.47u l=4.47u mm_ok=1 $ 30 fF, the wider xsgpp gates kicked enb 43 mV below ground
-xenxc en vss cap_cmim w=2.6u l=2.6u mm_ok=1 $ 10 fF against the serp swing
+xenc enb vss cap_cmim w=6.32u l=6.32u mm_ok=1 $ 60 fF, the wider xsgpp gates kick enb below ground when serp falls
+xenxc en vss cap_cmim w=4.47u l=4.47u mm_ok=1 $ 30 fF against the serp swing
 
 * gate pull-down enable, off at once and on well after the series pmos opens
 xed1n enx en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ releases the pull-down at once
@@ -70,7 +70,7 @@ xpdna pd phi1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ nor, off before the gate 
 xpdnb pd end vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ nor
 xpdpa pdx phi1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ nor, stacked pair doubled
 xpdpb pd end pdx vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ nor, stacked pair doubled
-xpdxc pdx vss cap_cmim w=2.83u l=2.83u mm_ok=1 $ 12 fF, holds the stack node when phi1 rises
+xpdxc pdx vss cap_cmim w=4u l=4u mm_ok=1 $ 24 fF, holds the stack node when phi1 rises
 
 * p side drivers
 xsup serp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ opens the series pmos
@@ -78,7 +78,7 @@ xsgnp serp en cbbotp vss sg13_lv_nmos w=1.2u l=0.3u ng=1 $ weak, keeps the serie
 xsgpp serp enb cbbotp vdd sg13_lv_pmos w=2.4u l=0.3u ng=1 $ as xsgnp
 xtgnp cbbotp trk inp vss sg13_lv_nmos w=12u l=0.13u ng=6 $ boost lag about 5 mV at mid-rail, ss_cold
 xtgpp cbbotp trkb inp vdd sg13_lv_pmos w=12u l=0.13u ng=6 $ boost lag about 5 mV at mid-rail, ss_cold
-xgbp cbbotp clamp vss vss sg13_lv_nmos w=10u l=0.13u ng=5 $ holds the plate within 20 mV of ground while the gate charges
+xgbp cbbotp clamp vss vss sg13_lv_nmos w=16u l=0.13u ng=8 $ sinks the charge that the gate returns to cb at the end of track; 10u let the plate dip 28 mV below ground at ff
 xdnp dnp pd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ matches the cascode
 xdpp dnp pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ holds the cascode source at vdd in track
 
@@ -88,7 +88,7 @@ xsgnn sern en cbbotn vss sg13_lv_nmos w=1.2u l=0.3u ng=1 $ weak, keeps the serie
 xsgpn sern enb cbbotn vdd sg13_lv_pmos w=2.4u l=0.3u ng=1 $ as xsgnn
 xtgnn cbbotn trk inn vss sg13_lv_nmos w=12u l=0.13u ng=6 $ boost lag about 5 mV at mid-rail, ss_cold
 xtgpn cbbotn trkb inn vdd sg13_lv_pmos w=12u l=0.13u ng=6 $ boost lag about 5 mV at mid-rail, ss_cold
-xgbn cbbotn clamp vss vss sg13_lv_nmos w=10u l=0.13u ng=5 $ holds the plate within 20 mV of ground while the gate charges
+xgbn cbbotn clamp vss vss sg13_lv_nmos w=16u l=0.13u ng=8 $ as xgbp
 xdnn dnn pd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ matches the cascode
 xdpn dnn pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ holds the cascode source at vdd in track
 
