@@ -3,15 +3,15 @@
 .subckt ota inp inn outp outn sensep sensen cm1o cm1i vbp vbn vbcm vcm phi1 phi1b phi2 phi2b vdd vss
 
 * input stage
-xtail s vbp vdd vdd sg13_lv_pmos w=144u l=0.5u ng=36 $ 36 bias units, 360 uA, for gm1 and slew at ss_hot
-xinp ap inp s s sg13_lv_pmos w=102.8u l=0.4u ng=13 $ width follows the tail, density and vcmi replica kept
-xinn an inn s s sg13_lv_pmos w=102.8u l=0.4u ng=13 $ matches xinp
-xcpp o1p vss ap vdd sg13_lv_pmos w=82.3u l=1u ng=10 $ gate on vss, its vsg sets the pair drain
-xcpn o1n vss an vdd sg13_lv_pmos w=82.3u l=1u ng=10 $ matches xcpp
-xcnp o1p vnc bp vss sg13_lv_nmos w=205u l=0.5u ng=41 $ wide, low vdsat under the raised load drain
-xcnn o1n vnc bn vss sg13_lv_nmos w=205u l=0.5u ng=41 $ matches xcnp
-xldp bp cm1i vss vss sg13_lv_nmos w=144u l=1u ng=18 $ long for output resistance, wide for vdsat at ff_hot
-xldn bn cm1i vss vss sg13_lv_nmos w=144u l=1u ng=18 $ matches xldp
+xtail s vbp vdd vdd sg13_lv_pmos w=168u l=0.5u ng=42 $ 42 bias units, 420 uA, for gm1 and slew at ss_hot
+xinp ap inp s s sg13_lv_pmos w=120u l=0.4u ng=15 $ width follows the tail, density and vcmi replica kept
+xinn an inn s s sg13_lv_pmos w=120u l=0.4u ng=15 $ matches xinp
+xcpp o1p vss ap vdd sg13_lv_pmos w=96u l=1u ng=12 $ gate on vss, its vsg sets the pair drain
+xcpn o1n vss an vdd sg13_lv_pmos w=96u l=1u ng=12 $ matches xcpp
+xcnp o1p vnc bp vss sg13_lv_nmos w=240u l=0.5u ng=48 $ wide, low vdsat under the raised load drain
+xcnn o1n vnc bn vss sg13_lv_nmos w=240u l=0.5u ng=48 $ matches xcnp
+xldp bp cm1i vss vss sg13_lv_nmos w=168u l=1u ng=21 $ long for output resistance, wide for vdsat at ff_hot
+xldn bn cm1i vss vss sg13_lv_nmos w=168u l=1u ng=21 $ matches xldp
 
 * nmos cascode bias
 xvncs vnc vbp vdd vdd sg13_lv_pmos w=4u l=0.5u $ one bias unit, 10 uA
@@ -36,7 +36,7 @@ xcma1a cma cma cma1 vss sg13_lv_nmos w=41.5u l=1u ng=5 $ dummy diode, matches xc
 xcma1b cma1 cma vss vss sg13_lv_nmos w=41.5u l=1u ng=5 $ series half
 xcma2a cma cma cma2 vss sg13_lv_nmos w=41.5u l=1u ng=5 $ second stack
 xcma2b cma2 cma vss vss sg13_lv_nmos w=41.5u l=1u ng=5 $ series half
-xcmf1a cm1o cm1o cmf1 vss sg13_lv_nmos w=41.5u l=1u ng=5 $ mirror master, 5:18 to xldp as xcmt is to the tail
+xcmf1a cm1o cm1o cmf1 vss sg13_lv_nmos w=41.5u l=1u ng=5 $ mirror master, 5:21 to xldp as xcmt is to the tail
 xcmf1b cmf1 cm1o vss vss sg13_lv_nmos w=41.5u l=1u ng=5 $ series half
 xcmf2a cm1o cm1o cmf2 vss sg13_lv_nmos w=41.5u l=1u ng=5 $ second stack
 xcmf2b cmf2 cm1o vss vss sg13_lv_nmos w=41.5u l=1u ng=5 $ series half
@@ -66,10 +66,10 @@ xlop outp vbcm vdd vdd sg13_lv_pmos w=270u l=1u ng=60 $ 60 fingers of xrefp at v
 xlon outn vbcm vdd vdd sg13_lv_pmos w=270u l=1u ng=60 $ matches xlop
 
 * miller compensation
-xrzp outp zp vss rppd w=1u l=1.95u $ about 610 ohm; larger puts a slow doublet into the settling
-xrzn outn zn vss rppd w=1u l=1.95u $ matches xrzp
-xccp zp o1p cap_cmim w=53.2u l=53.2u mm_ok=1 $ 4.25 pF, first-stage noise within the loop band
-xccn zn o1n cap_cmim w=53.2u l=53.2u mm_ok=1 $ matches xccp
+xrzp outp zp vss rppd w=1u l=1.75u $ about 610 ohm; larger puts a slow doublet into the settling
+xrzn outn zn vss rppd w=1u l=1.75u $ matches xrzp
+xccp zp o1p cap_cmim w=57.15u l=57.15u mm_ok=1 $ 4.9 pF, first-stage noise within the loop band
+xccn zn o1n cap_cmim w=57.15u l=57.15u mm_ok=1 $ matches xccp
 
 * differential output capacitance
 * the two halves point opposite ways, so each output sees one top and one bottom plate
