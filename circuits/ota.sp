@@ -66,8 +66,8 @@ xlop outp vbcm vdd vdd sg13_lv_pmos w=270u l=1u ng=60 $ 60 fingers of xrefp at v
 xlon outn vbcm vdd vdd sg13_lv_pmos w=270u l=1u ng=60 $ matches xlop
 
 * miller compensation
-xrzp outp zp vss rppd w=1u l=1.75u $ about 610 ohm; larger puts a slow doublet into the settling
-xrzn outn zn vss rppd w=1u l=1.75u $ matches xrzp
+xrzp outp zp vss rsil w=1u l=80u $ 560 ohm at tt; rsil rises with temperature and the slow corner, so the zero gives ss_hot bandwidth and ff_cold margin
+xrzn outn zn vss rsil w=1u l=80u $ matches xrzp
 xccp zp o1p cap_cmim w=57.15u l=57.15u mm_ok=1 $ 4.9 pF, first-stage noise within the loop band
 xccn zn o1n cap_cmim w=57.15u l=57.15u mm_ok=1 $ matches xccp
 
