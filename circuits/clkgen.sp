@@ -13,12 +13,10 @@ xci1 ck vss cap_cmim w=2.6u l=2.6u mm_ok=1 $ 10 fF, as ckb
 * node when the fed-back clock falls instead of letting it be kicked below ground
 xmn1a n1 phi2b n1s vss sg13_lv_nmos w=1u l=0.13u $ stacked pair, twice the inverter n
 xmn1b n1s ck vss vss sg13_lv_nmos w=1u l=0.13u $ stacked pair
-xcn1s n1s vss cap_cmim w=2u l=2u mm_ok=1 $ 6 fF, holds the stack node when ck falls
 xmn1c n1 ck vdd vdd sg13_lv_pmos w=1u l=0.13u $ as the inverter p
 xmn1d n1 phi2b vdd vdd sg13_lv_pmos w=1u l=0.13u $ as the inverter p
 xmn2a n2 phi1b n2s vss sg13_lv_nmos w=1u l=0.13u $ stacked pair
 xmn2b n2s ckb vss vss sg13_lv_nmos w=1u l=0.13u $ stacked pair
-xcn2s n2s vss cap_cmim w=2u l=2u mm_ok=1 $ 6 fF, as n1s
 xmn2c n2 ckb vdd vdd sg13_lv_pmos w=1u l=0.13u $ as the inverter p
 xmn2d n2 phi1b vdd vdd sg13_lv_pmos w=1u l=0.13u $ as the inverter p
 xcn1 n1 vss cap_cmim w=2.83u l=2.83u mm_ok=1 $ 12 fF against the fed-back clock edges

@@ -16,7 +16,7 @@ xldn bn cm1i vss vss sg13_lv_nmos w=168u l=1u ng=21 $ matches xldp
 * nmos cascode bias
 xvncs vnc vbp vdd vdd sg13_lv_pmos w=4u l=0.5u $ one bias unit, 10 uA
 xvnct vnc vnc vncx vss sg13_lv_nmos w=12.8u l=0.5u $ cascode density
-xvncb vncx vncx vss vss sg13_lv_nmos w=10u l=0.5u $ sets load vds, keeps xldp out of triode at ff_hot
+xvncb vncx vncx vss vss sg13_lv_nmos w=11.5u l=0.5u $ sets load vds; at 10u the cascodes went into triode at ss_cold at full swing, at 13u the loads at ff_hot
 
 * first-stage common-mode loop
 * o1p and o1n are held at the cmfb control vctrl, which the sc-cmfb keeps near vref, the gate
@@ -66,8 +66,8 @@ xlop outp vbcm vdd vdd sg13_lv_pmos w=270u l=1u ng=60 $ 60 fingers of xrefp at v
 xlon outn vbcm vdd vdd sg13_lv_pmos w=270u l=1u ng=60 $ matches xlop
 
 * miller compensation
-xrzp outp zp vss rsil w=1u l=80u $ 560 ohm at tt; rsil rises with temperature and the slow corner, so the zero gives ss_hot bandwidth and ff_cold margin
-xrzn outn zn vss rsil w=1u l=80u $ matches xrzp
+xrzp outp zp vss rsil w=1u l=70u $ 490 ohm at tt; rsil rises with temperature and the slow corner, so the zero gives ss_hot bandwidth and ff_cold margin
+xrzn outn zn vss rsil w=1u l=70u $ matches xrzp
 xccp zp o1p cap_cmim w=57.15u l=57.15u mm_ok=1 $ 4.9 pF, first-stage noise within the loop band
 xccn zn o1n cap_cmim w=57.15u l=57.15u mm_ok=1 $ matches xccp
 

@@ -23,7 +23,6 @@ xtknb trkx phi1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ nand, stacked pair doub
 xtkpa trkn phi1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ nand pull-up
 xtkpb trkn c5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ nand pull-up
 xtknc trkn vss cap_cmim w=2u l=2u mm_ok=1 $ 6 fF against the phi1 edge
-xtkxc trkx vss cap_cmim w=4u l=4u mm_ok=1 $ 24 fF, holds the stack node when phi1 falls
 xtan trka trkn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ light load
 xtap trka trkn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ light load
 xtac trka vss cap_cmim w=2.83u l=2.83u mm_ok=1 $ 12 fF, keeps the fast rise of trkn from lifting trka over vdd
