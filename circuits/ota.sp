@@ -66,7 +66,10 @@ xlop outp vbcm vdd vdd sg13_lv_pmos w=270u l=1u ng=60 $ 60 fingers of xrefp at v
 xlon outn vbcm vdd vdd sg13_lv_pmos w=270u l=1u ng=60 $ matches xlop
 
 * miller compensation
-xrzp outp zp vss rsil w=1u l=70u $ 490 ohm at tt; rsil rises with temperature and the slow corner, so the zero gives ss_hot bandwidth and ff_cold margin
+* Rz is rsil, whose value rises with temperature and at wcs. The zero then adds phase lead at
+* ss_hot, where the loop is slowest, and little at ff_cold, where the crossover is already near the
+* higher poles.
+xrzp outp zp vss rsil w=1u l=70u $ about 500 ohm at tt; 560 ohm raised the noise at ff_hot to 153 uV
 xrzn outn zn vss rsil w=1u l=70u $ matches xrzp
 xccp zp o1p cap_cmim w=57.15u l=57.15u mm_ok=1 $ 4.9 pF, first-stage noise within the loop band
 xccn zn o1n cap_cmim w=57.15u l=57.15u mm_ok=1 $ matches xccp
@@ -80,10 +83,10 @@ xcdn outn outp cap_cmim w=28.87u l=28.87u mm_ok=1 $ matches xcdp
 * The control node is the reference gate of the first-stage common-mode loop: a higher output
 * common mode raises o1p and o1n, and the drivers pull the outputs back down. Through the output
 * loads the same control reached about 11 dB and a 6 MHz crossover (loop bench); through the
-* drivers it reaches about 23 dB and 16 to 22 MHz over the three corners.
+* drivers it reaches 19 to 25 dB and 14 to 36 MHz over the five corners.
 * In hold (cs + cr) / (cs + cr + xcvc + xcmr gate) is about 0.6, with the xcmr gate estimated at
 * 0.5 pF. Each pF of cs or cr per side is also differential output load.
-xcvc vctrl vss cap_cmim w=25.82u l=25.82u mm_ok=1 $ 1 pF, sets the loop's crossover for 64 deg at ff_hot (none: 31 MHz and 56 deg in the first-stage loop)
+xcvc vctrl vss cap_cmim w=25.82u l=25.82u mm_ok=1 $ 1 pF, sets the loop's crossover, 73 deg at ff_hot with the 60-finger stage (none, on 44 fingers: 31 MHz and 56 deg in the first-stage loop)
 xcsp sensep vctrl cap_cmim w=18.26u l=18.26u mm_ok=1 $ 500 fF sense
 xcsn sensen vctrl cap_cmim w=18.26u l=18.26u mm_ok=1 $ 500 fF sense
 xcrp rtp rbp cap_cmim w=18.26u l=18.26u mm_ok=1 $ 500 fF refresh, equal to sense

@@ -19,7 +19,7 @@ xc5c c5 vss cap_cmim w=5.66u l=5.66u mm_ok=1 $ 48 fF against bootstrap from xtkn
 * in both nand gates the clock drives the lower device, so the stack node is never left floating
 * at ground while the device above it turns off.
 xtkna trkn c5 trkx vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ nand, small to limit bootstrap of c5
-xtknb trkx phi1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ nand, stacked pair doubled
+xtknb trkx phi1 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 $ nand; at 1u the phi1 fall kicked trkx 31 mV below ground
 xtkpa trkn phi1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ nand pull-up
 xtkpb trkn c5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ nand pull-up
 xtknc trkn vss cap_cmim w=2u l=2u mm_ok=1 $ 6 fF against the phi1 edge
@@ -53,7 +53,7 @@ xsena en clampd senx vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ nand, small to limit
 xsenb senx phi1b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ nand, stacked pair doubled
 xsepa en phi1b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ nand pull-up
 xsepb en clampd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ nand pull-up
-xenn enb en vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ holds enb while serp swings
+xenn enb en vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ holds enb low while serp falls through the xsgpp gates
 xenp enb en vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ holds enb while serp swings
 xenc enb vss cap_cmim w=6.32u l=6.32u mm_ok=1 $ 60 fF, the wider xsgpp gates kick enb below ground when serp falls
 xenxc en vss cap_cmim w=4.47u l=4.47u mm_ok=1 $ 30 fF against the serp swing
