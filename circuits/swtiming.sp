@@ -73,8 +73,8 @@ xpdxc pdx vss cap_cmim w=4u l=4u mm_ok=1 $ 24 fF, holds the stack node when phi1
 
 * p side drivers
 xsup serp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ opens the series pmos
-xsgnp serp en cbbotp vss sg13_lv_nmos w=1.4u l=0.3u ng=1 $ weak, keeps the series pmos from outrunning cb; 0.3u lagged 0.15 V behind cb under the serp wire load
-xsgpp serp enb cbbotp vdd sg13_lv_pmos w=2.8u l=0.3u ng=1 $ as xsgnp
+xsgnp serp en cbbotp vss sg13_lv_nmos w=1.2u l=0.3u ng=1 $ weak, keeps the series pmos from outrunning cb; four times 0.3u for the wire load
+xsgpp serp enb cbbotp vdd sg13_lv_pmos w=2.4u l=0.3u ng=1 $ as xsgnp
 xtgnp cbbotp trk inp vss sg13_lv_nmos w=12u l=0.13u ng=6 $ boost lag about 5 mV at mid-rail, ss_cold
 xtgpp cbbotp trkb inp vdd sg13_lv_pmos w=12u l=0.13u ng=6 $ boost lag about 5 mV at mid-rail, ss_cold
 xgbp cbbotp clamp vss vss sg13_lv_nmos w=16u l=0.13u ng=8 $ sinks the charge that the gate returns to cb at the end of track; 10u let the plate dip 28 mV below ground at ff
@@ -83,8 +83,8 @@ xdpp dnp pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ holds the cascode source at
 
 * n side drivers
 xsun sern en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ opens the series pmos
-xsgnn sern en cbbotn vss sg13_lv_nmos w=1.4u l=0.3u ng=1 $ weak, keeps the series pmos from outrunning cb; 0.3u lagged 0.15 V behind cb under the serp wire load
-xsgpn sern enb cbbotn vdd sg13_lv_pmos w=2.8u l=0.3u ng=1 $ as xsgnn
+xsgnn sern en cbbotn vss sg13_lv_nmos w=1.2u l=0.3u ng=1 $ weak, keeps the series pmos from outrunning cb; four times 0.3u for the wire load
+xsgpn sern enb cbbotn vdd sg13_lv_pmos w=2.4u l=0.3u ng=1 $ as xsgnn
 xtgnn cbbotn trk inn vss sg13_lv_nmos w=12u l=0.13u ng=6 $ boost lag about 5 mV at mid-rail, ss_cold
 xtgpn cbbotn trkb inn vdd sg13_lv_pmos w=12u l=0.13u ng=6 $ boost lag about 5 mV at mid-rail, ss_cold
 xgbn cbbotn clamp vss vss sg13_lv_nmos w=16u l=0.13u ng=8 $ as xgbp
