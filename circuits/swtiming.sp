@@ -32,7 +32,7 @@ xtcn trkc trka vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ slow fall, so xtrn cou
 xtcp trkc trka vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ light load
 xtrn trk trkc vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ fast turn-off of the nmos halves, sets the gate-off time at ss_cold
 xtrp trk trkc vdd vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 $ weak, ramps the boost over about 1 ns
-xtrc trk vss cap_cmim w=4.08u l=4.08u mm_ok=1 $ 25 fF against the trkc edge, also slows the boost at ff
+xtrc trk vss cap_cmim w=4.83u l=4.83u mm_ok=1 $ 35 fF against the trkc edge, also slows the boost at ff
 
 * bottom plate clamp
 * the clamp is the inverse of trk and lets go of the plate only once the input gate conducts.
