@@ -3,43 +3,43 @@
 .subckt ota inp inn outp outn sensep sensen cm1o cm1i vbp vbn vbcm vcm phi1 phi1b phi2 phi2b vdd vss
 
 * input stage
-xtail s vbp vdd vdd sg13_lv_pmos w=112u l=0.5u ng=28 $ 28 bias units, 280 uA for slew at ss_cold
-xinp ap inp s s sg13_lv_pmos w=80u l=0.4u ng=10 $ gm 1.6 mS, gate area kept for beta 0.85
-xinn an inn s s sg13_lv_pmos w=80u l=0.4u ng=10 $ matches xinp
-xcpp o1p vss ap vdd sg13_lv_pmos w=64u l=1u ng=8 $ gate on vss, its vsg sets the pair drain
-xcpn o1n vss an vdd sg13_lv_pmos w=64u l=1u ng=8 $ matches xcpp
-xcnp o1p vnc bp vss sg13_lv_nmos w=160u l=0.5u ng=32 $ wide, low vdsat under the raised load drain
-xcnn o1n vnc bn vss sg13_lv_nmos w=160u l=0.5u ng=32 $ matches xcnp
-xldp bp cm1i vss vss sg13_lv_nmos w=112u l=1u ng=14 $ long for output resistance, wide for vdsat at ff_hot
-xldn bn cm1i vss vss sg13_lv_nmos w=112u l=1u ng=14 $ matches xldp
+xtail s vbp vdd vdd sg13_lv_pmos w=168u l=0.5u ng=42 $ 42 bias units, 420 uA, for gm1 and slew at ss_hot
+xinp ap inp s s sg13_lv_pmos w=120u l=0.4u ng=15 $ width follows the tail, density and vcmi replica kept
+xinn an inn s s sg13_lv_pmos w=120u l=0.4u ng=15 $ matches xinp
+xcpp o1p vss ap vdd sg13_lv_pmos w=96u l=1u ng=12 $ gate on vss, its vsg sets the pair drain
+xcpn o1n vss an vdd sg13_lv_pmos w=96u l=1u ng=12 $ matches xcpp
+xcnp o1p vnc bp vss sg13_lv_nmos w=240u l=0.5u ng=48 $ wide, low vdsat under the raised load drain
+xcnn o1n vnc bn vss sg13_lv_nmos w=240u l=0.5u ng=48 $ matches xcnp
+xldp bp cm1i vss vss sg13_lv_nmos w=168u l=1u ng=21 $ long for output resistance, wide for vdsat at ff_hot
+xldn bn cm1i vss vss sg13_lv_nmos w=168u l=1u ng=21 $ matches xldp
 
 * nmos cascode bias
 xvncs vnc vbp vdd vdd sg13_lv_pmos w=4u l=0.5u $ one bias unit, 10 uA
 xvnct vnc vnc vncx vss sg13_lv_nmos w=12.8u l=0.5u $ cascode density
-xvncb vncx vncx vss vss sg13_lv_nmos w=10u l=0.5u $ sets load vds, keeps xldp out of triode at ff_hot
+xvncb vncx vncx vss vss sg13_lv_nmos w=11.5u l=0.5u $ sets load vds; at 10u the cascodes went into triode at ss_cold at full swing, at 13u the loads at ff_hot
 
 * first-stage common-mode loop
 * o1p and o1n are held at the cmfb control vctrl, which the sc-cmfb keeps near vref, the gate
-* voltage that gives the drivers 44 times the vbcm reference current. The output common mode is
+* voltage that gives the drivers 60 times the vbcm reference current. The output common mode is
 * so set through the drivers, whose gm and miller capacitors make it a loop like the
 * differential one, while the output loads stay at vbcm.
 * The loop leaves the mirror master on cm1o and reaches the load gates on cm1i; the top level
 * ties the two, and the loop bench opens the loop there.
-xcmt t vbp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6 $ six bias units, 60 uA, so the mirror master's pole stays above the output common-mode crossover
-xcmp cma o1p t t sg13_lv_pmos w=48u l=0.5u ng=12 $ half of the sense side, wide and short for a low vsg, so xcmt keeps its vdsat at ss with bcs
-xcmn cma o1n t t sg13_lv_pmos w=48u l=0.5u ng=12 $ half of the sense side
-xcmr cm1o vctrl t t sg13_lv_pmos w=96u l=0.5u ng=24 $ reference side, equal to both halves, its gate is the cmfb control
-* The mirror master and its dummy are 2 x 2 stacks of three xldp fingers for their offset. They are
-* 24.9u wide where three fingers are 24u, because a stack carries less than one device at the same
+xcmt t vbp vdd vdd sg13_lv_pmos w=40u l=0.5u ng=10 $ ten bias units, 100 uA, so the mirror master's pole stays above the output common-mode crossover
+xcmp cma o1p t t sg13_lv_pmos w=80u l=0.5u ng=20 $ half of the sense side, wide and short for a low vsg, so xcmt keeps its vdsat at ss with bcs
+xcmn cma o1n t t sg13_lv_pmos w=80u l=0.5u ng=20 $ half of the sense side
+xcmr cm1o vctrl t t sg13_lv_pmos w=160u l=0.5u ng=40 $ reference side, equal to both halves, its gate is the cmfb control
+* The mirror master and its dummy are 2 x 2 stacks of five xldp fingers for their offset. They are
+* 41.5u wide where five fingers are 40u, because a stack carries less than one device at the same
 * gate. The master's pole (its gm against the xldp gates) limits the common-mode loops.
-xcma1a cma cma cma1 vss sg13_lv_nmos w=24.9u l=1u ng=3 $ dummy diode, matches xcmf
-xcma1b cma1 cma vss vss sg13_lv_nmos w=24.9u l=1u ng=3 $ series half
-xcma2a cma cma cma2 vss sg13_lv_nmos w=24.9u l=1u ng=3 $ second stack
-xcma2b cma2 cma vss vss sg13_lv_nmos w=24.9u l=1u ng=3 $ series half
-xcmf1a cm1o cm1o cmf1 vss sg13_lv_nmos w=24.9u l=1u ng=3 $ mirror master, 3:14 to xldp as xcmt is to the tail
-xcmf1b cmf1 cm1o vss vss sg13_lv_nmos w=24.9u l=1u ng=3 $ series half
-xcmf2a cm1o cm1o cmf2 vss sg13_lv_nmos w=24.9u l=1u ng=3 $ second stack
-xcmf2b cmf2 cm1o vss vss sg13_lv_nmos w=24.9u l=1u ng=3 $ series half
+xcma1a cma cma cma1 vss sg13_lv_nmos w=41.5u l=1u ng=5 $ dummy diode, matches xcmf
+xcma1b cma1 cma vss vss sg13_lv_nmos w=41.5u l=1u ng=5 $ series half
+xcma2a cma cma cma2 vss sg13_lv_nmos w=41.5u l=1u ng=5 $ second stack
+xcma2b cma2 cma vss vss sg13_lv_nmos w=41.5u l=1u ng=5 $ series half
+xcmf1a cm1o cm1o cmf1 vss sg13_lv_nmos w=41.5u l=1u ng=5 $ mirror master, 5:21 to xldp as xcmt is to the tail
+xcmf1b cmf1 cm1o vss vss sg13_lv_nmos w=41.5u l=1u ng=5 $ series half
+xcmf2a cm1o cm1o cmf2 vss sg13_lv_nmos w=41.5u l=1u ng=5 $ second stack
+xcmf2b cmf2 cm1o vss vss sg13_lv_nmos w=41.5u l=1u ng=5 $ series half
 
 * driver reference
 * 2 x 2 series-parallel stacks of one finger each, four times the area at the finger's current,
@@ -60,16 +60,19 @@ xtrn o1p phi1 o1n vss sg13_lv_nmos w=6u l=0.13u $ clears the held state through 
 xtrp o1p phi1b o1n vdd sg13_lv_pmos w=12u l=0.13u $ pmos half of the gate
 
 * output stage
-xdrp outp o1p vss vss sg13_lv_nmos w=110u l=1u ng=44 $ 44 driver fingers, gm2 for the second pole under the differential capacitor
-xdrn outn o1n vss vss sg13_lv_nmos w=110u l=1u ng=44 $ matches xdrp
-xlop outp vbcm vdd vdd sg13_lv_pmos w=198u l=1u ng=44 $ 44 fingers of xrefp at vbcm, sources the differential capacitor in a full-scale flip
-xlon outn vbcm vdd vdd sg13_lv_pmos w=198u l=1u ng=44 $ matches xlop
+xdrp outp o1p vss vss sg13_lv_nmos w=150u l=1u ng=60 $ 60 driver fingers, gm2 for the second pole under the differential capacitor
+xdrn outn o1n vss vss sg13_lv_nmos w=150u l=1u ng=60 $ matches xdrp
+xlop outp vbcm vdd vdd sg13_lv_pmos w=270u l=1u ng=60 $ 60 fingers of xrefp at vbcm, sources the differential capacitor in a full-scale flip
+xlon outn vbcm vdd vdd sg13_lv_pmos w=270u l=1u ng=60 $ matches xlop
 
 * miller compensation
-xrzp outp zp vss rppd w=1u l=2.1u $ about 610 ohm; larger puts a slow doublet into the settling
-xrzn outn zn vss rppd w=1u l=2.1u $ matches xrzp
-xccp zp o1p cap_cmim w=53.2u l=53.2u mm_ok=1 $ 4.25 pF, first-stage noise within the loop band
-xccn zn o1n cap_cmim w=53.2u l=53.2u mm_ok=1 $ matches xccp
+* Rz is rsil, whose value rises with temperature and at wcs. The zero then adds phase lead at
+* ss_hot, where the loop is slowest, and little at ff_cold, where the crossover is already near the
+* higher poles.
+xrzp outp zp vss rsil w=1u l=70u $ about 500 ohm at tt; 560 ohm raised the noise at ff_hot to 153 uV
+xrzn outn zn vss rsil w=1u l=70u $ matches xrzp
+xccp zp o1p cap_cmim w=57.15u l=57.15u mm_ok=1 $ 4.9 pF, first-stage noise within the loop band
+xccn zn o1n cap_cmim w=57.15u l=57.15u mm_ok=1 $ matches xccp
 
 * differential output capacitance
 * the two halves point opposite ways, so each output sees one top and one bottom plate
@@ -80,10 +83,10 @@ xcdn outn outp cap_cmim w=28.87u l=28.87u mm_ok=1 $ matches xcdp
 * The control node is the reference gate of the first-stage common-mode loop: a higher output
 * common mode raises o1p and o1n, and the drivers pull the outputs back down. Through the output
 * loads the same control reached about 11 dB and a 6 MHz crossover (loop bench); through the
-* drivers it reaches about 23 dB and 16 to 22 MHz over the three corners.
+* drivers it reaches 19 to 25 dB and 14 to 36 MHz over the five corners.
 * In hold (cs + cr) / (cs + cr + xcvc + xcmr gate) is about 0.6, with the xcmr gate estimated at
 * 0.5 pF. Each pF of cs or cr per side is also differential output load.
-xcvc vctrl vss cap_cmim w=25.82u l=25.82u mm_ok=1 $ 1 pF, sets the loop's crossover for 64 deg at ff_hot (none: 31 MHz and 56 deg in the first-stage loop)
+xcvc vctrl vss cap_cmim w=25.82u l=25.82u mm_ok=1 $ 1 pF, sets the loop's crossover, 73 deg at ff_hot with the 60-finger stage (none, on 44 fingers: 31 MHz and 56 deg in the first-stage loop)
 xcsp sensep vctrl cap_cmim w=18.26u l=18.26u mm_ok=1 $ 500 fF sense
 xcsn sensen vctrl cap_cmim w=18.26u l=18.26u mm_ok=1 $ 500 fF sense
 xcrp rtp rbp cap_cmim w=18.26u l=18.26u mm_ok=1 $ 500 fF refresh, equal to sense

@@ -1,4 +1,5 @@
-"""Largest device voltage of a run, and the worst forward-biased junction after start-up."""
+"""Largest device voltage of a run, the worst forward-biased junction and the worst rail overshoot
+after start-up."""
 
 import sys
 
@@ -11,6 +12,8 @@ from measure.waves import MeasureError, figure
 SWITCH_CELL = "swpair"
 SWITCH_SIDES = (("inp", "botp"), ("inn", "botn"))
 CHANNEL_ON_V = 0.3
+SUPPLY = "vdd"
+GROUND = "0"
 
 
 def node_voltage(waves, node, length):
@@ -125,6 +128,51 @@ def forward_figure(forward):
     return max(forward, 0.0)
 
 
+def boosted_nodes(deck, switches):
+    """Nodes held above the supply by design, found by their connections.
+
+    Every node inside the switch pair that is none of its ports is boosted (the switch gates and
+    Cb's top plates). Outside it, a PMOS well on neither the supply nor the device's own source or
+    drain is a switched well (the flip-switch wells), which follows the output or the supply.
+    """
+    pairs = [(path, ports) for path, cell, ports in deck.blocks if cell == SWITCH_CELL]
+    if len(pairs) != 1:
+        raise MeasureError(f"{len(pairs)} instances of {SWITCH_CELL} in the deck, one expected")
+    prefix, ports = pairs[0]
+    inside, outside = prefix + ".", set(ports.values())
+    fingers = set(switches)
+    nodes = set()
+    for path, kind, terminals in deck.devices:
+        if path in fingers:
+            nodes.add(terminals[1])
+        if path.startswith(inside):
+            nodes.update(node for node in terminals if node not in outside)
+        elif kind == "p" and terminals[3] not in (SUPPLY, terminals[0], terminals[2]):
+            nodes.add(terminals[3])
+    return nodes
+
+
+def worst_overshoot(devices, waves, after, exempt=()):
+    """(volts, node, side, time) of the largest excursion of any device node above the supply or
+    below ground, nodes in exempt left out."""
+    time = waves["time"]
+    window = time >= after
+    if not window.any():
+        raise MeasureError(f"the run ends before {after} s")
+    supply = node_voltage(waves, SUPPLY, time.size)[window]
+    nodes = sorted({node for _, _, terminals in devices for node in terminals} - {SUPPLY, GROUND} - set(exempt))
+    if not nodes:
+        raise MeasureError("no node to judge")
+    best = (-np.inf, None, None, None)
+    for node in nodes:
+        volts = node_voltage(waves, node, time.size)[window]
+        for side, excursion in (("above vdd", volts - supply), ("below ground", -volts)):
+            index = int(np.argmax(excursion))
+            if excursion[index] > best[0]:
+                best = (float(excursion[index]), node, side, float(time[window][index]))
+    return best
+
+
 def report(deck, waves, after, log=None):
     log = log or sys.stderr
     circuit = read_deck(deck)
@@ -134,8 +182,21 @@ def report(deck, waves, after, log=None):
     return value, junction_report(circuit.devices, waves, after, log)
 
 
+def overshoot_report(deck, waves, after, log=None):
+    """Log the nodes left out and the worst overshoot; return the overshoot in volts."""
+    log = log or sys.stderr
+    circuit = read_deck(deck)
+    boosted = boosted_nodes(circuit, sum(sampling_switches(circuit), ()))
+    print(f"stress: left out of the overshoot as boosted: {' '.join(sorted(boosted))}", file=log)
+    over, node, side, instant = worst_overshoot(circuit.devices, waves, after, boosted)
+    print(f"stress: worst overshoot {node} {1e3 * over:.1f} mV {side} at {instant:.4e} s", file=log)
+    return over
+
+
 def figures(deck, waves, after):
-    """Print vmax_v and vfwd_v, the figures of the stress and junction rows."""
+    """Print vmax_v, vfwd_v and vover_mv, the figures of the stress, junction and overshoot rows."""
     vmax, forward = report(deck, waves, after)
+    over = overshoot_report(deck, waves, after)
     figure("vmax_v", vmax)
     figure("vfwd_v", forward_figure(forward))
+    figure("vover_mv", 1e3 * max(over, 0.0))
