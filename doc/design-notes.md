@@ -626,3 +626,45 @@ copy of commit 9355b61 and followed by `python3 -m pytest -q tests` (161 tests):
 | sampling edge moved by 2 ns in the model's testbench | model/bench.sv, sample loop | test_ideal_record_holds_the_input_at_the_sampling_edge |
 
 Each made the listed tests fail; none passed.
+
+## Five corners: settling, device voltage and wire loads
+
+Figures from `signoff sim` runs of single benches with the extracted pair on 2026-12-25; the final
+circuit is that of commit 0939f17.
+
+- With the wire loads of the plan's section Hold stage and bias, 8 fF on serp left the series
+  PMOS's gate 0.15 V behind Cb's bottom plate at the start of track, and its gate-source voltage
+  reached 1.4345 V at ff_hot (function bench). The series-gate transmission gates are four times
+  wider (1.2u/2.4u) and 35 fF on trk slows the boost ramp: 1.3485 V. A 1.4u/2.8u trial raised the
+  swing of en and gave 1.3522 V, so it was not kept.
+- A tail of 36 units alone gave 36.9 MHz of loop unity gain at ss_hot but 55.9° of pm_dm at
+  ff_hot, and 55 second-stage fingers 59.9°. A larger rppd zero resistor helped ff_hot (60.3°) and
+  flattened the loop at ff_cold, 53.8° at 136 MHz with 2.35u and 57.2° with 2.0u. The zero
+  resistor is now rsil: its value rises with temperature and at wcs, so the zero adds lead at
+  ss_hot and little at ff_cold (46.4 MHz at ss_hot, 63.8° at ff_cold in that trial).
+- pm_cm1 fell to 54° at ff_hot once the first-stage loads grew from 14 to 18 fingers, because the
+  mirror master's pole moved down against the larger load gates. The common-mode branch went from
+  60 to 80 and then 100 µA: 61.1°.
+- Noise at ff_hot reached 150.6 µV with the wider first stage at Cc 4.25 pF and 153.0 µV with Rz at
+  560 Ω. Cc 4.9 pF with the tail at 42 units gave 145.7 µV, and Rz of 500 Ω 147.2 µV. 540 Ω with
+  5.2 pF gave 147.8 µV and 560 Ω with 5.4 pF 150.5 µV.
+- The NMOS cascode went 1.1 mV into triode at ss_cold in the +0.5 V hold state (ota_op block
+  bench). xvncb at 13u then put the ff_hot loads 2.5 mV into triode; 11.5u leaves both positive.
+- The loop bench at ss_cold lost its holder's transfer (0.002 instead of about −1) whenever the
+  stack-node capacitors of swtiming (trkx) and clkgen (n1s, n2s) were both present. Each set alone
+  passed, and the operating points differed only at those floating stack nodes. The transfer
+  analysis is most likely ill-conditioned by nodes that only leakage defines; this was not proved.
+  Those capacitors were removed.
+- enb kicked 43 mV below ground through the wider series-gate transmission gates; 60 fF and a 3u
+  pull-down hold it. trkx went 31 mV below ground on the fall of phi1; a 0.7u xtknb holds it. The
+  largest device voltage is then 1.3498 V, the gate-drain voltage of xc5n at ff_cold.
+- Rail overshoot of the nodes that swing rail to rail stays above the plan's 20 mV. Three attempts
+  at ff, each a function run taking the worse of ff_hot and ff_cold: capacitors on the nodes that
+  kicked, 43.4 mV; larger capacitors with loads on en and enb, 33.1 mV; a larger plate clamp,
+  stack-node capacitors and a stronger enb driver, 28.9 mV. The worst is 40.0 mV at ss_cold, on the
+  phi1 pre-driver of clkgen (y11), and some twenty nodes of clkgen and swtiming lie between 20 and
+  40 mV there, among them phi1 and phi2 themselves (31 mV), each kicked past its rail by its own
+  input edge through the gate-drain capacitance. The rows overshoot and overshoot_step stay on the
+  pending list with these figures.
+- SFDR fell from 70.9 to 67.6 dB at ss_hot and from 73.6 to 67.8 dB at ss_cold (sfdr bench).
+  Returning the plate clamp to 10u moved ss_cold only to 68.2 dB. SFDR_CAUSE
