@@ -37,6 +37,9 @@ xcmr vdd cs vss rppd w=1u l=38u $ 10 kohm, 0.25 V drop
 xcmp vcmi vcmi cs cs sg13_lv_pmos w=12.8u l=0.4u ng=2 $ pair density at 20 uA
 xcmn1 vcmi vbn vss vss sg13_lv_nmos w=16u l=2u ng=2 $ nmos unit
 xcmn2 vcmi vbn vss vss sg13_lv_nmos w=16u l=2u ng=2 $ nmos unit
-xcmc vcmi vss cap_cmim w=51.6u l=51.6u mm_ok=1 $ 4 pF takes the top-plate charge at the start of track
+* the top plates dump their charge on vcmi at the start of track, and the part of it that is even
+* in the input is still there at the sampling instant, where the top-plate switches turn it into
+* hd3; at ss_hot 2, 4, 8, 12 and 16 pF gave 63.8, 67.6, 72.8, 76.4 and 78.5 dB of sfdr
+xcmc vcmi vss cap_cmim w=103.3u l=103.3u mm_ok=1 $ 16 pF, see above
 
 .ends bias
