@@ -667,4 +667,14 @@ circuit is that of commit 0939f17.
   input edge through the gate-drain capacitance. The rows overshoot and overshoot_step stay on the
   pending list with these figures.
 - SFDR fell from 70.9 to 67.6 dB at ss_hot and from 73.6 to 67.8 dB at ss_cold (sfdr bench).
-  Returning the plate clamp to 10u moved ss_cold only to 68.2 dB. SFDR_CAUSE
+  Returning the plate clamp to 10u moved ss_cold only to 68.2 dB. With the earlier swtiming
+  (commit a6471b7) and the rest as now, the sfdr bench reads 73.0 dB at ss_hot, and with the
+  earlier clkgen 67.9 dB, so the swtiming changes for the device voltage cost the loss. Without the
+  35 fF on trk it reads 70.2 dB, but the series PMOS's gate-source voltage then reaches 1.3587 V at
+  ff_hot. The model bench at ss_hot puts −68.8 dBc of HD3 on the top-plate switches against vcmi,
+  whose ripple at full scale grew from 2.0 to 3.3 mV. The slower boost ramp most likely moves the
+  bottom plates, and with them the top plates' charge into vcmi, later into the track phase, so
+  that more of it is left at the sampling instant; this was not isolated further. The vcmi
+  decoupling capacitor sets how much is left: 2, 4, 8, 12 and 16 pF gave 63.8, 67.6, 72.8, 76.4
+  and 78.5 dB at ss_hot, and 8 pF 73.4 dB at ss_cold (sfdr bench, extracted pair). It is now
+  16 pF.
