@@ -29,6 +29,9 @@ xbcp1a bcp1 vbcm vdd vdd sg13_lv_pmos w=4.5u l=1u $ one ota load finger
 xbcp1b vbcm vbcm bcp1 vdd sg13_lv_pmos w=4.5u l=1u $ series half
 xbcp2a bcp2 vbcm vdd vdd sg13_lv_pmos w=4.5u l=1u $ second stack
 xbcp2b vbcm vbcm bcp2 vdd sg13_lv_pmos w=4.5u l=1u $ series half
+* The output loads' gates couple to vdd, so without this capacitor vbcm follows the supply ramp
+* and the loads stay off until the bias has slewed their gates down, well after the drivers conduct.
+xbcc vbcm vss cap_cmim w=36.51u l=36.51u mm_ok=1 $ 2 pF, keeps the output loads conducting through the supply ramp
 
 * vcmi output: replica of the ota input pair at its current density, 20 uA
 * the resistor drop is the headroom that the ota tail keeps, so vcmi moves with vdd and the

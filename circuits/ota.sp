@@ -84,9 +84,9 @@ xcdn outn outp cap_cmim w=28.87u l=28.87u mm_ok=1 $ matches xcdp
 * common mode raises o1p and o1n, and the drivers pull the outputs back down. Through the output
 * loads the same control reached about 11 dB and a 6 MHz crossover (loop bench); through the
 * drivers it reaches 19 to 25 dB and 14 to 36 MHz over the five corners.
-* In hold (cs + cr) / (cs + cr + xcvc + xcmr gate) is about 0.6, with the xcmr gate estimated at
+* In hold (cs + cr) / (cs + cr + xcvc + xcmr gate) is about 0.4, with the xcmr gate estimated at
 * 0.5 pF. Each pF of cs or cr per side is also differential output load.
-xcvc vctrl vss cap_cmim w=25.82u l=25.82u mm_ok=1 $ 1 pF, sets the loop's crossover, 73 deg at ff_hot with the 60-finger stage (none, on 44 fingers: 31 MHz and 56 deg in the first-stage loop)
+xcvc vctrl vss cap_cmim w=36.51u l=36.51u mm_ok=1 $ 2 pF, sets the loop's crossover; at 1 pF the output coupling through cs left the first-stage loop 59 deg at ff, 1.08 V and 85 C
 xcsp sensep vctrl cap_cmim w=18.26u l=18.26u mm_ok=1 $ 500 fF sense
 xcsn sensen vctrl cap_cmim w=18.26u l=18.26u mm_ok=1 $ 500 fF sense
 xcrp rtp rbp cap_cmim w=18.26u l=18.26u mm_ok=1 $ 500 fF refresh, equal to sense
