@@ -25,7 +25,7 @@ xvncb vncx vncx vss vss sg13_lv_nmos w=11.5u l=0.5u $ sets load vds; at 10u the 
 * differential one, while the output loads stay at vbcm.
 * The loop leaves the mirror master on cm1o and reaches the load gates on cm1i; the top level
 * ties the two, and the loop bench opens the loop there.
-xcmt t vbp vdd vdd sg13_lv_pmos w=40u l=0.5u ng=10 $ ten bias units, 100 uA, so the mirror master's pole stays above the output common-mode crossover
+xcmt t vbp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 $ eight bias units, 80 uA; at 100 uA the loop kept 59 deg at ff, 1.08 V and 85 C, at 120 uA 57 deg
 xcmp cma o1p t t sg13_lv_pmos w=80u l=0.5u ng=20 $ half of the sense side, wide and short for a low vsg, so xcmt keeps its vdsat at ss with bcs
 xcmn cma o1n t t sg13_lv_pmos w=80u l=0.5u ng=20 $ half of the sense side
 xcmr cm1o vctrl t t sg13_lv_pmos w=160u l=0.5u ng=40 $ reference side, equal to both halves, its gate is the cmfb control
@@ -84,9 +84,9 @@ xcdn outn outp cap_cmim w=28.87u l=28.87u mm_ok=1 $ matches xcdp
 * common mode raises o1p and o1n, and the drivers pull the outputs back down. Through the output
 * loads the same control reached about 11 dB and a 6 MHz crossover (loop bench); through the
 * drivers it reaches 19 to 25 dB and 14 to 36 MHz over the five corners.
-* In hold (cs + cr) / (cs + cr + xcvc + xcmr gate) is about 0.4, with the xcmr gate estimated at
+* In hold (cs + cr) / (cs + cr + xcvc + xcmr gate) is about 0.6, with the xcmr gate estimated at
 * 0.5 pF. Each pF of cs or cr per side is also differential output load.
-xcvc vctrl vss cap_cmim w=36.51u l=36.51u mm_ok=1 $ 2 pF, sets the loop's crossover; at 1 pF the output coupling through cs left the first-stage loop 59 deg at ff, 1.08 V and 85 C
+xcvc vctrl vss cap_cmim w=25.82u l=25.82u mm_ok=1 $ 1 pF, sets the loop's crossover, 73 deg at ff_hot with the 60-finger stage (none, on 44 fingers: 31 MHz and 56 deg in the first-stage loop)
 xcsp sensep vctrl cap_cmim w=18.26u l=18.26u mm_ok=1 $ 500 fF sense
 xcsn sensen vctrl cap_cmim w=18.26u l=18.26u mm_ok=1 $ 500 fF sense
 xcrp rtp rbp cap_cmim w=18.26u l=18.26u mm_ok=1 $ 500 fF refresh, equal to sense
