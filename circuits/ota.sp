@@ -25,21 +25,21 @@ xvncb vncx vncx vss vss sg13_lv_nmos w=11.5u l=0.5u $ sets load vds; at 10u the 
 * differential one, while the output loads stay at vbcm.
 * The loop leaves the mirror master on cm1o and reaches the load gates on cm1i; the top level
 * ties the two, and the loop bench opens the loop there.
-xcmt t vbp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 $ eight bias units, 80 uA; at 100 uA the loop kept 59 deg at ff, 1.08 V and 85 C, at 120 uA 57 deg
+xcmt t vbp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12 $ twelve bias units, 120 uA, so the mirror master's pole stays above the output common-mode crossover; 100 uA left 59 deg at ff, 1.08 V and 85 C
 xcmp cma o1p t t sg13_lv_pmos w=80u l=0.5u ng=20 $ half of the sense side, wide and short for a low vsg, so xcmt keeps its vdsat at ss with bcs
 xcmn cma o1n t t sg13_lv_pmos w=80u l=0.5u ng=20 $ half of the sense side
 xcmr cm1o vctrl t t sg13_lv_pmos w=160u l=0.5u ng=40 $ reference side, equal to both halves, its gate is the cmfb control
-* The mirror master and its dummy are 2 x 2 stacks of five xldp fingers for their offset. They are
-* 41.5u wide where five fingers are 40u, because a stack carries less than one device at the same
+* The mirror master and its dummy are 2 x 2 stacks of six xldp fingers for their offset. They are
+* 49.8u wide where six fingers are 48u, because a stack carries less than one device at the same
 * gate. The master's pole (its gm against the xldp gates) limits the common-mode loops.
-xcma1a cma cma cma1 vss sg13_lv_nmos w=41.5u l=1u ng=5 $ dummy diode, matches xcmf
-xcma1b cma1 cma vss vss sg13_lv_nmos w=41.5u l=1u ng=5 $ series half
-xcma2a cma cma cma2 vss sg13_lv_nmos w=41.5u l=1u ng=5 $ second stack
-xcma2b cma2 cma vss vss sg13_lv_nmos w=41.5u l=1u ng=5 $ series half
-xcmf1a cm1o cm1o cmf1 vss sg13_lv_nmos w=41.5u l=1u ng=5 $ mirror master, 5:21 to xldp as xcmt is to the tail
-xcmf1b cmf1 cm1o vss vss sg13_lv_nmos w=41.5u l=1u ng=5 $ series half
-xcmf2a cm1o cm1o cmf2 vss sg13_lv_nmos w=41.5u l=1u ng=5 $ second stack
-xcmf2b cmf2 cm1o vss vss sg13_lv_nmos w=41.5u l=1u ng=5 $ series half
+xcma1a cma cma cma1 vss sg13_lv_nmos w=49.8u l=1u ng=6 $ dummy diode, matches xcmf
+xcma1b cma1 cma vss vss sg13_lv_nmos w=49.8u l=1u ng=6 $ series half
+xcma2a cma cma cma2 vss sg13_lv_nmos w=49.8u l=1u ng=6 $ second stack
+xcma2b cma2 cma vss vss sg13_lv_nmos w=49.8u l=1u ng=6 $ series half
+xcmf1a cm1o cm1o cmf1 vss sg13_lv_nmos w=49.8u l=1u ng=6 $ mirror master, 6:21 to xldp as xcmt is to the tail
+xcmf1b cmf1 cm1o vss vss sg13_lv_nmos w=49.8u l=1u ng=6 $ series half
+xcmf2a cm1o cm1o cmf2 vss sg13_lv_nmos w=49.8u l=1u ng=6 $ second stack
+xcmf2b cmf2 cm1o vss vss sg13_lv_nmos w=49.8u l=1u ng=6 $ series half
 
 * driver reference
 * 2 x 2 series-parallel stacks of one finger each, four times the area at the finger's current,
