@@ -678,3 +678,28 @@ circuit is that of commit 0939f17.
   decoupling capacitor sets how much is left: 2, 4, 8, 12 and 16 pF gave 63.8, 67.6, 72.8, 76.4
   and 78.5 dB at ss_hot, and 8 pF 73.4 dB at ss_cold (sfdr bench, extracted pair). It is now
   16 pF.
+
+## Five corners: the crossings
+
+Figures from `signoff sim` runs with the extracted pair on 2026-12-26 (commit 313dc0b).
+
+- At ss devices, 1.32 V and 85 °C the outputs went 0.098 V below ground at power-up, and the output
+  load xlop read 1.4189 V drain-source against the 1.37 V limit. During the 200 ns ramp the clock
+  is low, so the amplifier powers up in hold. The output loads' gates (about 4 pF) couple to vdd,
+  so vbcm followed the supply and the loads had only 0.19 V of gate-source voltage at 200 ns, while
+  the bias pulls vbcm down with about 10 µA. The tail came up before the first-stage loads, so the
+  drivers pulled both outputs to ground, and the first-stage loop, with the CMFB control near 0 V
+  before any refresh, drove o1p from 0.40 to 0.09 V, which Cc coupled onto the outputs with
+  nothing holding them. 2 pF from vbcm to vss keeps vbcm about a threshold below the ramping
+  supply, so the loads conduct before the drivers: 1.3547 V, now set by clkgen's xme1a, whose stack
+  node x1s is kicked 40 mV below ground when the non-overlap latch resolves during the ramp.
+- pm_cm1 read 59.2° at ff devices, 1.08 V and 85 °C. More branch current helps only if the mirror
+  master grows with it: 120 µA with the 5-finger master shifted the output common mode and gave
+  57.0°, 80 µA at an 8:21 ratio gave 62.7° but moved the output common mode by about 30 mV, and a
+  matched 4-finger master gave 53.8°. 120 µA with the master and its dummy at six fingers a stack
+  gives 63.3°. A larger CMFB control capacitor (1.5 or 2 pF) raised the margin to 61.8 and 64.1°,
+  but moved the noise bench's hold-state operating point 10 to 86 mV off the transient at ff,
+  1.32 V and 85 °C, so the bench could not measure.
+- The loop bench at ss with bcs passives, −20 °C, gives no figure: its operating point lands
+  31 mV off the transient's output common mode (24.7 mV on the circuit before these changes). The
+  bench's holders do not reproduce that state; this is open.
