@@ -8,7 +8,7 @@
 xc1n c1 phi1b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ fast first stage
 xc1p c1 phi1b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ fast first stage
 xc1c c1 vss cap_cmim w=2.83u l=2.83u mm_ok=1 $ 12 fF against the phi1b edge
-xc4n c4 c1 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ sets the track gate delay with xc4c
+xc4n c4 c1 vss vss sg13_lv_nmos w=0.45u l=0.5u ng=1 $ sets the track gate delay with xc4c; at 0.3u the boost was up only 6.3 ns into track at ss_hot
 xc4p c4 c1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ resets c4 in hold
 xc4c c4 vss cap_cmim w=6u l=6u mm_ok=1 $ 54 fF, large against the 1 fF gate-drain of xc4n
 xc5n c5 c4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ squares the ramp
