@@ -703,3 +703,17 @@ Figures from `signoff sim` runs with the extracted pair on 2026-12-26 (commit 31
 - The loop bench at ss with bcs passives, −20 °C, gives no figure: its operating point lands
   31 mV off the transient's output common mode (24.7 mV on the circuit before these changes). The
   bench's holders do not reproduce that state; this is open.
+
+## Five corners: boost timing against the device-voltage budget
+
+- The 35 fF on trk, which holds the series PMOS within 1.35 V at ff, also slowed the boost at the
+  slow corners: the drawn pair's block bench (swpair_track, extracted) read 0.633 VDD of boost at
+  ss_hot and 0.728 VDD at ss_cold, against its row of 0.85 VDD, because the boost came up only about
+  6.3 ns into track, after the start of the row's window at 6 ns (`signoff run
+  signoff/swpair.toml` on commit f12347b). The track gate's delay stage (xc4n on 54 fF) holds trk
+  off for about 3 ns at ss_hot. A 36 fF xc4c brought the boost to 0.851 and 0.862 VDD but raised
+  the largest device voltage at ff_cold to 1.3545 V; a 0.45u xc4n on the 54 fF keeps the stage's
+  immunity to kicks and gives 0.863 and 0.875 VDD, with 1.3552 V at ff_cold (xc5n gate-drain).
+  Together with the trial without the trk capacitor (1.3587 V at ff_hot), these are the three
+  recorded attempts at the 1.35 V budget, which stays on the pending list; the locked 1.37 V
+  holds. The design keeps the 0.45u xc4n, so that the boost row, met before, stays met.
