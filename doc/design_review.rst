@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed (R1 to R10), a second reading of the plan
-added three cases later (C1 to C3), and a review of the plan for the drawn core, the model and the
-hold-phase noise added D1 to D6. Each finding below has its failing case, its severity, the fix
+added three cases later (C1 to C3), a review of the plan for the drawn core, the model and the
+hold-phase noise added D1 to D6, and a review of the signed-off design at the edges of its ranges
+added E1 to E11. Each finding below has its failing case, its severity, the fix
 taken and the test or run of this project that covers it. Where no test covers a finding yet, the reason is given.
 
 .. list-table::
@@ -72,8 +73,11 @@ taken and the test or run of this project that covers it. Where no test covers a
    * - R8
      - Each Miller capacitor gets half the tail, so 60 V/µs needs more than the power budget.
      - moderate
-     - Amplifier budget 0.8 mA, slew target 50 V/µs.
-     - Rows settle and power.
+     - The plan then set 0.8 mA and 50 V/µs. The noise redesign and the five-corner repair moved
+       the budget: the whole IP now draws 2.09 mW at tt (power row), most of it in the amplifier, and the
+       slew rate per side is 39.2 V/µs at tt and 20.3 V/µs at ss_hot (model bench's
+       slew figure). The settling row, not a slew target, gates it.
+     - Rows settle and power; project row settle_budget at ss_hot.
    * - R9
      - 66 dB of gain at mid-swing and 60 dB at the ends moves 1/A by 5·10⁻⁴, giving HD3 near
        −75 dBc.
@@ -187,3 +191,114 @@ taken and the test or run of this project that covers it. Where no test covers a
      - Six Cb units per side (1.5 pF) in rows 2 and 3 of the 6 × 6 core.
      - layout/swpair.py draws them so; DRC and LVS of swpair pass (``signoff run
        signoff/swpair.toml``, 2026-12-25).
+   * - E1
+     - ss devices at 1.08 V and 85 °C with wcs passives, inside the specified ranges but at no
+       locked corner then: the step bench settled in 42.2 ns against 40 ns, the loop's unity-gain
+       frequency was 30.6 MHz and SFDR 70.9 dB (68.96 dB in the worst of 8 seeds). The pair's gm
+       falls by about 17 % from cold to hot at a flat tail current.
+     - serious
+     - ss_hot and ff_cold are locked corners. The first stage runs at 42 bias
+       units rather than 28, with its pair, cascodes and loads at the same current density, so the
+       pair's gm at ss_hot rises from 1.30 to 1.96 mS; the second stage has 60 fingers, Cc is
+       4.9 pF and the zero resistor is rsil. The bias keeps rsil (F3).
+     - Rows settle, pm_dm, pm_cm, pm_cm1, sfdr and sfdr_mismatch at ss_hot; project rows ugf
+       (loop.ugf_mhz ≥ 41 MHz at every corner) and settle_budget (step.settle_ns ≤ 34 ns at
+       ss_hot). The ``.ci/run`` of commit 9cacfc0 reads settling
+       in 25.0 ns, a loop unity-gain frequency of 42.7
+       MHz, pm_dm 69.1° and SFDR 79.8 dB at ss_hot.
+   * - E2
+     - On a 200 ns supply ramp to 1.32 V at ff and −20 °C the charging PMOS's p+ on vdd stood
+       0.525 V forward of its well on Cb's top plate, and the junction rows are read only after
+       start-up.
+     - moderate
+     - The ramp bench reads power-up from t = 0 on a 200 ns and a 1 µs ramp, and gives the forward
+       bias, its duration above 0.3 V and the junction current from the kit's diode law and the
+       drawn diffusion. The current stays far below 1 µA, so no power-up path was added.
+     - Project rows ramp_junction and ramp_junction_slow (≤ 1 µA) at every corner; unit tests in
+       tests/test_ramp.py. The same run reads at most
+       0.489 V forward for 32 ns above 0.3 V
+       at ff_cold on the 200 ns ramp; the largest bias is 0.659 V at ss_cold and
+       the largest junction current 4.8 nA at ss_hot (datasheet,
+       Power-up).
+   * - E3
+     - No wire load on phi1e, the boost timing nets, the inputs, the bias lines or vcm, while the
+       extraction stops at the drawn cell's ports.
+     - moderate
+     - Every net between blocks carries an estimated cparasitic in circuits/trackhold.sp, and the
+       loop bench's copy of the top level carries the same.
+     - Every whole-circuit row; unit test
+       ``test_loop_bench_is_the_top_level_opened_at_the_ota_outputs_and_first_stage_loop``.
+   * - E4
+     - At ff_low_hot and ff_hot the input pair, the output PMOS load and the NMOS cascode sat at
+       or below their Vdsat, and the gain at ±0.25 V per side read 62.1 dB against a 66 dB budget.
+     - moderate
+     - The NMOS cascode's bias device (xvncb, 11.5u) keeps both the cascode at ss_cold and the loads
+       at ff_hot out of triode after the first stage grew. The 50 mV per device that the fourth
+       round asks is not reached at ss_hot and ff_hot (datasheet, Amplifier) and is left to the
+       budget of the gain-boosted first stage.
+     - The amplifier's stack table in the datasheet; crossings at ff_low_hot. The loop bench reads gain_min_db
+       68.7 dB at ss_hot and 71.2 dB at ff_hot
+       in the same run.
+   * - E5
+     - At ff and −20 °C an inverter of swtiming saw 1.3635 V gate-drain, its output 27 mV above
+       vdd and its input 14 mV below ground; five more nodes reached 1.351 to 1.360 V at ff_hot.
+     - moderate
+     - Capacitors on the nodes of swtiming and clkgen that kicked past the rails, four times
+       wider series-gate transmission gates with 35 fF on trk for the serp wire load, and a
+       stronger enb driver. The largest device voltage misses the plan's 1.35 V by about 5 mV at ff
+       (within the locked 1.37 V), and rail overshoot stays above 20 mV; each is on the pending
+       list after three attempts.
+     - Rows stress and stress_step at ff_cold; project rows stress_budget and stress_step_budget
+       (≤ 1.35 V) and overshoot and overshoot_step (≤ 20 mV past a rail, boosted nodes left out by
+       connection) at every corner; unit tests in tests/test_stress.py. The same run reads
+       1.3552 V at ff_cold and a rail overshoot of
+       39.9 mV at ss_cold, both on the pending list.
+   * - E6
+     - The vcmi law was fitted from 1.3 µs while vcmi still moved by 0.84 mV against a 1 mV
+       ripple, and the datasheet put the resulting 1.6 dB gap down to a transistor mechanism.
+     - serious
+     - Each law is fitted only from the first start after which fits on the two halves of the
+       remaining record agree within a tenth of its effect, and the fit fails when its rms
+       residual passes a tenth. The datasheet's explanation of the gap is gone.
+     - Model tests with unsettled synthetic records; goal model_sfdr_gap_db. The same run reads the model
+       91.0 dB against the transistors' 89.7 dB at tt.
+   * - E7
+     - The model's β, unity-gain frequency and A(v) came from a deck with 400 Ω ideal flip
+       switches, its own plate loads and servo sources on the top plates.
+     - serious
+     - The model bench runs the loop bench itself and takes β, the loop's unity-gain frequency
+       and the gain at nine output levels from the whole circuit in hold. The separate amplifier
+       deck is retired.
+     - Model agreement at every corner (project goals). The same run meets the goal at tt, ss_hot and
+       ff_hot and misses it at ss_cold and ff_cold (pending list, datasheet, Behavioural model).
+   * - E8
+     - The model bench stopped at ss_cold, because the noise deck's hold-state operating point at
+       −20 °C put the outputs at −0.24 V.
+     - moderate
+     - The noise deck holds its sources at their final values and takes each state's operating
+       point from a transient ramp of its own at the corner's temperature. The model runs at every
+       corner, with its agreement as a goal of the project at each.
+     - The model bench at the five corners in ``signoff run``. It ran at all five corners in the same
+       run.
+   * - E9
+     - Single-line mutations of the measurements in a copy left every test passing.
+     - serious
+     - Every picker of a worst value is a named function tested with unequal values in both
+       orders, and the model's extraction has known-answer tests on synthetic records.
+     - tests/test_worst.py and tests/test_model.py; the mutation rerun in the design notes
+       (Five corners: measurement tests), where no mutation passes.
+   * - E10
+     - A distribution's python3 refuses pip install as an externally managed environment; an
+       unset PDK_ROOT and ``make plots`` before a run ended in tracebacks.
+     - moderate
+     - make and ``.ci/run`` install the packages into build/venv and put it first on PATH; make
+       stops with one sentence for a missing kit or run folder.
+     - ``make unit`` in fresh clones with the machine's python3 (3.11.7) and /usr/bin/python3
+       (3.13.5), each with an empty HOME (2026-12-25); ``.ci/run`` on a clean clone of commit 9cacfc0 with an empty HOME.
+   * - E11
+     - Stale figures and claims in the documents, and the unwritten rule script absent from the
+       pending list.
+     - minor
+     - The documents were read against the runs they name and corrected; signoff/pending carries
+       the rule script under a key with no colon.
+     - The README, datasheet and this table, each figure naming its run.
