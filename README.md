@@ -67,56 +67,69 @@ do.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 9dc0334 with an
-empty HOME, on 2026-12-25, which ran `signoff run` on both configurations. The whole-circuit rows
-simulate the extracted switch pair with the other blocks as schematics ("extracted pair"); the
-pair's own row simulates its extraction with the schematic swtiming. The model's rows come from the
-real-number model, whose parameters that run took from block simulations with the extracted pair.
-signoff's table calls the whole-circuit rows "on the schematic", because not every cell is
-extracted, while its logs name the extracted devices. Noise is an estimate from `.noise`, as the
-specification defines it.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 9cacfc0 with an
+empty HOME, on 2026-12-26, which ran `signoff run` on both configurations at the five corners
+(tt; ss at 1.08 V with wcs passives at −20 and 85 °C; ff at 1.32 V with bcs passives at 85 and
+−20 °C). The whole-circuit rows simulate the extracted switch pair with the other blocks as
+schematics ("extracted pair"); the pair's own row simulates its extraction with the schematic
+swtiming. The model's rows come from the real-number model, whose parameters that run took from
+block simulations with the extracted pair at each corner. signoff's table calls the whole-circuit
+rows "on the schematic", because not every cell is extracted, while its logs name the extracted
+devices. Noise is an estimate from `.noise`, as the specification defines it.
 
 | row | limit | tt | worst corner | source | status |
 |---|---|---|---|---|---|
-| function_typ and function (held output minus sampled input) | ≤ 10 mV | 1.16 mV | 1.61 mV, ss_cold | extracted pair | met |
-| sfdr (fin = 31/64 · fs, 64 samples) | ≥ 66 dB | 84.1 dB | 73.6 dB, ss_cold | extracted pair | met |
-| sfdr_mismatch (8 fixed seeds at tt) | ≥ 66 dB | 82.0 dB worst | | extracted pair | met |
-| sfdr_stretch (tt) | ≥ 72 dB | 84.1 dB | | extracted pair | met |
-| settle (0.1 %, 1 V step) | ≤ 40 ns | 20.9 ns | 29.0 ns, ss_cold | extracted pair | met |
-| pm_dm | ≥ 60° | 67.0° | 62.2°, ff_hot | extracted pair | met |
-| pm_cm | ≥ 60° | 78.3° | 74.0°, ff_hot | extracted pair | met |
-| startup (bias to 90 %) | ≤ 10 µs | 0.036 µs | 0.050 µs, ss_cold | schematic (bias alone) | met |
-| noise at 85 °C (estimate) | ≤ 150 µVrms | 128.4 µVrms | 139.8 µVrms, ff_hot | extracted pair | met |
-| vocm | ≤ 20 mV | 2.0 mV | 2.0 mV, tt | extracted pair | met |
-| stress (function bench) | ≤ 1.37 V | 1.299 V | 1.361 V, ff_hot | extracted pair | met |
-| stress_step | ≤ 1.37 V | 1.299 V | 1.360 V, ff_hot | extracted pair | met |
-| power (tt) | ≤ 2.2 mW | 1.49 mW | | extracted pair | met |
-| model_sfdr (64 samples, no noise) | ≥ 66 dB | 85.7 dB | | model | met |
-| goal model_sfdr_gap_db (model against sfdr_typ) | ≤ 3 dB | 1.6 dB | | model and extracted pair | met |
-| model_sndr (4096 samples with noise, stretch) | | 69.3 dB | | model | printed |
-| project row junction (forward junction bias) | ≤ 0.3 V | 0.127 V | 0.129 V, ff_hot | extracted pair | met |
-| project row junction_step | ≤ 0.3 V | 0.127 V | 0.128 V, ff_hot | extracted pair | met |
-| project row swpair_junction (switch pair alone) | ≤ 0.3 V | 0.128 V | 0.130 V, ff_hot | extracted pair | met |
-| project row pm_cm1 (first-stage CM loop) | ≥ 60° | 70.5° | 64.5°, ff_hot | extracted pair | met |
-| project row vocm_mismatch (8 seeds at tt) | ≤ 20 mV | 5.2 mV worst | | extracted pair | met |
-| project row vocm_mismatch_ss_cold (8 seeds at ss_cold) | ≤ 20 mV | | 7.4 mV worst | extracted pair | met |
-| planted faults startup_miswire (start-up) and clamp_phase (model_sfdr) | caught | caught | | schematic bias, model | met |
+| function_typ and function (held output minus sampled input) | ≤ 10 mV | 1.16 mV | 1.68 mV, ss_hot | extracted pair | met |
+| sfdr (fin = 31/64 · fs, 64 samples) | ≥ 66 dB | 89.7 dB | 79.8 dB, ss_hot | extracted pair | met |
+| sfdr_mismatch (8 fixed seeds at tt) | ≥ 66 dB | 86.0 dB worst | | extracted pair | met |
+| sfdr_stretch (tt) | ≥ 72 dB | 89.7 dB | | extracted pair | met |
+| settle (0.1 %, 1 V step) | ≤ 40 ns | 17.2 ns | 25.0 ns, ss_hot | extracted pair | met |
+| pm_dm | ≥ 60° | 66.1° | 61.9°, ff_hot | extracted pair | met |
+| pm_cm | ≥ 60° | 78.5° | 74.9°, ff_cold | extracted pair | met |
+| startup (bias to 90 %) | ≤ 10 µs | 0.037 µs | 0.065 µs, ss_hot | schematic (bias alone) | met |
+| noise at 85 °C (estimate) | ≤ 150 µVrms | 134.3 µVrms | 147.2 µVrms, ff_hot and ff_cold | extracted pair | met |
+| vocm | ≤ 20 mV | 1.2 mV | 2.3 mV, ss_hot | extracted pair | met |
+| stress (function bench) | ≤ 1.37 V | 1.233 V | 1.355 V, ff_cold | extracted pair | met |
+| stress_step | ≤ 1.37 V | 1.229 V | 1.355 V, ff_cold | extracted pair | met |
+| power (tt) | ≤ 2.2 mW | 2.09 mW | | extracted pair | met |
+| model_sfdr (64 samples, no noise) | ≥ 66 dB | 91.0 dB | | model | met |
+| goal model_sfdr_gap_db (model against sfdr_typ) | ≤ 3 dB | 1.31 dB | | model and extracted pair | met |
+| model_sndr (4096 samples with noise, stretch) | | 69.2 dB | | model | printed |
+| project row junction (forward junction bias after start-up) | ≤ 0.3 V | 0.171 V | 0.190 V, ss_cold | extracted pair | met |
+| project row junction_step | ≤ 0.3 V | 0.171 V | 0.189 V, ss_cold | extracted pair | met |
+| project row swpair_junction (switch pair alone) | ≤ 0.3 V | 0.157 V | 0.157 V, tt | extracted pair | met |
+| project rows ramp_junction and ramp_junction_slow (charging PMOS during power-up) | ≤ 1 µA | 0.017 nA | 4.8 nA, ss_hot | extracted pair | met |
+| project row pm_cm1 (first-stage CM loop) | ≥ 60° | 69.5° | 65.3°, ff_hot | extracted pair | met |
+| project row ugf (loop unity-gain frequency) | ≥ 41 MHz | 64.6 MHz | 42.7 MHz, ss_hot | extracted pair | met |
+| project row settle_budget (ss_hot) | ≤ 34 ns | | 25.0 ns, ss_hot | extracted pair | met |
+| project rows stress_budget and stress_step_budget | ≤ 1.35 V | 1.233 V | 1.355 V, ff_cold | extracted pair | pending |
+| project rows overshoot and overshoot_step (rail overshoot) | ≤ 20 mV | 29.2 mV | 40.0 mV, ss_cold | extracted pair | pending |
+| project row vocm_mismatch (8 seeds at tt) | ≤ 20 mV | 2.5 mV worst | | extracted pair | met |
+| project row vocm_mismatch_ss_cold (8 seeds at ss_cold) | ≤ 20 mV | | 2.5 mV worst | extracted pair | met |
+| project goals model_sfdr_gap_CORNER_db (model against the transistors) | ≤ 3 dB | | 0.55 to 0.82 dB at ss_hot and ff_hot; 3.43 dB at ss_cold and 5.47 dB at ff_cold | model and extracted pair | pending at ss_cold and ff_cold |
+| planted fault startup_miswire (start-up) | caught | caught | | schematic bias | met |
+| planted fault clamp_phase on model_sfdr | caught | the model bench stops under it, no figure | | model | pending |
 | drawn pair: DRC and LVS | zero errors, match | no violation, 44 devices and 14 ports match | | layout | met |
-| drawn pair: row boost (lowest boosted Vgs in track, share of VDD) | ≥ 0.85 | 0.962 | 0.961, ff_hot | extracted pair | met |
+| drawn pair: row boost (lowest boosted Vgs in track, share of VDD) | ≥ 0.85 | 0.963 | 0.863, ss_cold | extracted pair | met |
 
-Figures at every corner, the hold-phase noise by source group, the output common mode against its
-10 mV budget, the model, the crossings of the specified ranges, the drawn cell, the main curves and
-what was changed for this process are in the Datasheet, in the doc folder.
+Figures at every corner, power-up, the hold-phase noise by source group, the amplifier, the model
+with its third harmonic split by mechanism, the crossings of the specified ranges, the drawn cell,
+the main curves and what was changed for this process are in the Datasheet, in the doc folder.
 
-Every row is met, and `signoff/pending`, which CI prints, holds no row.
+Every locked row is met at the five corners. `signoff/pending`, which CI prints, holds what is not
+met: the plan's 1.35 V device-voltage budget (missed by 5 mV at ff) and 20 mV rail-overshoot
+budget, each after three recorded attempts; the model's agreement at ss_cold and ff_cold; the
+clamp fault on the model's row, which the model bench no longer turns into a figure; and the
+project's own script for two of the kit's rules. So `signoff run signoff/trackhold.toml` ends
+SIGNOFF OPEN, which is not a sign-off.
 
 The project needs the `signoff` command (installed on the build machine; `signoff help`), ngspice
 with the IHP SG13G2 kit under `$PDK_ROOT`, Magic and Netgen, KLayout's Python module, Icarus Verilog
 (iverilog and vvp), GNU make and Python 3 with its venv module (see Getting started). `signoff run
 signoff/swpair.toml` signs off the drawn pair (kind analog): DRC, LVS, extraction, its boost row at
-three corners and its two planted faults. `signoff run signoff/trackhold.toml` judges every row of
-the locked limits at the three corners and in the fixed-seed mismatch run, with the extracted pair,
-the model's rows and goal at tt, the project's own rows and the two planted circuit faults (the
+the five corners and its two planted faults. `signoff run signoff/trackhold.toml` judges every row of
+the locked limits at the five corners and in the fixed-seed mismatch run, with the extracted pair,
+the model's rows and goals at every corner, the project's own rows and the two planted circuit faults (the
 start-up device, and the swtiming clamp on the model's row). Only a run whose last line is SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list, and is not a
 sign-off.
@@ -124,10 +137,11 @@ sign-off.
 The specification also asks for a script of the project's own that measures two of the kit's rules
 (LU.b and the wide-line spacing rules). That script is not written, because signoff's DRC runs the
 kit's main and maximal decks, which contain both rules, and the layout keeps substrate ties within
-10 µm of every N+ area and 0.6 µm beside every wide line by construction.
+10 µm of every N+ area and 0.6 µm beside every wide line by construction. It stands on the pending
+list under the key rule_script with that reason.
 
-    make            # the sfdr bench at typical with the extracted pair, printing its figures (2 min 22 s on one thread, `time make` on commit e051697, before the amplifier redesign, 2026-12-25; the budget is 10 min)
-    make model      # the model bench at typical: block simulations, then the model (2 min 24 s on one thread, 2026-12-25)
+    make            # the sfdr bench at typical with the extracted pair, printing its figures (3 min 38 s, `make` on a clean clone of f68ea23, 2026-12-25; the budget is 10 min)
+    make model      # the model bench at typical: block simulations, then the model (6 min 42 s to 7 min 59 s at tt on one thread, signoff sim at 9355b61, 2026-12-25)
     make test       # what CI runs: the measurement tests, the layout, then signoff run on both configurations
     make bench BENCH=step CORNER=ss_cold
     make bench BENCH=sfdr SAMPLES=8   # with the fixed-seed mismatch run
@@ -135,8 +149,7 @@ kit's main and maximal decks, which contain both rules, and the layout keeps sub
     make plots                        # the datasheet's curves, from the last signoff run
 
 `.ci/run` installs what it uses (Icarus and python3-venv too, when they are missing), makes the
-virtual environment, prints `signoff/pending` and runs `make test`. On a clean clone of commit 9dc0334 with an empty HOME it took 15 min 41 s of wall time
-on 8 cores (2026-12-25) and ended SIGNOFF PASS for swpair and SIGNOFF PASS for trackhold.
+virtual environment, prints `signoff/pending` and runs `make test`. CI_SENTENCE
 
 ## Layout of the project
 

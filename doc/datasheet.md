@@ -504,8 +504,9 @@ coupled through the off switches.
   this for the main track-phase distortion. The switch is 16 µm at minimum length, sized for under
   150 Ω at ss_cold at the boost that Cb really gives (Cb = 6 × 250 fF, about 34 times the switch
   gate node, which the extracted pair turns into 0.96 VDD of boost). With that boost the switch's
-  resistance curves by only a few Ω/V², and the model puts its third harmonic some 25 dB below the
-  top-plate switches' at every corner (Behavioural model).
+  resistance curves by only a few Ω/V², and the model puts its third harmonic 15 to 19 dB below the
+  top-plate switches' at tt and the slow corners and within 8 dB of it at ff, where every
+  mechanism lies below −105 dBc (Behavioural model).
 - **Amplifier gain and speed.** The NMOS intrinsic gain of sg13_lv is only 25 to 35 at these
   lengths, so a plain two-stage amplifier reached about 55 dB. The first stage is telescopic (PMOS
   input, PMOS cascode with its gate on vss, NMOS cascode) and reaches 72.0 to 77.5 dB at mid-scale.
