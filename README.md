@@ -149,7 +149,10 @@ list under the key rule_script with that reason.
     make plots                        # the datasheet's curves, from the last signoff run
 
 `.ci/run` installs what it uses (Icarus and python3-venv too, when they are missing), makes the
-virtual environment, prints `signoff/pending` and runs `make test`. CI_SENTENCE
+virtual environment, prints `signoff/pending` and runs `make test`. On a clean clone of commit 9cacfc0 with an empty HOME it took 33 min 0 s
+of wall time on 8 cores (2026-12-26), over the 30-minute aim, mostly for the model bench at five
+corners (about 7 to 9 minutes each). It exited 0 and ended SIGNOFF PASS for swpair and SIGNOFF
+OPEN for trackhold, with every failing item on the pending list.
 
 ## Layout of the project
 
