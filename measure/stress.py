@@ -27,6 +27,14 @@ def node_voltage(waves, node, length):
     raise MeasureError(f"node {node} was not saved")
 
 
+def switch_pair(deck):
+    """(path, ports) of the one switch pair instance of the deck."""
+    pairs = [(path, ports) for path, cell, ports in deck.blocks if cell == SWITCH_CELL]
+    if len(pairs) != 1:
+        raise MeasureError(f"{len(pairs)} instances of {SWITCH_CELL} in the deck, one expected")
+    return pairs[0]
+
+
 def sampling_switches(deck):
     """The sampling NMOS of each side of the one switch pair, found by their connections, as a tuple
     of each side's finger paths.
@@ -35,10 +43,7 @@ def sampling_switches(deck):
     so the devices are matched by gate and channel nets rather than by name. The extraction writes
     a multi-finger device as parallel devices, which share gate, channel and bulk nets.
     """
-    pairs = [(path, ports) for path, cell, ports in deck.blocks if cell == SWITCH_CELL]
-    if len(pairs) != 1:
-        raise MeasureError(f"{len(pairs)} instances of {SWITCH_CELL} in the deck, one expected")
-    prefix, ports = pairs[0]
+    prefix, ports = switch_pair(deck)
     missing = [port for side in SWITCH_SIDES for port in side if port not in ports]
     if missing:
         raise MeasureError(f"{prefix}: {SWITCH_CELL} has no port {', '.join(missing)}")
@@ -135,10 +140,7 @@ def boosted_nodes(deck, switches):
     Cb's top plates). Outside it, a PMOS well on neither the supply nor the device's own source or
     drain is a switched well (the flip-switch wells), which follows the output or the supply.
     """
-    pairs = [(path, ports) for path, cell, ports in deck.blocks if cell == SWITCH_CELL]
-    if len(pairs) != 1:
-        raise MeasureError(f"{len(pairs)} instances of {SWITCH_CELL} in the deck, one expected")
-    prefix, ports = pairs[0]
+    prefix, ports = switch_pair(deck)
     inside, outside = prefix + ".", set(ports.values())
     fingers = set(switches)
     nodes = set()
@@ -173,20 +175,28 @@ def worst_overshoot(devices, waves, after, exempt=()):
     return best
 
 
-def report(deck, waves, after, log=None):
-    log = log or sys.stderr
-    circuit = read_deck(deck)
+def circuit_report(circuit, waves, after, log):
+    """(largest device voltage, worst forward junction, sampling switch fingers) of a parsed deck."""
     switches = switch_report(circuit, log)
     value, path, pair, instant = worst_voltage(circuit.devices, waves, switches)
     print(f"stress: worst {path} {pair} {value:.4f} V at {instant:.4e} s", file=log)
-    return value, junction_report(circuit.devices, waves, after, log)
+    return value, junction_report(circuit.devices, waves, after, log), switches
+
+
+def report(deck, waves, after, log=None):
+    value, forward, _ = circuit_report(read_deck(deck), waves, after, log or sys.stderr)
+    return value, forward
 
 
 def overshoot_report(deck, waves, after, log=None):
-    """Log the nodes left out and the worst overshoot; return the overshoot in volts."""
-    log = log or sys.stderr
+    """Log the nodes left out and the worst overshoot of a deck; return the overshoot in volts."""
     circuit = read_deck(deck)
-    boosted = boosted_nodes(circuit, sum(sampling_switches(circuit), ()))
+    return circuit_overshoot(circuit, sum(sampling_switches(circuit), ()), waves, after, log or sys.stderr)
+
+
+def circuit_overshoot(circuit, switches, waves, after, log):
+    """The same on a parsed deck whose sampling switch fingers are known."""
+    boosted = boosted_nodes(circuit, switches)
     print(f"stress: left out of the overshoot as boosted: {' '.join(sorted(boosted))}", file=log)
     over, node, side, instant = worst_overshoot(circuit.devices, waves, after, boosted)
     print(f"stress: worst overshoot {node} {1e3 * over:.1f} mV {side} at {instant:.4e} s", file=log)
@@ -195,8 +205,9 @@ def overshoot_report(deck, waves, after, log=None):
 
 def figures(deck, waves, after):
     """Print vmax_v, vfwd_v and vover_mv, the figures of the stress, junction and overshoot rows."""
-    vmax, forward = report(deck, waves, after)
-    over = overshoot_report(deck, waves, after)
+    circuit = read_deck(deck)
+    vmax, forward, switches = circuit_report(circuit, waves, after, sys.stderr)
+    over = circuit_overshoot(circuit, switches, waves, after, sys.stderr)
     figure("vmax_v", vmax)
     figure("vfwd_v", forward_figure(forward))
     figure("vover_mv", 1e3 * max(over, 0.0))
