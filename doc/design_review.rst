@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit existed (R1 to R10), a second reading of the plan
 added three cases later (C1 to C3), a review of the plan for the drawn core, the model and the
 hold-phase noise added D1 to D6, and a review of the signed-off design at the edges of its ranges
-added E1 to E11. Each finding below has its failing case, its severity, the fix
+added E1 to E11. F1 to F5 review the plan for the gain-boosted first stage, which is
+not built yet; only F3 bears on the present design. Each finding below has its failing case, its severity, the fix
 taken and the test or run of this project that covers it. Where no test covers a finding yet, the reason is given.
 
 .. list-table::
@@ -302,3 +303,35 @@ taken and the test or run of this project that covers it. Where no test covers a
      - The documents were read against the runs they name and corrected; signoff/pending carries
        the rule script under a key with no colon.
      - The README, datasheet and this table, each figure naming its run.
+   * - F1
+     - ff at 1.08 V and 85 °C: the five stacked Vdsats of the first stage add to 1.00 V, so 50 mV of
+       margin on each needs 1.25 V; at ss_hot the tail and the NMOS cascode keep under 3 mV.
+     - serious
+     - Belongs to the gain-boosted first stage, which is not built yet. The present stack's
+       margins at the five corners are in the datasheet (Amplifier).
+     - Not covered yet; the ota_op block bench reads the margins.
+   * - F2
+     - Boosting the PMOS cascodes needs their gates well above vss, which costs the pair 136 to
+       217 mV at the slow and hot corners; the NMOS side alone reaches 80.5 dB at ss_hot only with
+       an ideal booster.
+     - serious
+     - Belongs to the gain-boosted first stage, which is not built yet.
+     - Not covered yet.
+   * - F3
+     - A PTAT resistor (rppd) in the beta multiplier holds the pair's gm only by raising the hot
+       current, which puts the pair 23 mV into triode at ss_hot and moves vcmi up at ss_cold.
+     - serious
+     - The bias keeps rsil; the bandwidth at ss_hot comes from the pair's width and current (E1).
+     - Rows settle, pm_dm and ugf at ss_hot and ss_cold and sfdr at ss_cold in the ``.ci/run`` of
+       commit 9cacfc0 (25.0 ns, 69.1° and 42.7 MHz at ss_hot; 81.6 dB at ss_cold).
+   * - F4
+     - 12-bit settling at ss_hot: the output slews for about 11 ns and reaches 122 µV at 44.0 ns.
+     - serious
+     - Belongs to the gain-boosted first stage, which is not built yet.
+     - Not covered yet.
+   * - F5
+     - A third mismatch set at ss_hot and the booster benches push CI past 30 minutes.
+     - moderate
+     - The ss_hot mismatch SFDR is to be a make target. CI already takes 33 minutes without it
+       (README).
+     - Not covered yet.
