@@ -12,11 +12,18 @@ from measure.waves import MeasureError, command, figure, read_raw, run_dir, supp
 TOLERANCE = 1e-3
 LONG_HOLD_S = 150e-9
 
+# half an LSB at 12 bits of the bench's 1 V differential step, an absolute band
+HALF_LSB_12_V = 1.22e-4
 
-def settling_time(time, output_diff, start, end):
-    """Time from start until output_diff stays within TOLERANCE of its value at the end of the hold."""
+
+def settling_time(time, output_diff, start, end, band=None):
+    """Time from start until output_diff stays within band of its value at the end of the hold.
+
+    The band defaults to TOLERANCE of that final value.
+    """
     final = float(np.interp(end - END_OF_HOLD_S, time, output_diff))
-    band = TOLERANCE * abs(final)
+    if band is None:
+        band = TOLERANCE * abs(final)
     if band == 0:
         raise MeasureError("the held output is zero")
     window = (time >= start) & (time <= end - END_OF_HOLD_S)
@@ -40,10 +47,13 @@ def long_holds(time, phi2, vdd, after):
 
 
 def measure(waves, vdd, after):
+    """Worst settling over the long holds, to TOLERANCE and to half an LSB at 12 bits, s."""
     time = waves["time"]
     output_diff = waves["v(outp)"] - waves["v(outn)"]
     holds = long_holds(time, waves["v(xdut.phi2)"], vdd, after)
-    return max(settling_time(time, output_diff, start, end) for start, end in holds)
+    settle = max(settling_time(time, output_diff, start, end) for start, end in holds)
+    settle12 = max(settling_time(time, output_diff, start, end, HALF_LSB_12_V) for start, end in holds)
+    return settle, settle12
 
 
 def main(argv=None):
@@ -52,8 +62,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = run_dir()
     waves = read_raw(os.path.join(folder, "step.raw"))
-    settle = measure(waves, supply(), args.after)
+    settle, settle12 = measure(waves, supply(), args.after)
     figure("settle_ns", 1e9 * settle)
+    figure("settle12_ns", 1e9 * settle12)
     stress.figures(os.path.join(folder, "run.sp"), waves, args.after)
 
 
