@@ -3,6 +3,7 @@ CORNER ?= tt
 BENCH ?= sfdr
 SAMPLES ?= 0
 NOISE_RUN ?= tt_temp_85
+JOBS ?= 8
 VENV := build/venv
 
 # python3 outside the virtual environment: it makes the environment, and runs the layout scripts
@@ -16,7 +17,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CROSSINGS := ff_low_hot ss_bcs ff_wcs ss_high_hot
 CROSSING_BENCHES := function loop swpair_track swpair_step holdsw_ron ota_ac ota_op ota_tran bias_op clkgen_tran startup step
 
-.PHONY: all deps kit runs bench model layout plots crossings unit test clean
+.PHONY: all deps kit runs bench model mismatch layout plots crossings unit test clean
 
 all: bench
 
@@ -42,6 +43,20 @@ bench: kit deps layout
 # ss_cold on one thread (signoff sim, 2026-12-25)
 model: kit deps layout
 	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model_$(CORNER)
+
+# the sfdr bench's fixed-seed mismatch set at one corner, outside CI: make mismatch CORNER=ss_hot
+# prints each seed's figures and the worst against 74 dB, and keeps them in build/mismatch_CORNER.log.
+# The log is written whether the set meets the limit or not, because a miss goes into the datasheet too.
+MISMATCH_OUT ?= build/mismatch_$(CORNER)
+MISMATCH_LOG ?= build/mismatch_$(CORNER).log
+
+mismatch: kit deps layout
+	@mkdir -p $(dir $(MISMATCH_LOG))
+	@{ echo "make mismatch: sfdr at $(CORNER), 8 seeds, started $$(date -u '+%F %T') UTC at commit $$(git rev-parse --short HEAD)"; \
+	  signoff sim $(CONFIG) sfdr --corner $(CORNER) --samples 8 -j $(JOBS) --out $(MISMATCH_OUT) 2>&1; sim=$$?; \
+	  echo "signoff sim exit status $$sim, ended $$(date -u '+%F %T') UTC"; \
+	  python3 -m measure.mismatch $(MISMATCH_OUT) --corner $(CORNER) --samples 8 --limit 74 2>&1; summary=$$?; \
+	  test $$sim -eq 0 && test $$summary -eq 0; } > $(MISMATCH_LOG); status=$$?; cat $(MISMATCH_LOG); exit $$status
 
 layout: build/layout/swpair.gds
 
