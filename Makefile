@@ -94,9 +94,17 @@ build/crossings/%.log: | kit deps build/layout/swpair.gds
 unit: deps
 	python3 -m pytest -q tests
 
-test: kit unit layout
-	signoff run signoff/swpair.toml
-	signoff run $(CONFIG)
+# The tests and both sign-offs start together and their logs are printed in that order at the end.
+# The whole circuit's run does not read the pair's, and its own model benches and fault rerun leave
+# cores idle, so the pair's five minutes no longer add to CI's time.
+test: kit deps layout
+	@mkdir -p build
+	@python3 -m pytest -q tests > build/unit.log 2>&1 & unit=$$!; \
+	  signoff run signoff/swpair.toml > build/swpair.log 2>&1 & swpair=$$!; \
+	  signoff run $(CONFIG) > build/trackhold.log 2>&1; trackhold=$$?; \
+	  wait $$unit; unit_status=$$?; wait $$swpair; swpair_status=$$?; \
+	  for log in unit swpair trackhold; do echo "make test: build/$$log.log"; cat build/$$log.log; done; \
+	  test $$unit_status -eq 0 && test $$swpair_status -eq 0 && test $$trackhold -eq 0
 
 clean:
 	rm -rf build spec
