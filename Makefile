@@ -45,8 +45,8 @@ model: kit deps layout
 	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model_$(CORNER)
 
 # the sfdr bench's fixed-seed mismatch set at one corner, outside CI: make mismatch CORNER=ss_hot
-# prints each seed's figures and the worst against 74 dB, and keeps them in build/mismatch_CORNER.log.
-# The log is written whether the set meets the limit or not, because a miss goes into the datasheet too.
+# prints each seed's figures and the worst against 74 dB and keeps them in build/mismatch_CORNER.log,
+# which is written whether the set meets the limit or not, because a miss goes into the datasheet too
 MISMATCH_OUT ?= build/mismatch_$(CORNER)
 MISMATCH_LOG ?= build/mismatch_$(CORNER).log
 
@@ -94,9 +94,9 @@ build/crossings/%.log: | kit deps build/layout/swpair.gds
 unit: deps
 	python3 -m pytest -q tests
 
-# The tests and both sign-offs start together and their logs are printed in that order at the end.
-# The whole circuit's run does not read the pair's, and its own model benches and fault rerun leave
-# cores idle, so the pair's five minutes no longer add to CI's time.
+# the tests and both sign-offs start together, and their logs are printed in that order at the end.
+# The whole circuit's run does not read the pair's, and its model benches and fault rerun leave cores
+# idle at its end, so the pair's five minutes no longer add to CI's time.
 test: kit deps layout
 	@mkdir -p build
 	@python3 -m pytest -q tests > build/unit.log 2>&1 & unit=$$!; \
