@@ -30,7 +30,7 @@ xbias vbp vbn vbcm vcmi vdd 0 bias
 xsw inp inn botp botn topp topn cbbotp cbbotn serp sern dnp dnn vdd 0 swpair
 xswt inp inn phi1 phi1b cbbotp cbbotn serp sern dnp dnn vdd 0 swtiming
 xhold botp botn topp topn outp outn vcmi phi1 phi1b phi1e phi1eb phi2 phi2b vdd 0 holdsw
-xota topn topp drvp drvn outp outn cm1d cm1 vbp vbn vbcm vcm phi1 phi1b phi2 phi2b vdd 0 ota
+xota topn topp drvp drvn outp outn cm1d cm1 bstp bstn casp casn vbp vbn vbcm vcm phi1 phi1b phi2 phi2b vdd 0 ota
 xwtp topp 0 cparasitic c=15f
 xwtn topn 0 cparasitic c=15f
 xwbp botp 0 cparasitic c=20f
@@ -65,6 +65,11 @@ iprbn 0 outn dc 0 ac 0
 * and in the first-stage common-mode loop, from the mirror master (cm1d) to the load gates (cm1)
 vprbc cm1 cm1d dc 0 ac 0
 iprbc 0 cm1 dc 0 ac 0
+* and in each booster loop, from the booster's output (bstp, bstn) to its cascode's gate (casp, casn)
+vprbbp casp bstp dc 0 ac 0
+iprbbp 0 casp dc 0 ac 0
+vprbbn casn bstn dc 0 ac 0
+iprbbn 0 casn dc 0 ac 0
 
 * holders for the nodes that only capacitors and open switches reach in hold; open in the
 * transient, 1 kohm for the operating point, so gate and junction leakage cannot pull the held
@@ -179,6 +184,24 @@ foreach state 1 2
   ac dec 20 1k 10g
   wrdata loop_state{$state}_cm1_i.txt i(vprbc)
   alter @iprbc[acmag] = 0
+
+  * booster loops
+  alter @vprbbp[acmag] = 1
+  ac dec 20 1k 10g
+  wrdata loop_state{$state}_boostp_v.txt v(bstp) v(casp)
+  alter @vprbbp[acmag] = 0
+  alter @iprbbp[acmag] = 1
+  ac dec 20 1k 10g
+  wrdata loop_state{$state}_boostp_i.txt i(vprbbp)
+  alter @iprbbp[acmag] = 0
+  alter @vprbbn[acmag] = 1
+  ac dec 20 1k 10g
+  wrdata loop_state{$state}_boostn_v.txt v(bstn) v(casn)
+  alter @vprbbn[acmag] = 0
+  alter @iprbbn[acmag] = 1
+  ac dec 20 1k 10g
+  wrdata loop_state{$state}_boostn_i.txt i(vprbbn)
+  alter @iprbbn[acmag] = 0
 end
 
 * amplifier gain across the swing: the mid-scale state, with the holder moving the output difference

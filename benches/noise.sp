@@ -75,13 +75,14 @@ meas tran ho_op find v(outp) at=1.595u
 meas tran ho_on find v(outn) at=1.595u
 
 * sources at their final values, and the clock at each state's level, for the operating points;
-* these fall back on a transient ramp of their own (optran) where gmin and source stepping fail, and
-* at ss_cold and -20 C gmin stepping lands on a state with both outputs near -0.24 V
+* these fall back on a transient ramp of their own (optran) where gmin and source stepping fail.
+* A ramp alone does not settle with the boosted cascodes: at ff_hot it left the held common mode 30
+* to 72 mV off the transient after 2 and 8 us.
 alter @vdd[pwl] = [ 0 $&supply 1 $&supply ]
 alter @vvcm[pwl] = [ 0 0.6 1 0.6 ]
 alter @vinp[pwl] = [ 0 0.6 1 0.6 ]
 alter @vinn[pwl] = [ 0 0.6 1 0.6 ]
-optran 0 0 0 1n 2u 0
+optran 1 1 1 1n 2u 0
 
 * track: the clock high at DC
 alter vclk dc = tran1.supply

@@ -1,22 +1,41 @@
 * two-stage miller ota with switched-capacitor cmfb
 
-.subckt ota inp inn outp outn sensep sensen cm1o cm1i vbp vbn vbcm vcm phi1 phi1b phi2 phi2b vdd vss
+.subckt ota inp inn outp outn sensep sensen cm1o cm1i boostp boostn gatep gaten vbp vbn vbcm vcm phi1 phi1b phi2 phi2b vdd vss
+
+* tail bias
+* The tail's own diode runs at half the bias unit's density, so the tail keeps its vds clear of
+* vdsat at ss_hot, where the pair's common source leaves it about 0.2 V. The common-mode branch's
+* tail shares it, so the loads' share of the tail current holds over the corners.
+xtbn vbpt vbn vss vss sg13_lv_nmos w=13.1u l=2u ng=2 $ 0.82 of an nmos bias unit, 10.5 uA with its drain near vdd, 440 uA in the tail at tt
+xtbp vbpt vbpt vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ diode at half the unit density
 
 * input stage
-xtail s vbp vdd vdd sg13_lv_pmos w=168u l=0.5u ng=42 $ 42 bias units, 420 uA, for gm1 and slew at ss_hot
+xtail s vbpt vdd vdd sg13_lv_pmos w=336u l=0.5u ng=84 $ 42 diodes' worth, 440 uA at tt and 313 uA at ss_hot, for gm1 and slew
 xinp ap inp s s sg13_lv_pmos w=120u l=0.4u ng=15 $ width follows the tail, density and vcmi replica kept
 xinn an inn s s sg13_lv_pmos w=120u l=0.4u ng=15 $ matches xinp
-xcpp o1p vss ap vdd sg13_lv_pmos w=96u l=1u ng=12 $ gate on vss, its vsg sets the pair drain
-xcpn o1n vss an vdd sg13_lv_pmos w=96u l=1u ng=12 $ matches xcpp
-xcnp o1p vnc bp vss sg13_lv_nmos w=240u l=0.5u ng=48 $ wide, low vdsat under the raised load drain
-xcnn o1n vnc bn vss sg13_lv_nmos w=240u l=0.5u ng=48 $ matches xcnp
+xcpp o1p vss ap vdd sg13_lv_pmos w=134.4u l=0.7u ng=16 $ gate on vss, its vsg sets the pair drain; wide to lift the pair clear of vdsat, 0.7u for the unboosted side's resistance (1u cost 8 deg of pm_dm at ff_hot)
+xcpn o1n vss an vdd sg13_lv_pmos w=134.4u l=0.7u ng=16 $ matches xcpp
+xcnp o1p gatep bp vss sg13_lv_nmos w=190u l=0.25u ng=38 $ short for a low vdsat, its booster gives the gain; the width sets the booster's crossover, 83 MHz at ff_hot
+xcnn o1n gaten bn vss sg13_lv_nmos w=190u l=0.25u ng=38 $ matches xcnp
 xldp bp cm1i vss vss sg13_lv_nmos w=168u l=1u ng=21 $ long for output resistance, wide for vdsat at ff_hot
 xldn bn cm1i vss vss sg13_lv_nmos w=168u l=1u ng=21 $ matches xldp
 
-* nmos cascode bias
-xvncs vnc vbp vdd vdd sg13_lv_pmos w=4u l=0.5u $ one bias unit, 10 uA
-xvnct vnc vnc vncx vss sg13_lv_nmos w=12.8u l=0.5u $ cascode density
-xvncb vncx vncx vss vss sg13_lv_nmos w=11.5u l=0.5u $ sets load vds; at 10u the cascodes went into triode at ss_cold at full swing, at 13u the loads at ff_hot
+* regulated nmos cascodes
+* Each booster holds its load drain at vbref and drives its cascode's gate. The loop leaves the
+* booster on boostp and reaches the gate on gatep; the top level ties the two, and the loop bench
+* opens the loop there.
+xbstp bp vbref boostp vbp vdd vss booster
+xbstn bn vbref boostn vbp vdd vss booster
+
+* load drain reference
+* vbref is a fixed share of a driver finger's gate voltage, which is the first-stage output level,
+* so each load drain sits midway between its load's vdsat and its cascode's at every corner. A bias
+* current through a resistor put it up to 70 mV off at ff or when hot, and a share of vref itself let
+* the benches' operating points settle with vref below ground through the refresh switches.
+xrfs vdrv vbp vdd vdd sg13_lv_pmos w=2u l=0.5u $ half a bias unit, 5 uA
+xrfd vdrv vdrv vss vss sg13_lv_nmos w=1.4u l=1u $ a driver finger's density at 5 uA
+xrft vdrv vbref vss rhigh w=0.5u l=47.7u $ 141 kohm, 2.6 uA at most
+xrfb vbref vss vss rhigh w=0.5u l=53.8u $ 159 kohm, vbref at 0.53 of vdrv
 
 * first-stage common-mode loop
 * o1p and o1n are held at the cmfb control vctrl, which the sc-cmfb keeps near vref, the gate
@@ -25,7 +44,7 @@ xvncb vncx vncx vss vss sg13_lv_nmos w=11.5u l=0.5u $ sets load vds; at 10u the 
 * differential one, while the output loads stay at vbcm.
 * The loop leaves the mirror master on cm1o and reaches the load gates on cm1i; the top level
 * ties the two, and the loop bench opens the loop there.
-xcmt t vbp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12 $ twelve bias units, 120 uA, so the mirror master's pole stays above the output common-mode crossover; 100 uA left 59 deg at ff, 1.08 V and 85 C
+xcmt t vbpt vdd vdd sg13_lv_pmos w=96u l=0.5u ng=24 $ on the tail's bias, so the loads' share tracks the tail over corners; twelve bias units, 120 uA, so the mirror master's pole stays above the output common-mode crossover; 100 uA left 59 deg at ff, 1.08 V and 85 C
 xcmp cma o1p t t sg13_lv_pmos w=80u l=0.5u ng=20 $ half of the sense side, wide and short for a low vsg, so xcmt keeps its vdsat at ss with bcs
 xcmn cma o1n t t sg13_lv_pmos w=80u l=0.5u ng=20 $ half of the sense side
 xcmr cm1o vctrl t t sg13_lv_pmos w=160u l=0.5u ng=40 $ reference side, equal to both halves, its gate is the cmfb control
@@ -60,10 +79,10 @@ xtrn o1p phi1 o1n vss sg13_lv_nmos w=6u l=0.13u $ clears the held state through 
 xtrp o1p phi1b o1n vdd sg13_lv_pmos w=12u l=0.13u $ pmos half of the gate
 
 * output stage
-xdrp outp o1p vss vss sg13_lv_nmos w=150u l=1u ng=60 $ 60 driver fingers, gm2 for the second pole under the differential capacitor
-xdrn outn o1n vss vss sg13_lv_nmos w=150u l=1u ng=60 $ matches xdrp
-xlop outp vbcm vdd vdd sg13_lv_pmos w=270u l=1u ng=60 $ 60 fingers of xrefp at vbcm, sources the differential capacitor in a full-scale flip
-xlon outn vbcm vdd vdd sg13_lv_pmos w=270u l=1u ng=60 $ matches xlop
+xdrp outp o1p vss vss sg13_lv_nmos w=140u l=1u ng=56 $ 56 driver fingers, gm2 for the second pole under the differential capacitor
+xdrn outn o1n vss vss sg13_lv_nmos w=140u l=1u ng=56 $ matches xdrp
+xlop outp vbcm vdd vdd sg13_lv_pmos w=252u l=1u ng=56 $ 56 fingers of xrefp at vbcm, sources the differential capacitor in a full-scale flip
+xlon outn vbcm vdd vdd sg13_lv_pmos w=252u l=1u ng=56 $ matches xlop
 
 * miller compensation
 * Rz is rsil, whose value rises with temperature and at wcs. The zero then adds phase lead at

@@ -10,9 +10,9 @@ xswt inp inn phi1 phi1b cbbotp cbbotn serp sern dnp dnn vdd vss swtiming
 xhold botp botn topp topn outp outn vcmi phi1 phi1b phi1e phi1eb phi2 phi2b vdd vss holdsw
 
 * hold amplifier: topp feeds the inverting input, so outp follows inp; the cmfb senses
-* the output nets through its own pins, and the first-stage common-mode loop closes through
-* cm1, both of which the loop bench opens
-xota topn topp outp outn outp outn cm1 cm1 vbp vbn vbcm vcm phi1 phi1b phi2 phi2b vdd vss ota
+* the output nets through its own pins, the first-stage common-mode loop closes through
+* cm1 and the booster loops through casp and casn, all of which the loop bench opens
+xota topn topp outp outn outp outn cm1 cm1 casp casn casp casn vbp vbn vbcm vcm phi1 phi1b phi2 phi2b vdd vss ota
 
 * wiring between blocks
 xwtp topp vss cparasitic c=15f

@@ -20,6 +20,9 @@ MIN_LEVELS = 5
 # feedback factor read well above the holders' corner and well below the flip switches' pole
 BETA_HZ = 10e6
 BETA_PHASE_DEG = 10
+BOOSTER_SIDES = ("p", "n")
+# phase fall that marks the amplifier's second pole in the differential loop
+SECOND_POLE_DROP_DEG = 135
 
 
 def tian(voltage_driver, voltage_load, probe_current):
@@ -138,6 +141,34 @@ def first_stage_loop_gain(folder, state):
                            column(current, "i(vprbc)", "vprbc#branch"))
 
 
+def booster_loop_gain(folder, state, side):
+    """Loop gain of one booster's regulated cascode, opened between the booster's output
+    (bstp, bstn) and its cascode's gate (casp, casn)."""
+    frequency, voltage, current = injections(folder, state, f"boost{side}")
+    return frequency, tian(column(voltage, f"v(bst{side})"), column(voltage, f"v(cas{side})"),
+                           column(current, f"i(vprbb{side})", f"vprbb{side}#branch"))
+
+
+def second_pole(frequency, loop_gain, drop=SECOND_POLE_DROP_DEG):
+    """Frequency at which the phase of a negative loop, zero at DC, has fallen to -`drop` degrees,
+    interpolated on a log scale; for a loop of two real poles far apart with drop = 135 this is the
+    second pole. The phase is taken from zero and not from the sweep's first point, which the
+    dominant pole already turns at a few kilohertz."""
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    if abs(phase[0]) > 90:
+        raise MeasureError(f"loop phase {phase[0]:.0f} deg at the lowest frequency: positive feedback")
+    below = np.nonzero(phase <= -drop)[0]
+    if below.size == 0:
+        raise MeasureError(f"the loop's phase never falls {drop:g} deg")
+    high = below[0]
+    if high == 0:
+        raise MeasureError(f"the loop's phase has fallen {drop:g} deg at the lowest frequency")
+    low = high - 1
+    target = -drop
+    weight = (phase[low] - target) / (phase[low] - phase[high])
+    return float(np.exp(np.log(frequency[low]) + weight * (np.log(frequency[high]) - np.log(frequency[low]))))
+
+
 def plateau_gain_db(frequency, loop_gain, at=CM_PLATEAU_HZ):
     """Loop gain magnitude in dB at the frequency of the sweep nearest to `at`."""
     if not frequency[0] <= at <= frequency[-1]:
@@ -157,6 +188,12 @@ def worst_of_states(results):
         "gain_end_db": results["gain"][1],
         "ugf_cm_mhz": 1e-6 * min(results["ugf_cm"]),
         "gain_cm_db": min(results["gain_cm"]),
+        "pm_boost_deg": min(results["pm_boost_deg"]),
+        "ugf_boost_mhz": 1e-6 * min(results["ugf_boost"]),
+        "ugf_boost_max_mhz": 1e-6 * max(results["ugf_boost"]),
+        "second_pole_mhz": 1e-6 * min(results["second_pole"]),
+        "boost_above_loop": min(results["boost_above"]),
+        "boost_below_pole": min(results["boost_below"]),
     }
 
 
@@ -235,14 +272,24 @@ def feedback_factor(folder, state, at=BETA_HZ):
 
 def measure(folder):
     results = {"pm_dm_deg": [], "pm_cm_deg": [], "pm_cm1_deg": [], "ugf": [], "gain": [],
-               "ugf_cm": [], "gain_cm": []}
+               "ugf_cm": [], "gain_cm": [], "pm_boost_deg": [], "ugf_boost": [], "second_pole": [],
+               "boost_above": [], "boost_below": []}
     for state in STATES:
         values = read_state(os.path.join(folder, f"loop_state{state}.txt"), STATE)
         check_operating_point(values)
         results["gain"].append(20 * np.log10(amplifier_gain(values["tf"][0])))
-        ugf, phase_margin = margin(*loop_gain(folder, state, "dm"))
+        frequency, differential = loop_gain(folder, state, "dm")
+        ugf, phase_margin = margin(frequency, differential)
         results["ugf"].append(ugf)
         results["pm_dm_deg"].append(phase_margin)
+        pole = second_pole(frequency, differential)
+        results["second_pole"].append(pole)
+        for side in BOOSTER_SIDES:
+            ugf_boost, phase_margin_boost = margin(*booster_loop_gain(folder, state, side))
+            results["pm_boost_deg"].append(phase_margin_boost)
+            results["ugf_boost"].append(ugf_boost)
+            results["boost_above"].append(ugf_boost / ugf)
+            results["boost_below"].append(pole / ugf_boost)
         frequency, common = loop_gain(folder, state, "cm")
         ugf_cm, phase_margin_cm = margin(frequency, common)
         results["pm_cm_deg"].append(phase_margin_cm)

@@ -16,6 +16,8 @@ GROUPS = (
     ("second_stage", ("xdut.xota.xdrp", "xdut.xota.xdrn", "xdut.xota.xlop", "xdut.xota.xlon")),
     ("zero_resistors", ("xdut.xota.xrzp", "xdut.xota.xrzn")),
     ("flip_switches", ("xdut.xhold.xmfpn", "xdut.xhold.xmfpp", "xdut.xhold.xmfnn", "xdut.xhold.xmfnp")),
+    ("boosters", tuple(f"xdut.xota.{booster}.{device}" for booster in ("xbstp", "xbstn")
+                       for device in ("xtail", "xref", "xsense", "xdiode", "xsink"))),
 )
 REST = "rest"
 SPLIT_TOLERANCE = 0.1

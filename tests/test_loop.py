@@ -182,3 +182,34 @@ def test_plateau_gain_outside_the_sweep_fails():
     frequency = np.logspace(6, 9, 61)
     with pytest.raises(MeasureError):
         loop.plateau_gain_db(frequency, np.full(frequency.size, 4.0 + 0j))
+
+
+def test_booster_loop_reads_its_own_side(tmp_path):
+    frequency = np.array([1e3, 1e4, 1e5])
+    ones = np.ones(frequency.size)
+    runs = {"p": probe_runs(12 * np.exp(-0.4j), 3e3, 2e2), "n": probe_runs(20 * np.exp(-0.1j), 1e2, 4e3)}
+    for side, (driver, load, current) in runs.items():
+        write_complex(tmp_path / f"loop_state1_boost{side}_v.txt", [f"v(bst{side})", f"v(cas{side})"],
+                      [driver * ones, load * ones], frequency)
+        write_complex(tmp_path / f"loop_state1_boost{side}_i.txt", [f"i(vprbb{side})"], [current * ones], frequency)
+    for side in "pn":
+        _, result = loop.booster_loop_gain(str(tmp_path), 1, side)
+        assert result == pytest.approx(np.full(3, loop.tian(*runs[side])), rel=1e-9)
+
+
+def test_booster_loop_without_its_files_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        loop.booster_loop_gain(str(tmp_path), 1, "p")
+
+
+def test_second_pole_of_a_two_pole_loop():
+    frequency = np.logspace(3, 10, 141)
+    assert loop.second_pole(frequency, two_pole(frequency)) == pytest.approx(150e6, rel=0.02)
+    assert loop.second_pole(frequency, two_pole(frequency, second=75e6)) == pytest.approx(75e6, rel=0.02)
+
+
+def test_second_pole_of_a_loop_whose_phase_stays_up_fails():
+    frequency = np.logspace(3, 10, 141)
+    single = 1e4 / (1 + 1j * frequency / 1e4)
+    with pytest.raises(MeasureError):
+        loop.second_pole(frequency, single)

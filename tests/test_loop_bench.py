@@ -30,7 +30,7 @@ def test_loop_bench_is_the_top_level_opened_at_the_ota_outputs_and_first_stage_l
     opened = set()
     for words in bench:
         if words[0] == "xota":
-            words = tuple({"drvp": "outp", "drvn": "outn", "cm1d": "cm1"}.get(word, word) for word in words)
+            words = tuple({"drvp": "outp", "drvn": "outn", "cm1d": "cm1", "bstp": "casp", "bstn": "casn"}.get(word, word) for word in words)
         opened.add(words)
     assert opened == instances(top_lines)
 

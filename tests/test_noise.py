@@ -10,10 +10,10 @@ from measure.waves import MeasureError
 
 SOURCES = os.path.join(CASES, "noise_hold_sources.txt")
 # the case's device totals are the garbage that ngspice 45 writes for OSDI devices; its sources give
-# these groups in uV rms, and a total of sqrt(282) uV
+# these groups in uV rms, and a total of sqrt(291) uV
 SHARES = {"input_pair": 10.0, "first_stage_loads": 5.0, "second_stage": 7.0, "zero_resistors": 10.0,
-          "flip_switches": 2.0, "rest": 2.0}
-HOLD_UV = math.sqrt(282.0)
+          "flip_switches": 2.0, "boosters": 3.0, "rest": 2.0}
+HOLD_UV = math.sqrt(291.0)
 
 
 def write_case(folder, op_shift=0.0, hold_total=HOLD_UV * 1e-6, sources=None):
@@ -62,15 +62,15 @@ def test_instance_paths():
 
 def test_sources_short_of_the_total_fail(tmp_path):
     # a total 12 % above the sources' sum in power
-    text = edited("onoise_total = 1.6792855624e-05", f"onoise_total = {math.sqrt(1.12 * 282) * 1e-6:.10e}")
-    write_case(tmp_path, hold_total=math.sqrt(1.12 * 282) * 1e-6, sources=text)
+    text = edited("onoise_total = 1.7058722109e-05", f"onoise_total = {math.sqrt(1.12 * 291) * 1e-6:.10e}")
+    write_case(tmp_path, hold_total=math.sqrt(1.12 * 291) * 1e-6, sources=text)
     with pytest.raises(MeasureError):
         noise.measure(str(tmp_path))
 
 
 def test_sources_within_the_tolerance_pass(tmp_path):
-    text = edited("onoise_total = 1.6792855624e-05", f"onoise_total = {math.sqrt(1.08 * 282) * 1e-6:.10e}")
-    write_case(tmp_path, hold_total=math.sqrt(1.08 * 282) * 1e-6, sources=text)
+    text = edited("onoise_total = 1.7058722109e-05", f"onoise_total = {math.sqrt(1.08 * 291) * 1e-6:.10e}")
+    write_case(tmp_path, hold_total=math.sqrt(1.08 * 291) * 1e-6, sources=text)
     assert noise.measure(str(tmp_path))["share_sum_uv"] == pytest.approx(HOLD_UV, rel=1e-6)
 
 

@@ -112,6 +112,11 @@ STATE_VALUES = {
     "gain": [80.0, 74.0],
     "ugf_cm": [90e6, 60e6],
     "gain_cm": [12.0, 9.0],
+    "pm_boost_deg": [72.0, 68.0, 70.0, 75.0],
+    "ugf_boost": [90e6, 70e6, 95e6, 80e6],
+    "second_pole": [120e6, 150e6],
+    "boost_above": [1.6, 1.3, 1.1, 1.4],
+    "boost_below": [1.2, 1.5, 1.05, 1.25],
 }
 
 
@@ -127,6 +132,12 @@ def test_loop_figures_take_the_worse_state_in_either_order(order):
         "gain_end_db": 74.0 if order == 1 else 80.0,
         "ugf_cm_mhz": pytest.approx(60.0),
         "gain_cm_db": 9.0,
+        "pm_boost_deg": 68.0,
+        "ugf_boost_mhz": pytest.approx(70.0),
+        "ugf_boost_max_mhz": pytest.approx(95.0),
+        "second_pole_mhz": pytest.approx(120.0),
+        "boost_above_loop": 1.1,
+        "boost_below_pole": 1.05,
     }
 
 

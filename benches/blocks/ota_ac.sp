@@ -12,7 +12,7 @@ vphi1b phi1b 0 {vdd}
 vphi2 phi2 0 {vdd}
 vphi2b phi2b 0 0
 
-xota topn topp outp outn outp outn cm1 cm1 vbp vbn vbcm vcm phi1 phi1b phi2 phi2b vdd 0 ota
+xota topn topp outp outn outp outn cm1 cm1 casp casn casp casn vbp vbn vbcm vcm phi1 phi1b phi2 phi2b vdd 0 ota
 
 * adc load
 xadcp outp 0 cap_cmim w=25.8u l=25.8u mm_ok=1

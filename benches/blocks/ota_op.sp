@@ -63,101 +63,46 @@ alter vhtn dc = tran1.tn1
 alter vhod dc = tran1.op1 - tran1.on1
 op
 
-* margin is |vds| - |vdss|
-
-let xtail_margin_mv = 1e3 * (abs(@n.xdut.xota.xtail.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xtail.nsg13_lv_pmos[vdss]))
-echo "xtail: ids $&@n.xdut.xota.xtail.nsg13_lv_pmos[ids] vds $&@n.xdut.xota.xtail.nsg13_lv_pmos[vds] vdss $&@n.xdut.xota.xtail.nsg13_lv_pmos[vdss] gm $&@n.xdut.xota.xtail.nsg13_lv_pmos[gm]"
-echo "xtail_margin_mv = $&xtail_margin_mv"
-let xinp_margin_mv = 1e3 * (abs(@n.xdut.xota.xinp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xinp.nsg13_lv_pmos[vdss]))
-echo "xinp: ids $&@n.xdut.xota.xinp.nsg13_lv_pmos[ids] vds $&@n.xdut.xota.xinp.nsg13_lv_pmos[vds] vdss $&@n.xdut.xota.xinp.nsg13_lv_pmos[vdss] gm $&@n.xdut.xota.xinp.nsg13_lv_pmos[gm]"
-echo "xinp_margin_mv = $&xinp_margin_mv"
-let xcpp_margin_mv = 1e3 * (abs(@n.xdut.xota.xcpp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xcpp.nsg13_lv_pmos[vdss]))
-echo "xcpp: ids $&@n.xdut.xota.xcpp.nsg13_lv_pmos[ids] vds $&@n.xdut.xota.xcpp.nsg13_lv_pmos[vds] vdss $&@n.xdut.xota.xcpp.nsg13_lv_pmos[vdss] gm $&@n.xdut.xota.xcpp.nsg13_lv_pmos[gm]"
-echo "xcpp_margin_mv = $&xcpp_margin_mv"
-let xcnp_margin_mv = 1e3 * (abs(@n.xdut.xota.xcnp.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xcnp.nsg13_lv_nmos[vdss]))
-echo "xcnp: ids $&@n.xdut.xota.xcnp.nsg13_lv_nmos[ids] vds $&@n.xdut.xota.xcnp.nsg13_lv_nmos[vds] vdss $&@n.xdut.xota.xcnp.nsg13_lv_nmos[vdss] gm $&@n.xdut.xota.xcnp.nsg13_lv_nmos[gm]"
-echo "xcnp_margin_mv = $&xcnp_margin_mv"
-let xldp_margin_mv = 1e3 * (abs(@n.xdut.xota.xldp.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xldp.nsg13_lv_nmos[vdss]))
-echo "xldp: ids $&@n.xdut.xota.xldp.nsg13_lv_nmos[ids] vds $&@n.xdut.xota.xldp.nsg13_lv_nmos[vds] vdss $&@n.xdut.xota.xldp.nsg13_lv_nmos[vdss] gm $&@n.xdut.xota.xldp.nsg13_lv_nmos[gm]"
-echo "xldp_margin_mv = $&xldp_margin_mv"
-let xcmt_margin_mv = 1e3 * (abs(@n.xdut.xota.xcmt.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xcmt.nsg13_lv_pmos[vdss]))
-echo "xcmt: ids $&@n.xdut.xota.xcmt.nsg13_lv_pmos[ids] vds $&@n.xdut.xota.xcmt.nsg13_lv_pmos[vds] vdss $&@n.xdut.xota.xcmt.nsg13_lv_pmos[vdss] gm $&@n.xdut.xota.xcmt.nsg13_lv_pmos[gm]"
-echo "xcmt_margin_mv = $&xcmt_margin_mv"
-let xcmp_margin_mv = 1e3 * (abs(@n.xdut.xota.xcmp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xcmp.nsg13_lv_pmos[vdss]))
-echo "xcmp: ids $&@n.xdut.xota.xcmp.nsg13_lv_pmos[ids] vds $&@n.xdut.xota.xcmp.nsg13_lv_pmos[vds] vdss $&@n.xdut.xota.xcmp.nsg13_lv_pmos[vdss] gm $&@n.xdut.xota.xcmp.nsg13_lv_pmos[gm]"
-echo "xcmp_margin_mv = $&xcmp_margin_mv"
-let xcmr_margin_mv = 1e3 * (abs(@n.xdut.xota.xcmr.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xcmr.nsg13_lv_pmos[vdss]))
-echo "xcmr: ids $&@n.xdut.xota.xcmr.nsg13_lv_pmos[ids] vds $&@n.xdut.xota.xcmr.nsg13_lv_pmos[vds] vdss $&@n.xdut.xota.xcmr.nsg13_lv_pmos[vdss] gm $&@n.xdut.xota.xcmr.nsg13_lv_pmos[gm]"
-echo "xcmr_margin_mv = $&xcmr_margin_mv"
-let xdrp_margin_mv = 1e3 * (abs(@n.xdut.xota.xdrp.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xdrp.nsg13_lv_nmos[vdss]))
-echo "xdrp: ids $&@n.xdut.xota.xdrp.nsg13_lv_nmos[ids] vds $&@n.xdut.xota.xdrp.nsg13_lv_nmos[vds] vdss $&@n.xdut.xota.xdrp.nsg13_lv_nmos[vdss] gm $&@n.xdut.xota.xdrp.nsg13_lv_nmos[gm]"
-echo "xdrp_margin_mv = $&xdrp_margin_mv"
-let xlop_margin_mv = 1e3 * (abs(@n.xdut.xota.xlop.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xlop.nsg13_lv_pmos[vdss]))
-echo "xlop: ids $&@n.xdut.xota.xlop.nsg13_lv_pmos[ids] vds $&@n.xdut.xota.xlop.nsg13_lv_pmos[vds] vdss $&@n.xdut.xota.xlop.nsg13_lv_pmos[vdss] gm $&@n.xdut.xota.xlop.nsg13_lv_pmos[gm]"
-echo "xlop_margin_mv = $&xlop_margin_mv"
-let xvnct_margin_mv = 1e3 * (abs(@n.xdut.xota.xvnct.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xvnct.nsg13_lv_nmos[vdss]))
-echo "xvnct: ids $&@n.xdut.xota.xvnct.nsg13_lv_nmos[ids] vds $&@n.xdut.xota.xvnct.nsg13_lv_nmos[vds] vdss $&@n.xdut.xota.xvnct.nsg13_lv_nmos[vdss] gm $&@n.xdut.xota.xvnct.nsg13_lv_nmos[gm]"
-echo "xvnct_margin_mv = $&xvnct_margin_mv"
-let xvncb_margin_mv = 1e3 * (abs(@n.xdut.xota.xvncb.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xvncb.nsg13_lv_nmos[vdss]))
-echo "xvncb: ids $&@n.xdut.xota.xvncb.nsg13_lv_nmos[ids] vds $&@n.xdut.xota.xvncb.nsg13_lv_nmos[vds] vdss $&@n.xdut.xota.xvncb.nsg13_lv_nmos[vdss] gm $&@n.xdut.xota.xvncb.nsg13_lv_nmos[gm]"
-echo "xvncb_margin_mv = $&xvncb_margin_mv"
-echo "vcmi_v = $&v(xdut.vcmi)"
-echo "tail_v = $&v(xdut.xota.s)"
-echo "vref_v = $&v(xdut.xota.vref)"
-
-* the +0.5 v held state, p side high
-alter vhtp dc = tran1.tp2
-alter vhtn dc = tran1.tn2
-alter vhod dc = tran1.op2 - tran1.on2
-op
-
-let xtail_held_margin_mv = 1e3 * (abs(@n.xdut.xota.xtail.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xtail.nsg13_lv_pmos[vdss]))
-echo "xtail: ids $&@n.xdut.xota.xtail.nsg13_lv_pmos[ids] vds $&@n.xdut.xota.xtail.nsg13_lv_pmos[vds] vdss $&@n.xdut.xota.xtail.nsg13_lv_pmos[vdss] gm $&@n.xdut.xota.xtail.nsg13_lv_pmos[gm]"
-echo "xtail_held_margin_mv = $&xtail_held_margin_mv"
-let xinp_held_margin_mv = 1e3 * (abs(@n.xdut.xota.xinp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xinp.nsg13_lv_pmos[vdss]))
-echo "xinp: ids $&@n.xdut.xota.xinp.nsg13_lv_pmos[ids] vds $&@n.xdut.xota.xinp.nsg13_lv_pmos[vds] vdss $&@n.xdut.xota.xinp.nsg13_lv_pmos[vdss] gm $&@n.xdut.xota.xinp.nsg13_lv_pmos[gm]"
-echo "xinp_held_margin_mv = $&xinp_held_margin_mv"
-let xcpp_held_margin_mv = 1e3 * (abs(@n.xdut.xota.xcpp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xcpp.nsg13_lv_pmos[vdss]))
-echo "xcpp: ids $&@n.xdut.xota.xcpp.nsg13_lv_pmos[ids] vds $&@n.xdut.xota.xcpp.nsg13_lv_pmos[vds] vdss $&@n.xdut.xota.xcpp.nsg13_lv_pmos[vdss] gm $&@n.xdut.xota.xcpp.nsg13_lv_pmos[gm]"
-echo "xcpp_held_margin_mv = $&xcpp_held_margin_mv"
-let xcnp_held_margin_mv = 1e3 * (abs(@n.xdut.xota.xcnp.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xcnp.nsg13_lv_nmos[vdss]))
-echo "xcnp: ids $&@n.xdut.xota.xcnp.nsg13_lv_nmos[ids] vds $&@n.xdut.xota.xcnp.nsg13_lv_nmos[vds] vdss $&@n.xdut.xota.xcnp.nsg13_lv_nmos[vdss] gm $&@n.xdut.xota.xcnp.nsg13_lv_nmos[gm]"
-echo "xcnp_held_margin_mv = $&xcnp_held_margin_mv"
-let xldp_held_margin_mv = 1e3 * (abs(@n.xdut.xota.xldp.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xldp.nsg13_lv_nmos[vdss]))
-echo "xldp: ids $&@n.xdut.xota.xldp.nsg13_lv_nmos[ids] vds $&@n.xdut.xota.xldp.nsg13_lv_nmos[vds] vdss $&@n.xdut.xota.xldp.nsg13_lv_nmos[vdss] gm $&@n.xdut.xota.xldp.nsg13_lv_nmos[gm]"
-echo "xldp_held_margin_mv = $&xldp_held_margin_mv"
-let xcmt_held_margin_mv = 1e3 * (abs(@n.xdut.xota.xcmt.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xcmt.nsg13_lv_pmos[vdss]))
-echo "xcmt: ids $&@n.xdut.xota.xcmt.nsg13_lv_pmos[ids] vds $&@n.xdut.xota.xcmt.nsg13_lv_pmos[vds] vdss $&@n.xdut.xota.xcmt.nsg13_lv_pmos[vdss] gm $&@n.xdut.xota.xcmt.nsg13_lv_pmos[gm]"
-echo "xcmt_held_margin_mv = $&xcmt_held_margin_mv"
-let xcmp_held_margin_mv = 1e3 * (abs(@n.xdut.xota.xcmp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xcmp.nsg13_lv_pmos[vdss]))
-echo "xcmp: ids $&@n.xdut.xota.xcmp.nsg13_lv_pmos[ids] vds $&@n.xdut.xota.xcmp.nsg13_lv_pmos[vds] vdss $&@n.xdut.xota.xcmp.nsg13_lv_pmos[vdss] gm $&@n.xdut.xota.xcmp.nsg13_lv_pmos[gm]"
-echo "xcmp_held_margin_mv = $&xcmp_held_margin_mv"
-let xcmr_held_margin_mv = 1e3 * (abs(@n.xdut.xota.xcmr.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xcmr.nsg13_lv_pmos[vdss]))
-echo "xcmr: ids $&@n.xdut.xota.xcmr.nsg13_lv_pmos[ids] vds $&@n.xdut.xota.xcmr.nsg13_lv_pmos[vds] vdss $&@n.xdut.xota.xcmr.nsg13_lv_pmos[vdss] gm $&@n.xdut.xota.xcmr.nsg13_lv_pmos[gm]"
-echo "xcmr_held_margin_mv = $&xcmr_held_margin_mv"
-let xdrp_held_margin_mv = 1e3 * (abs(@n.xdut.xota.xdrp.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xdrp.nsg13_lv_nmos[vdss]))
-echo "xdrp: ids $&@n.xdut.xota.xdrp.nsg13_lv_nmos[ids] vds $&@n.xdut.xota.xdrp.nsg13_lv_nmos[vds] vdss $&@n.xdut.xota.xdrp.nsg13_lv_nmos[vdss] gm $&@n.xdut.xota.xdrp.nsg13_lv_nmos[gm]"
-echo "xdrp_held_margin_mv = $&xdrp_held_margin_mv"
-let xlop_held_margin_mv = 1e3 * (abs(@n.xdut.xota.xlop.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xlop.nsg13_lv_pmos[vdss]))
-echo "xlop: ids $&@n.xdut.xota.xlop.nsg13_lv_pmos[ids] vds $&@n.xdut.xota.xlop.nsg13_lv_pmos[vds] vdss $&@n.xdut.xota.xlop.nsg13_lv_pmos[vdss] gm $&@n.xdut.xota.xlop.nsg13_lv_pmos[gm]"
-echo "xlop_held_margin_mv = $&xlop_held_margin_mv"
-let xvnct_held_margin_mv = 1e3 * (abs(@n.xdut.xota.xvnct.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xvnct.nsg13_lv_nmos[vdss]))
-echo "xvnct: ids $&@n.xdut.xota.xvnct.nsg13_lv_nmos[ids] vds $&@n.xdut.xota.xvnct.nsg13_lv_nmos[vds] vdss $&@n.xdut.xota.xvnct.nsg13_lv_nmos[vdss] gm $&@n.xdut.xota.xvnct.nsg13_lv_nmos[gm]"
-echo "xvnct_held_margin_mv = $&xvnct_held_margin_mv"
-let xvncb_held_margin_mv = 1e3 * (abs(@n.xdut.xota.xvncb.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xvncb.nsg13_lv_nmos[vdss]))
-echo "xvncb: ids $&@n.xdut.xota.xvncb.nsg13_lv_nmos[ids] vds $&@n.xdut.xota.xvncb.nsg13_lv_nmos[vds] vdss $&@n.xdut.xota.xvncb.nsg13_lv_nmos[vdss] gm $&@n.xdut.xota.xvncb.nsg13_lv_nmos[gm]"
-echo "xvncb_held_margin_mv = $&xvncb_held_margin_mv"
-let xinn_held_margin_mv = 1e3 * (abs(@n.xdut.xota.xinn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xinn.nsg13_lv_pmos[vdss]))
-echo "xinn_held_margin_mv = $&xinn_held_margin_mv"
-let xcpn_held_margin_mv = 1e3 * (abs(@n.xdut.xota.xcpn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xcpn.nsg13_lv_pmos[vdss]))
-echo "xcpn_held_margin_mv = $&xcpn_held_margin_mv"
-let xcnn_held_margin_mv = 1e3 * (abs(@n.xdut.xota.xcnn.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xcnn.nsg13_lv_nmos[vdss]))
-echo "xcnn_held_margin_mv = $&xcnn_held_margin_mv"
-let xldn_held_margin_mv = 1e3 * (abs(@n.xdut.xota.xldn.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xldn.nsg13_lv_nmos[vdss]))
-echo "xldn_held_margin_mv = $&xldn_held_margin_mv"
-let xdrn_held_margin_mv = 1e3 * (abs(@n.xdut.xota.xdrn.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xdrn.nsg13_lv_nmos[vdss]))
-echo "xdrn_held_margin_mv = $&xdrn_held_margin_mv"
-let xlon_held_margin_mv = 1e3 * (abs(@n.xdut.xota.xlon.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xlon.nsg13_lv_pmos[vdss]))
-echo "xlon_held_margin_mv = $&xlon_held_margin_mv"
+* every stacked and output device: margin is |vds| - |vdss|
+foreach number 1 2
+  set state = mid
+  if $number = 2
+    set state = held
+    alter vhtp dc = tran1.tp2
+    alter vhtn dc = tran1.tn2
+    alter vhod dc = tran1.op2 - tran1.on2
+    op
+  end
+  foreach dev xtail xinp xinn xcpp xcpn xcmt xcmp xcmr xlop xlon xtbp xrfs xrefp1a xrefp2a xbstp.xtail xbstp.xref xbstp.xsense xbstn.xsense
+    let vds = @n.xdut.xota.{$dev}.nsg13_lv_pmos[vds]
+    let vdss = @n.xdut.xota.{$dev}.nsg13_lv_pmos[vdss]
+    let margin = 1e3 * (abs(vds) - abs(vdss))
+    let ids = @n.xdut.xota.{$dev}.nsg13_lv_pmos[ids]
+    let gm = @n.xdut.xota.{$dev}.nsg13_lv_pmos[gm]
+    let gds = @n.xdut.xota.{$dev}.nsg13_lv_pmos[gds]
+    echo "{$dev} {$state}: ids $&ids vds $&vds vdss $&vdss gm $&gm gds $&gds"
+    echo {$dev}_{$state}_margin_mv = $&margin
+  end
+  foreach dev xcnp xcnn xldp xldn xdrp xdrn xbstp.xdiode xbstp.xsink xbstn.xsink
+    let vds = @n.xdut.xota.{$dev}.nsg13_lv_nmos[vds]
+    let vdss = @n.xdut.xota.{$dev}.nsg13_lv_nmos[vdss]
+    let margin = 1e3 * (abs(vds) - abs(vdss))
+    let ids = @n.xdut.xota.{$dev}.nsg13_lv_nmos[ids]
+    let gm = @n.xdut.xota.{$dev}.nsg13_lv_nmos[gm]
+    let gds = @n.xdut.xota.{$dev}.nsg13_lv_nmos[gds]
+    echo "{$dev} {$state}: ids $&ids vds $&vds vdss $&vdss gm $&gm gds $&gds"
+    echo {$dev}_{$state}_margin_mv = $&margin
+  end
+  echo vcmi_{$state}_v = $&v(xdut.vcmi)
+  echo tail_{$state}_v = $&v(xdut.xota.s)
+  echo o1p_{$state}_v = $&v(xdut.xota.o1p)
+  echo bp_{$state}_v = $&v(xdut.xota.bp)
+  echo ap_{$state}_v = $&v(xdut.xota.ap)
+  echo vbref_{$state}_v = $&v(xdut.xota.vbref)
+  echo casp_{$state}_v = $&v(xdut.casp)
+  echo casn_{$state}_v = $&v(xdut.casn)
+  echo bn_{$state}_v = $&v(xdut.xota.bn)
+  echo o1n_{$state}_v = $&v(xdut.xota.o1n)
+end
 .endc
 .end

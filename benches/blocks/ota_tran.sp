@@ -20,7 +20,7 @@ vinn inns 0 pulse(0.85 0.35 0 {tr} {tr} {per} {2*per})
 rinp inps inp 50
 rinn inns inn 50
 
-xota topn topp outp outn outp outn cm1 cm1 vbp vbn vbcm vcm phi1 phi1b phi2 phi2b vdda 0 ota
+xota topn topp outp outn outp outn cm1 cm1 casp casn casp casn vbp vbn vbcm vcm phi1 phi1b phi2 phi2b vdda 0 ota
 
 xadcp outp 0 cap_cmim w=25.8u l=25.8u mm_ok=1
 xadcn outn 0 cap_cmim w=25.8u l=25.8u mm_ok=1
