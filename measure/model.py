@@ -4,6 +4,8 @@ import math
 import os
 import re
 import subprocess
+import sys
+import time
 
 import numpy as np
 
@@ -436,8 +438,10 @@ def build_model(folder):
     return target
 
 
-def run_model(program, folder, parameters_path, timing, samples, cycles, noisy=False, seed=1, tag=""):
-    """The held outputs of one record of the model."""
+def run_model(program, folder, parameters_path, timing, samples, cycles, noisy=False, seed=1, tag="",
+              residue=False):
+    """The held outputs of one record of the model, and with residue=True also each output's
+    settling error at the end of hold, noise left out."""
     output = os.path.join(folder, f"model_{samples}{'_noise' if noisy else ''}{'_' + tag if tag else ''}.txt")
     arguments = [f"+parameters={parameters_path}", f"+samples={samples}", f"+cycles={cycles}", f"+out={output}",
                  f"+seed={seed}"] + [f"+{key}={value:.6f}" for key, value in timing.items()]
@@ -449,13 +453,21 @@ def run_model(program, folder, parameters_path, timing, samples, cycles, noisy=F
         raise MeasureError("vvp is not installed")
     if done.returncode != 0 or "FATAL" in done.stdout or "FATAL" in done.stderr:
         raise MeasureError(f"model run failed: {(done.stdout + done.stderr).strip()[-500:]}")
-    if os.path.exists(output):
-        held = np.loadtxt(output, ndmin=1)
-    else:
-        held = np.array([])
-    if held.size != samples:
-        raise MeasureError(f"model wrote {held.size} samples, {samples} expected")
-    return held
+    table = read_record(output, samples)
+    return (table[:, 0], table[:, 1]) if residue else table[:, 0]
+
+
+def read_record(path, samples):
+    """The model's record: a held output and its settling residue on each line."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: the model wrote no record")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError:
+        raise MeasureError(f"{path}: garbled record")
+    if table.shape != (samples, 2):
+        raise MeasureError(f"{path}: {table.shape[0]} rows of {table.shape[1]}, {samples} of 2 expected")
+    return table
 
 
 def harmonic(record, order=3):
@@ -486,15 +498,15 @@ def dbc(value):
     return 20 * math.log10(max(abs(value), 1e-15))
 
 
-def main():
-    folder = run_dir()
-    vdd = supply()
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+def elapsed(label, start):
+    """Wall time of one step on stderr, which the bench's log keeps."""
+    print(f"model: {label} took {time.monotonic() - start:.1f} s", file=sys.stderr)
+    return time.monotonic()
 
-    for deck in DECKS:
-        simulate(deck, folder, header, netlist)
+
+def model_figures(folder, vdd):
+    """Parameters from the block records in folder, then the model's runs and figures."""
+    start = time.monotonic()
     parameters = {"source_ohm": 50.0}
     switch, timing = switch_parameters(folder, vdd)
     parameters.update(switch)
@@ -504,12 +516,16 @@ def main():
     parameters.update(noise_parameters(folder))
     parameters_path = os.path.join(folder, "trackhold.par")
     write_parameters(parameters_path, parameters)
+    start = elapsed("fitting the parameters", start)
 
     program = build_model(folder)
     short_record = run_model(program, folder, parameters_path, timing, **RECORD)
     short = spectrum.figures(short_record)
-    long_record = run_model(program, folder, parameters_path, timing, noisy=True, seed=LONG_SEED, **LONG_RECORD)
+    start = elapsed("the short record", start)
+    long_record, residue = run_model(program, folder, parameters_path, timing, noisy=True, seed=LONG_SEED,
+                                     residue=True, **LONG_RECORD)
     long = spectrum.figures(long_record)
+    start = elapsed("the long record", start)
 
     # third harmonic of each mechanism alone, on the short record without noise
     split = {}
@@ -517,6 +533,7 @@ def main():
         path = os.path.join(folder, f"trackhold_{mechanism}.par")
         write_parameters(path, mechanism_parameters(parameters, mechanism))
         split[mechanism] = harmonic(run_model(program, folder, path, timing, tag=mechanism, **RECORD))
+    elapsed("the mechanisms' records", start)
 
     ripple = 0.25 * math.hypot(parameters["vcmi_level_per_v2"], parameters["vcmi_cross_per_v2"] / 2)
     figure("ron_ohm", parameters["ron_ohm"])
@@ -540,6 +557,20 @@ def main():
     figure("long_sfdr_db", long["sfdr_db"])
     figure("long_hd3_dbc", dbc(harmonic(long_record)))
     figure("sndr_db", long["sndr_db"])
+    figure("settle12_residue_uv", 1e6 * np.max(np.abs(residue)))
+
+
+def main():
+    folder = run_dir()
+    vdd = supply()
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    for deck in DECKS:
+        start = time.monotonic()
+        simulate(deck, folder, header, netlist)
+        elapsed(deck, start)
+    model_figures(folder, vdd)
 
 
 if __name__ == "__main__":

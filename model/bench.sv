@@ -2,10 +2,10 @@
 
 module bench;
 
-  real inp, inn, out;
+  real inp, inn, out, residue;
   logic track = 0, sample = 0, hold = 0;
 
-  trackhold model (.inp(inp), .inn(inn), .track(track), .sample(sample), .hold(hold), .out(out));
+  trackhold model (.inp(inp), .inn(inn), .track(track), .sample(sample), .hold(hold), .out(out), .residue(residue));
 
   localparam real PERIOD_PS = 100000.0;
   localparam real COMMON_V = 0.6;
@@ -63,7 +63,7 @@ module bench;
       run_to(index * PERIOD_PS + hold_end_ps, 1000.0);
       hold = 0;
       #1;
-      $fdisplay(file, "%.12e", out);
+      $fdisplay(file, "%.12e %.12e", out, residue);
       run_to((index + 1) * PERIOD_PS, 1000.0);
     end
 

@@ -13,7 +13,8 @@ module trackhold (
   input logic track,
   input logic sample,
   input logic hold,
-  output real out
+  output real out,
+  output real residue
 );
 
   // parameters, read once from the file named by +parameters=
@@ -172,6 +173,7 @@ module trackhold (
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     noise = $test$plusargs("noise");
     out = 0.0;
+    residue = 0.0;
     bottomp = ron_center_v;
     bottomn = ron_center_v;
     slopep = 0.0;
@@ -247,6 +249,7 @@ module trackhold (
     if (slewing == 0) v = target * (1 - $exp(-elapsed / tau));
     else if (elapsed <= slewing) v = (target > 0 ? rate : -rate) * elapsed;
     else v = target - (target > 0 ? rate : -rate) * tau * $exp(-(elapsed - slewing) / tau);
+    residue = v - target;
     if (noise) v = v + hold_noise_v * gauss();
     out = v;
   end

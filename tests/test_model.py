@@ -400,3 +400,50 @@ def test_top_switch_sweep_is_read_by_its_column_names(tmp_path):
         model.read_sweep(str(path))
     with pytest.raises(MeasureError):
         model.read_sweep(str(tmp_path / "none.txt"))
+
+
+def residue_record(program, folder, values, samples=64, cycles=31, **options):
+    path = os.path.join(folder, "case.par")
+    model.write_parameters(path, values)
+    return model.run_model(program, folder, path, TIMING, samples, cycles, residue=True, **options)
+
+
+def test_linear_settling_residue_of_every_hold(program, tmp_path):
+    # no slewing: the output reaches (1 - e) of its target in a hold of T, e = exp(-T / tau)
+    ugf = 8e6
+    decay = math.exp(-2 * math.pi * ugf * 1e-12 * (TIMING["hold_end_ps"] - TIMING["hold_start_ps"]))
+    held, residue = residue_record(program, str(tmp_path), parameters(loop_ugf_hz=ugf, slew_v_per_s=1e15))
+    assert residue == pytest.approx(-held * decay / (1 - decay), rel=1e-6)
+    assert np.max(np.abs(residue)) == pytest.approx(0.5 * decay, rel=0.01)
+
+
+def test_slewing_residue_starts_from_the_end_of_the_slew(program, tmp_path):
+    # each side at 10 V/us, so the difference slews at 20 V/us until tau before its target
+    ugf, slew = 30e6, 10e6
+    tau, rate = 1 / (2 * math.pi * ugf), 2 * slew
+    hold = 1e-12 * (TIMING["hold_end_ps"] - TIMING["hold_start_ps"])
+    held, residue = residue_record(program, str(tmp_path), parameters(loop_ugf_hz=ugf, slew_v_per_s=slew))
+    target = held - residue
+    large = np.abs(target) > rate * tau
+    expected = -np.sign(target) * rate * tau * np.exp(-(hold - (np.abs(target) / rate - tau)) / tau)
+    assert large.sum() > 40
+    assert residue[large] == pytest.approx(expected[large], rel=1e-4)
+
+
+def test_hold_noise_leaves_the_residue_alone(program, tmp_path):
+    values = parameters(loop_ugf_hz=8e6, slew_v_per_s=1e15, hold_noise_v=1e-3)
+    clean, clean_residue = residue_record(program, str(tmp_path), values)
+    noisy, noisy_residue = residue_record(program, str(tmp_path), values, noisy=True, seed=3)
+    assert np.std(noisy - clean) > 5e-4
+    assert np.array_equal(noisy_residue, clean_residue)
+
+
+def test_record_without_its_residue_column_fails(tmp_path):
+    path = tmp_path / "model_4.txt"
+    path.write_text("0.1 0\n0.2 0\n0.3 0\n0.4 0\n")
+    assert model.read_record(str(path), 4).shape == (4, 2)
+    path.write_text("0.1\n0.2\n0.3\n0.4\n")
+    with pytest.raises(MeasureError):
+        model.read_record(str(path), 4)
+    with pytest.raises(MeasureError):
+        model.read_record(str(tmp_path / "none.txt"), 4)
