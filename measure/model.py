@@ -196,12 +196,32 @@ def fit_capacitance(current, voltage, time, groups, name="capacitance"):
 
 def fit_plate(level, plate_rate, lag, groups, center):
     """dv_plate/dt = g(x) lag for Cb's bottom plate, with lag the input less the plate, x the input's
-    level from centre and g a polynomial: the coefficients of g."""
+    level from centre and g a polynomial: the coefficients of g. Fails on a plate that is held off
+    the input, whose lag is a static function of the level."""
     x = np.asarray(level, dtype=float) - center
     lag = np.asarray(lag, dtype=float)
+    held_share = static_share(x, lag, groups)
+    if held_share >= 1 - EFFECT_SHARE:
+        raise MeasureError(
+            f"Cb's bottom plate does not follow the input in track: a cubic in the level explains "
+            f"{100 * held_share:.1f} % of its lag of {1e3 * rms(lag[np.asarray(groups) >= 0]):.1f} mV rms, so "
+            f"something holds the plate off the input and the boost is lost")
     matrix = np.column_stack([lag * x ** power for power in range(len(PLATE_NAMES))])
     coefficients, *_ = settled_law("bottom-plate lag", plate_rate, matrix, groups, TRACK_PERIODS)
     return tuple(coefficients)
+
+
+def static_share(x, lag, groups, degree=3):
+    """Share of the lag's rms that a polynomial in the level explains over the track phases. A
+    plate that follows lags by the input's slope over its conductance, which no function of the
+    level explains over a whole sine period."""
+    rows = np.asarray(groups) >= 0
+    x, lag = np.asarray(x, dtype=float)[rows], np.asarray(lag, dtype=float)[rows]
+    if rms(lag) == 0:
+        raise MeasureError("Cb's bottom plate has no lag")
+    matrix = np.column_stack([x ** power for power in range(degree + 1)])
+    coefficients, *_ = np.linalg.lstsq(matrix, lag, rcond=None)
+    return 1 - rms(lag - matrix @ coefficients) / rms(lag)
 
 
 def fit_ron(level, drop, current, lag, groups, center):

@@ -285,6 +285,17 @@ def test_bottom_plate_lag_and_on_resistance_recover_their_laws():
     assert ron == pytest.approx(expected, rel=1e-6)
 
 
+@pytest.mark.parametrize("share", [0.0, 0.2])
+def test_plate_held_at_ground_is_named_as_such(share):
+    # a clamp on in track holds the plate at ground, or, fighting the gate, at a share of the input
+    case = synthetic()
+    level, _, _, _, _, groups, time = sampling_network(case)
+    plate = share * level
+    rate = np.concatenate([np.gradient(side, time) for side in np.split(plate, 2)])
+    with pytest.raises(MeasureError, match="does not follow the input"):
+        model.fit_plate(level, rate, level - plate, groups, case["ron"]["center_v"])
+
+
 def test_on_resistance_of_the_wrong_sign_fails():
     case = synthetic()
     level, _, lag, drop, current, groups, _ = sampling_network(case)
