@@ -39,6 +39,8 @@ SLEW_MIN_STEP_V = 0.15
 # ngspice crowds its points near the clock edges, so the switch record is fitted on a uniform grid
 GRID_S = 0.05e-9
 
+SOURCE_OHM = 50.0
+
 RECORD = {"samples": 64, "cycles": 31}
 LONG_RECORD = {"samples": 4096, "cycles": 1983}
 LONG_SEED = 1
@@ -49,7 +51,8 @@ ORDER = ("source_ohm", "ron_center_v", "ron_ohm", "ron_ohm_per_v", "ron_ohm_per_
          "track_farad", "sampling_farad", "top_ohm", "top_ohm_per_v",
          "vcmi_v", "vcmi_level_per_v2", "vcmi_cross_per_v2", "vcmi_radps",
          "gain_inv0", "gain_inv1", "gain_inv2", "gain_inv3", "gain_inv4", "beta",
-         "loop_ugf_hz", "slew_v_per_s", "sampled_noise_v", "hold_noise_v")
+         "loop_ugf_hz", "slew_v_per_s", "sampled_noise_v", "hold_noise_v",
+         "input_farad", "input_farad_per_v", "input_farad_per_v2")
 
 # conductance per farad of the transmission gate that drives Cb's bottom plate, a polynomial in the
 # level: at the slow corners both its devices are near threshold at mid-rail
@@ -63,6 +66,7 @@ MECHANISMS = {
     "top": {"top_ohm_per_v": 0.0},
     "gain": {"gain_inv1": 0.0, "gain_inv2": 0.0, "gain_inv3": 0.0, "gain_inv4": 0.0},
     "slew": {"slew_v_per_s": 1e15},
+    "input": {"input_farad_per_v": 0.0, "input_farad_per_v2": 0.0},
 }
 
 
@@ -247,6 +251,24 @@ def fit_ron(level, drop, current, lag, groups, center):
     return tuple(coefficients)
 
 
+def fit_input(level, source, switch_current, rate, groups, center, source_ohm):
+    """i = C(x) dv/dt for the current that the input node draws besides the sampling switch (Cb's
+    plate branch, the wires), from the drop across the source, with x the level from centre and C a
+    quadratic: (c0, c1, c2)."""
+    level, source, switch_current, rate = (np.asarray(value, dtype=float) for value in
+                                            (level, source, switch_current, rate))
+    groups = np.asarray(groups)
+    rows = groups >= 0
+    current = (source - level) / source_ohm - switch_current
+    x = level - center
+    matrix = np.column_stack([rate * x ** power for power in range(3)])
+    coefficients, *_ = settled_law("input node capacitance", current[rows], matrix[rows], groups[rows],
+                                   TRACK_PERIODS)
+    if coefficients[0] <= 0:
+        raise MeasureError(f"input node capacitance {coefficients[0]:.4g} F is not positive")
+    return tuple(coefficients)
+
+
 def vcmi_matrix(level, slope):
     level, slope = np.asarray(level, dtype=float), np.asarray(slope, dtype=float)
     return np.column_stack([np.ones(level.size), level ** 2 - slope ** 2, level * slope])
@@ -388,6 +410,9 @@ def switch_parameters(folder, vdd):
     # cb bottom plate behind the input, then the sampling switch with it
     conductance = fit_plate(level, plate_rate, level - plate, stacked_groups, center)
     ron = fit_ron(level, level - bottom, swcurrent, level - plate, stacked_groups, center)
+    source_side, = sides("v(in{side}src)")
+    source_rate = np.concatenate([np.gradient(waves[f"v(in{side}src)"], time) for side in "pn"])
+    node = fit_input(level, source_side, swcurrent, source_rate, stacked_groups, center, SOURCE_OHM)
 
     # vcmi at the sampling instants against the input's level and slope
     source = waves["v(inpsrc)"] - waves["v(innsrc)"]
@@ -410,6 +435,7 @@ def switch_parameters(folder, vdd):
         "vcmi_v": vcmi_center, "vcmi_level_per_v2": per_level, "vcmi_cross_per_v2": per_cross, "vcmi_radps": radps,
     }
     parameters.update(zip(PLATE_NAMES, conductance))
+    parameters.update(zip(("input_farad", "input_farad_per_v", "input_farad_per_v2"), node))
     return parameters, timing
 
 
@@ -527,7 +553,7 @@ def elapsed(label, start):
 def model_figures(folder, vdd):
     """Parameters from the block records in folder, then the model's runs and figures."""
     start = time.monotonic()
-    parameters = {"source_ohm": 50.0}
+    parameters = {"source_ohm": SOURCE_OHM}
     switch, timing = switch_parameters(folder, vdd)
     parameters.update(switch)
     amplifier, loop_figures = amplifier_parameters(folder)

@@ -27,6 +27,7 @@ module trackhold (
   real gain_inv0, gain_inv1, gain_inv2, gain_inv3, gain_inv4, beta;
   real loop_ugf_hz, slew_v_per_s;
   real sampled_noise_v, hold_noise_v;
+  real input_farad, input_farad_per_v, input_farad_per_v2;
 
   integer seed;
   logic noise;
@@ -34,10 +35,10 @@ module trackhold (
   // state: the two bottom plates in track, the held value in hold
   real bottomp, bottomn, slopep, slopen;
   real platep, platen;
-  real input_slope, last_input, last_time;
+  real input_slope, last_input, last_time, last_inp, last_inn;
   real target, hold_start;
 
-  localparam int COUNT = 30;
+  localparam int COUNT = 33;
 
   function automatic string parameter_name(int index);
     case (index)
@@ -71,6 +72,9 @@ module trackhold (
       27: return "slew_v_per_s";
       28: return "sampled_noise_v";
       29: return "hold_noise_v";
+      30: return "input_farad";
+      31: return "input_farad_per_v";
+      32: return "input_farad_per_v2";
       default: return "";
     endcase
   endfunction
@@ -133,6 +137,9 @@ module trackhold (
     slew_v_per_s = values[27];
     sampled_noise_v = values[28];
     hold_noise_v = values[29];
+    input_farad = values[30];
+    input_farad_per_v = values[31];
+    input_farad_per_v2 = values[32];
     if (track_farad <= 0 || sampling_farad <= 0 || beta <= 0 || loop_ugf_hz <= 0 || slew_v_per_s <= 0
         || vcmi_radps <= 0 || sampled_noise_v < 0 || hold_noise_v < 0)
       $fatal(1, "model: %s: a capacitance, beta, bandwidth, slew, frequency or noise is out of range", path);
@@ -148,6 +155,12 @@ module trackhold (
   function automatic real plate_rate(real side);
     real x = side - ron_center_v;
     return plate_hz + x * (plate_hz_per_v + x * (plate_hz_per_v2 + x * (plate_hz_per_v3 + x * plate_hz_per_v4)));
+  endfunction
+
+  // the rest of the input node (Cb's plate branch, the wires) draws C(x) dv/dt through the source
+  function automatic real input_node(real side, real slope);
+    real x = side - ron_center_v;
+    return side - source_ohm * (input_farad + x * (input_farad_per_v + x * input_farad_per_v2)) * slope;
   endfunction
 
   function automatic real ron_lagging(real side, real lag);
@@ -181,6 +194,8 @@ module trackhold (
     input_slope = 0.0;
     last_input = 0.0;
     last_time = 0.0;
+    last_inp = 0.0;
+    last_inn = 0.0;
   end
 
   // the bottom plates leave the outputs, which hold the last sample; Cb's plates start on the input
@@ -193,26 +208,30 @@ module trackhold (
 
   // track: each bottom plate charges through the source and the sampling switch, backward Euler
   always @(inp, inn) begin
-    real now, step, gp, gn, hp, hn;
+    real now, step, gp, gn, hp, hn, nodep, noden;
     now = $realtime * 1e-12;
     step = now - last_time;
     if (step > 0) begin
       input_slope = (inp - inn - last_input) / step;
       if (track) begin
-        hp = step * plate_rate(inp);
-        hn = step * plate_rate(inn);
+        nodep = input_node(inp, (inp - last_inp) / step);
+        noden = input_node(inn, (inn - last_inn) / step);
+        hp = step * plate_rate(nodep);
+        hn = step * plate_rate(noden);
         if (hp <= 0 || hn <= 0) $fatal(1, "model: Cb's plate conductance is not positive at %g V", hp <= 0 ? inp : inn);
-        platep = (platep + hp * inp) / (1 + hp);
-        platen = (platen + hn * inn) / (1 + hn);
-        gp = step / ((source_ohm + ron_lagging(bottomp, inp - platep)) * track_farad);
-        gn = step / ((source_ohm + ron_lagging(bottomn, inn - platen)) * track_farad);
-        slopep = ((bottomp + gp * inp) / (1 + gp) - bottomp) / step;
-        slopen = ((bottomn + gn * inn) / (1 + gn) - bottomn) / step;
+        platep = (platep + hp * nodep) / (1 + hp);
+        platen = (platen + hn * noden) / (1 + hn);
+        gp = step / ((source_ohm + ron_lagging(bottomp, nodep - platep)) * track_farad);
+        gn = step / ((source_ohm + ron_lagging(bottomn, noden - platen)) * track_farad);
+        slopep = ((bottomp + gp * nodep) / (1 + gp) - bottomp) / step;
+        slopen = ((bottomn + gn * noden) / (1 + gn) - bottomn) / step;
         bottomp = bottomp + slopep * step;
         bottomn = bottomn + slopen * step;
       end
     end
     last_input = inp - inn;
+    last_inp = inp;
+    last_inn = inn;
     last_time = now;
   end
 

@@ -77,6 +77,18 @@ def test_ron_curvature_gives_the_sampling_equations_hd3(program, tmp_path):
     assert phase == pytest.approx(90, abs=20)
 
 
+def test_input_node_capacitance_curvature_gives_its_hd3(program, tmp_path):
+    # the source drops Rs C2 x^2 dv/dt more on each side, as a curvature of Ron does: Rs C2 A^2 w / 4
+    curvature = 2e-11
+    expected = 20 * math.log10(50 * curvature * AMPLITUDE ** 2 * FIN_RADPS / 4)
+    level, phase = harmonic(record(program, str(tmp_path), parameters(input_farad=0.3e-12, input_farad_per_v2=curvature)))
+    assert level == pytest.approx(expected, abs=1.0)
+    assert phase == pytest.approx(-90, abs=20)
+    level, phase = harmonic(record(program, str(tmp_path), parameters(input_farad=0.3e-12, input_farad_per_v2=-curvature)))
+    assert level == pytest.approx(expected, abs=1.0)
+    assert phase == pytest.approx(90, abs=20)
+
+
 def test_vcmi_ripple_through_the_top_switch_gives_its_hd3(program, tmp_path):
     # vcmi moves by -k (2A)^2 cos 2wt; the top switch's drop rho dvcmi Cs dv/dt on each side
     # leaves rho k (2A)^2 Cs A w at 3w against a fundamental of 2A
@@ -294,6 +306,22 @@ def test_plate_held_at_ground_is_named_as_such(share):
     rate = np.concatenate([np.gradient(side, time) for side in np.split(plate, 2)])
     with pytest.raises(MeasureError, match="does not follow the input"):
         model.fit_plate(level, rate, level - plate, groups, case["ron"]["center_v"])
+
+
+def test_input_node_capacitance_law():
+    # the source sees the switch's current and C(x) dv/dt besides, through its 50 ohm
+    case = synthetic()
+    level, _, _, _, current, groups, time = sampling_network(case)
+    x = level - case["ron"]["center_v"]
+    rate = np.concatenate([np.gradient(side, time) for side in np.split(level, 2)])
+    law = (0.28e-12, 0.02e-12, -0.16e-12)
+    other = (law[0] + law[1] * x + law[2] * x * x) * rate
+    source = level + 50 * (current + other)
+    found = model.fit_input(level, source, current, rate, groups, case["ron"]["center_v"], 50)
+    assert found == pytest.approx(law, rel=1e-6)
+    # the drop taken across the source the wrong way round gives a negative capacitance
+    with pytest.raises(MeasureError):
+        model.fit_input(level, level - 50 * (current + other), -current, rate, groups, case["ron"]["center_v"], 50)
 
 
 def test_on_resistance_of_the_wrong_sign_fails():
