@@ -550,19 +550,31 @@ def elapsed(label, start):
     return time.monotonic()
 
 
-def model_figures(folder, vdd):
-    """Parameters from the block records in folder, then the model's runs and figures."""
-    start = time.monotonic()
+def block_parameters(folder, vdd, run=None):
+    """Each block deck, simulated by run(deck) when given, then its parameters, so that a law that
+    cannot be fitted stops the bench before the next deck is simulated."""
     parameters = {"source_ohm": SOURCE_OHM}
-    switch, timing = switch_parameters(folder, vdd)
-    parameters.update(switch)
-    amplifier, loop_figures = amplifier_parameters(folder)
-    parameters.update(amplifier)
-    parameters.update(hold_parameters(folder, vdd))
-    parameters.update(noise_parameters(folder))
+    extractors = (lambda: switch_parameters(folder, vdd), lambda: (hold_parameters(folder, vdd), None),
+                  lambda: amplifier_parameters(folder), lambda: (noise_parameters(folder), None))
+    found = []
+    for deck, extract in zip(DECKS, extractors):
+        if run:
+            run(deck)
+        start = time.monotonic()
+        values, other = extract()
+        parameters.update(values)
+        found.append(other)
+        elapsed(f"fitting {os.path.basename(deck)}", start)
+    timing, loop_figures = found[0], found[2]
+    return parameters, timing, loop_figures
+
+
+def model_figures(folder, vdd, run=None):
+    """Parameters from the block records in folder, then the model's runs and figures."""
+    parameters, timing, loop_figures = block_parameters(folder, vdd, run)
     parameters_path = os.path.join(folder, "trackhold.par")
     write_parameters(parameters_path, parameters)
-    start = elapsed("fitting the parameters", start)
+    start = time.monotonic()
 
     program = build_model(folder)
     short_record = run_model(program, folder, parameters_path, timing, **RECORD)
@@ -612,11 +624,13 @@ def main():
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    for deck in DECKS:
+
+    def run(deck):
         start = time.monotonic()
         simulate(deck, folder, header, netlist)
         elapsed(deck, start)
-    model_figures(folder, vdd)
+
+    model_figures(folder, vdd, run)
 
 
 if __name__ == "__main__":

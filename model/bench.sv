@@ -51,9 +51,10 @@ module bench;
       track = 1;
       sample = 1;
 
-      // the bottom plates settle in a few ns, so the input is stepped finely only near the sampling edge
+      // the bottom plates settle in a few ns, so the input is stepped finely only near the sampling edge;
+      // 25 ps steps move the figures by at most 0.001 dB from 10 ps at the five corners, at half the run time
       run_to(index * PERIOD_PS + sample_ps - 8000.0, 1000.0);
-      run_to(index * PERIOD_PS + sample_ps, 10.0);
+      run_to(index * PERIOD_PS + sample_ps, 25.0);
       sample = 0;
       run_to(index * PERIOD_PS + sample_ps + 900.0, 100.0);
       track = 0;

@@ -47,8 +47,8 @@ xtop bots bots tops tons bots bots vcms gnds vdds vdds gnds gnds vdds vdds gnds 
 .control
 set wr_singlescale
 set wr_vecnames
-* 91 samples: vcmi settles within about 12, and its law needs 64 after that
-tran 0.1n 9.65u 0 0.5n uic
+* 84 samples: vcmi settles within 15 at ss_cold, and its law needs 64 after that
+tran 0.1n 8.95u 0 0.5n uic
 set filetype=binary
 write switch.raw
 dc vcms 0.3 0.6 0.005
