@@ -1,13 +1,11 @@
-switch: the sampling network in the whole circuit, probed at the switch inputs and the top plates
+switch: the sampling network in track, with the amplifier left out
 .include circuits/trackhold.sp
 
 .param fs=10meg tramp=200n tclock=0.5u
 .param fin={31*fs/64}
 
-* supply, common mode and clock
+* supply and clock
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
-vvcm vcmsrc 0 pwl(0 0 {tramp} 0.6)
-rvcm vcmsrc vcm 100
 vclk clksrc 0 pulse(0 {vdd} {tclock} 200p 200p {0.5/fs-200p} {1/fs})
 rclk clksrc clk 50
 
@@ -25,43 +23,15 @@ vswn inn swinn 0
 vtopp topp holdp 0
 vtopn topn holdn 0
 
-* adc load
-xloadp outp 0 cap_cmim w=25.82u l=25.82u mm_ok=1
-xloadn outn 0 cap_cmim w=25.82u l=25.82u mm_ok=1
+* the amplifier's shorted outputs in track
+vout outp 0 pwl(0 0 {tramp} 0.6)
+vshort outn outp 0
 
-* top level, as in circuits/trackhold.sp, with the probes above; the amplifier is kept because its
-* inputs and its virtual ground in hold set the charge that the top plates trade with vcmi
 xclk clk phi1 phi1b phi1e phi1eb phi2 phi2b vdd 0 clkgen
 xbias vbp vbn vbcm vcmi vdd 0 bias
 xsw swinp swinn botp botn topp topn cbbotp cbbotn serp sern dnp dnn vdd 0 swpair
 xswt inp inn phi1 phi1b cbbotp cbbotn serp sern dnp dnn vdd 0 swtiming
 xhold botp botn holdp holdn outp outn vcmi phi1 phi1b phi1e phi1eb phi2 phi2b vdd 0 holdsw
-xota holdn holdp outp outn outp outn cm1 cm1 vbp vbn vbcm vcm phi1 phi1b phi2 phi2b vdd 0 ota
-xwtp holdp 0 cparasitic c=15f
-xwtn holdn 0 cparasitic c=15f
-xwbp botp 0 cparasitic c=20f
-xwbn botn 0 cparasitic c=20f
-xwop outp 0 cparasitic c=20f
-xwon outn 0 cparasitic c=20f
-xwp1 phi1 0 cparasitic c=30f
-xwp1b phi1b 0 cparasitic c=30f
-xwp2 phi2 0 cparasitic c=30f
-xwp2b phi2b 0 cparasitic c=30f
-xwvi vcmi 0 cparasitic c=10f
-xwp1e phi1e 0 cparasitic c=20f
-xwp1eb phi1eb 0 cparasitic c=20f
-xwcbp cbbotp 0 cparasitic c=15f
-xwcbn cbbotn 0 cparasitic c=15f
-xwsp serp 0 cparasitic c=8f
-xwsn sern 0 cparasitic c=8f
-xwdp dnp 0 cparasitic c=8f
-xwdn dnn 0 cparasitic c=8f
-xwip inp 0 cparasitic c=25f
-xwin inn 0 cparasitic c=25f
-xwvbp vbp 0 cparasitic c=30f
-xwvbn vbn 0 cparasitic c=30f
-xwvbc vbcm 0 cparasitic c=30f
-xwvcm vcm 0 cparasitic c=30f
 
 * a second top-plate switch pair, on in dc, for its resistance against vcmi
 vdds vdds 0 {vdd}
