@@ -516,6 +516,14 @@ def read_record(path, samples):
     return table
 
 
+def worst_residue_uv(residue):
+    """Largest settling residue of a record, either sign, in uV."""
+    residue = np.asarray(residue, dtype=float)
+    if residue.size == 0 or not np.all(np.isfinite(residue)):
+        raise MeasureError("no settling residue in the record")
+    return 1e6 * float(np.max(np.abs(residue)))
+
+
 def harmonic(record, order=3):
     """Complex amplitude of a harmonic over that of the fundamental (the largest bin)."""
     record = np.asarray(record, dtype=float)
@@ -615,7 +623,7 @@ def model_figures(folder, vdd, run=None):
     figure("long_sfdr_db", long["sfdr_db"])
     figure("long_hd3_dbc", dbc(harmonic(long_record)))
     figure("sndr_db", long["sndr_db"])
-    figure("settle12_residue_uv", 1e6 * np.max(np.abs(residue)))
+    figure("settle12_residue_uv", worst_residue_uv(residue))
 
 
 def main():

@@ -477,6 +477,16 @@ def test_hold_noise_leaves_the_residue_alone(program, tmp_path):
     assert np.array_equal(noisy_residue, clean_residue)
 
 
+def test_worst_residue_takes_either_sign_in_either_order():
+    assert model.worst_residue_uv([-3e-6, 2e-6]) == pytest.approx(3.0)
+    assert model.worst_residue_uv([2e-6, -3e-6]) == pytest.approx(3.0)
+    assert model.worst_residue_uv([3e-6, -2e-6]) == pytest.approx(3.0)
+    with pytest.raises(MeasureError):
+        model.worst_residue_uv([])
+    with pytest.raises(MeasureError):
+        model.worst_residue_uv([1e-6, float("nan")])
+
+
 def test_record_without_its_residue_column_fails(tmp_path):
     path = tmp_path / "model_4.txt"
     path.write_text("0.1 0\n0.2 0\n0.3 0\n0.4 0\n")
