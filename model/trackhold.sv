@@ -5,8 +5,8 @@
 // vcmi in each track phase is an even function of the signal, so vcmi moves at twice the input
 // frequency, and the top-plate switches, whose on-resistance follows vcmi, carry the signal
 // current at the sampling instant. The two mix into 3 fin. The switch's Ron(v), the lag of Cb's
-// bottom plate, the gain curve and slewing in hold are modelled too, each with coefficients that
-// can be set to zero on their own.
+// bottom plate, the input node's capacitance, the gain curve and slewing in hold are modelled too,
+// each with coefficients that can be set to zero on their own.
 module trackhold (
   input real inp,
   input real inn,
