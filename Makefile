@@ -38,8 +38,8 @@ kit:
 bench: kit deps layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES) --out build/$(BENCH)_$(CORNER)
 
-# the real-number model and its block simulations at one corner; 6 min 42 s at tt and 7 min 41 s at
-# ss_cold on one thread (signoff sim, 2026-12-25)
+# the real-number model and its block simulations at one corner; 6 min 25 s at tt and 8 min 24 s at
+# ss_cold on one thread (signoff sim of 4255160 and caf1253, two at once, 2026-12-26)
 model: kit deps layout
 	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model_$(CORNER)
 
