@@ -4,6 +4,8 @@ import math
 import os
 import re
 import subprocess
+import sys
+import time
 
 import numpy as np
 
@@ -37,6 +39,8 @@ SLEW_MIN_STEP_V = 0.15
 # ngspice crowds its points near the clock edges, so the switch record is fitted on a uniform grid
 GRID_S = 0.05e-9
 
+SOURCE_OHM = 50.0
+
 RECORD = {"samples": 64, "cycles": 31}
 LONG_RECORD = {"samples": 4096, "cycles": 1983}
 LONG_SEED = 1
@@ -47,7 +51,8 @@ ORDER = ("source_ohm", "ron_center_v", "ron_ohm", "ron_ohm_per_v", "ron_ohm_per_
          "track_farad", "sampling_farad", "top_ohm", "top_ohm_per_v",
          "vcmi_v", "vcmi_level_per_v2", "vcmi_cross_per_v2", "vcmi_radps",
          "gain_inv0", "gain_inv1", "gain_inv2", "gain_inv3", "gain_inv4", "beta",
-         "loop_ugf_hz", "slew_v_per_s", "sampled_noise_v", "hold_noise_v")
+         "loop_ugf_hz", "slew_v_per_s", "sampled_noise_v", "hold_noise_v",
+         "input_farad", "input_farad_per_v", "input_farad_per_v2")
 
 # conductance per farad of the transmission gate that drives Cb's bottom plate, a polynomial in the
 # level: at the slow corners both its devices are near threshold at mid-rail
@@ -61,6 +66,7 @@ MECHANISMS = {
     "top": {"top_ohm_per_v": 0.0},
     "gain": {"gain_inv1": 0.0, "gain_inv2": 0.0, "gain_inv3": 0.0, "gain_inv4": 0.0},
     "slew": {"slew_v_per_s": 1e15},
+    "input": {"input_farad_per_v": 0.0, "input_farad_per_v2": 0.0},
 }
 
 
@@ -194,12 +200,32 @@ def fit_capacitance(current, voltage, time, groups, name="capacitance"):
 
 def fit_plate(level, plate_rate, lag, groups, center):
     """dv_plate/dt = g(x) lag for Cb's bottom plate, with lag the input less the plate, x the input's
-    level from centre and g a polynomial: the coefficients of g."""
+    level from centre and g a polynomial: the coefficients of g. Fails on a plate that is held off
+    the input, whose lag is a static function of the level."""
     x = np.asarray(level, dtype=float) - center
     lag = np.asarray(lag, dtype=float)
+    held_share = static_share(x, lag, groups)
+    if held_share >= 1 - EFFECT_SHARE:
+        raise MeasureError(
+            f"Cb's bottom plate does not follow the input in track: a cubic in the level explains "
+            f"{100 * held_share:.1f} % of its lag of {1e3 * rms(lag[np.asarray(groups) >= 0]):.1f} mV rms, so "
+            f"something holds the plate off the input and the boost is lost")
     matrix = np.column_stack([lag * x ** power for power in range(len(PLATE_NAMES))])
     coefficients, *_ = settled_law("bottom-plate lag", plate_rate, matrix, groups, TRACK_PERIODS)
     return tuple(coefficients)
+
+
+def static_share(x, lag, groups, degree=3):
+    """Share of the lag's rms that a polynomial in the level explains over the track phases. A
+    plate that follows lags by the input's slope over its conductance, which no function of the
+    level explains over a whole sine period."""
+    rows = np.asarray(groups) >= 0
+    x, lag = np.asarray(x, dtype=float)[rows], np.asarray(lag, dtype=float)[rows]
+    if rms(lag) == 0:
+        raise MeasureError("Cb's bottom plate has no lag")
+    matrix = np.column_stack([x ** power for power in range(degree + 1)])
+    coefficients, *_ = np.linalg.lstsq(matrix, lag, rcond=None)
+    return 1 - rms(lag - matrix @ coefficients) / rms(lag)
 
 
 def fit_ron(level, drop, current, lag, groups, center):
@@ -222,6 +248,24 @@ def fit_ron(level, drop, current, lag, groups, center):
     coefficients = list(coefficients) + [0.0] * (5 - len(coefficients))
     if coefficients[0] <= 0:
         raise MeasureError(f"on-resistance {coefficients[0]:.4g} ohm is not positive")
+    return tuple(coefficients)
+
+
+def fit_input(level, source, switch_current, rate, groups, center, source_ohm):
+    """i = C(x) dv/dt for the current that the input node draws besides the sampling switch (Cb's
+    plate branch, the wires), from the drop across the source, with x the level from centre and C a
+    quadratic: (c0, c1, c2)."""
+    level, source, switch_current, rate = (np.asarray(value, dtype=float) for value in
+                                            (level, source, switch_current, rate))
+    groups = np.asarray(groups)
+    rows = groups >= 0
+    current = (source - level) / source_ohm - switch_current
+    x = level - center
+    matrix = np.column_stack([rate * x ** power for power in range(3)])
+    coefficients, *_ = settled_law("input node capacitance", current[rows], matrix[rows], groups[rows],
+                                   TRACK_PERIODS)
+    if coefficients[0] <= 0:
+        raise MeasureError(f"input node capacitance {coefficients[0]:.4g} F is not positive")
     return tuple(coefficients)
 
 
@@ -366,6 +410,9 @@ def switch_parameters(folder, vdd):
     # cb bottom plate behind the input, then the sampling switch with it
     conductance = fit_plate(level, plate_rate, level - plate, stacked_groups, center)
     ron = fit_ron(level, level - bottom, swcurrent, level - plate, stacked_groups, center)
+    source_side, = sides("v(in{side}src)")
+    source_rate = np.concatenate([np.gradient(waves[f"v(in{side}src)"], time) for side in "pn"])
+    node = fit_input(level, source_side, swcurrent, source_rate, stacked_groups, center, SOURCE_OHM)
 
     # vcmi at the sampling instants against the input's level and slope
     source = waves["v(inpsrc)"] - waves["v(innsrc)"]
@@ -388,6 +435,7 @@ def switch_parameters(folder, vdd):
         "vcmi_v": vcmi_center, "vcmi_level_per_v2": per_level, "vcmi_cross_per_v2": per_cross, "vcmi_radps": radps,
     }
     parameters.update(zip(PLATE_NAMES, conductance))
+    parameters.update(zip(("input_farad", "input_farad_per_v", "input_farad_per_v2"), node))
     return parameters, timing
 
 
@@ -436,8 +484,10 @@ def build_model(folder):
     return target
 
 
-def run_model(program, folder, parameters_path, timing, samples, cycles, noisy=False, seed=1, tag=""):
-    """The held outputs of one record of the model."""
+def run_model(program, folder, parameters_path, timing, samples, cycles, noisy=False, seed=1, tag="",
+              residue=False):
+    """The held outputs of one record of the model, and with residue=True also each output's
+    settling error at the end of hold, noise left out."""
     output = os.path.join(folder, f"model_{samples}{'_noise' if noisy else ''}{'_' + tag if tag else ''}.txt")
     arguments = [f"+parameters={parameters_path}", f"+samples={samples}", f"+cycles={cycles}", f"+out={output}",
                  f"+seed={seed}"] + [f"+{key}={value:.6f}" for key, value in timing.items()]
@@ -449,13 +499,29 @@ def run_model(program, folder, parameters_path, timing, samples, cycles, noisy=F
         raise MeasureError("vvp is not installed")
     if done.returncode != 0 or "FATAL" in done.stdout or "FATAL" in done.stderr:
         raise MeasureError(f"model run failed: {(done.stdout + done.stderr).strip()[-500:]}")
-    if os.path.exists(output):
-        held = np.loadtxt(output, ndmin=1)
-    else:
-        held = np.array([])
-    if held.size != samples:
-        raise MeasureError(f"model wrote {held.size} samples, {samples} expected")
-    return held
+    table = read_record(output, samples)
+    return (table[:, 0], table[:, 1]) if residue else table[:, 0]
+
+
+def read_record(path, samples):
+    """The model's record: a held output and its settling residue on each line."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: the model wrote no record")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError:
+        raise MeasureError(f"{path}: garbled record")
+    if table.shape != (samples, 2):
+        raise MeasureError(f"{path}: {table.shape[0]} rows of {table.shape[1]}, {samples} of 2 expected")
+    return table
+
+
+def worst_residue_uv(residue):
+    """Largest settling residue of a record, either sign, in uV."""
+    residue = np.asarray(residue, dtype=float)
+    if residue.size == 0 or not np.all(np.isfinite(residue)):
+        raise MeasureError("no settling residue in the record")
+    return 1e6 * float(np.max(np.abs(residue)))
 
 
 def harmonic(record, order=3):
@@ -486,30 +552,46 @@ def dbc(value):
     return 20 * math.log10(max(abs(value), 1e-15))
 
 
-def main():
-    folder = run_dir()
-    vdd = supply()
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+def elapsed(label, start):
+    """Wall time of one step on stderr, which the bench's log keeps."""
+    print(f"model: {label} took {time.monotonic() - start:.1f} s", file=sys.stderr)
+    return time.monotonic()
 
-    for deck in DECKS:
-        simulate(deck, folder, header, netlist)
-    parameters = {"source_ohm": 50.0}
-    switch, timing = switch_parameters(folder, vdd)
-    parameters.update(switch)
-    amplifier, loop_figures = amplifier_parameters(folder)
-    parameters.update(amplifier)
-    parameters.update(hold_parameters(folder, vdd))
-    parameters.update(noise_parameters(folder))
+
+def block_parameters(folder, vdd, run=None):
+    """Each block deck, simulated by run(deck) when given, then its parameters, so that a law that
+    cannot be fitted stops the bench before the next deck is simulated."""
+    parameters = {"source_ohm": SOURCE_OHM}
+    extractors = (lambda: switch_parameters(folder, vdd), lambda: (hold_parameters(folder, vdd), None),
+                  lambda: amplifier_parameters(folder), lambda: (noise_parameters(folder), None))
+    found = []
+    for deck, extract in zip(DECKS, extractors):
+        if run:
+            run(deck)
+        start = time.monotonic()
+        values, other = extract()
+        parameters.update(values)
+        found.append(other)
+        elapsed(f"fitting {os.path.basename(deck)}", start)
+    timing, loop_figures = found[0], found[2]
+    return parameters, timing, loop_figures
+
+
+def model_figures(folder, vdd, run=None):
+    """Parameters from the block records in folder, then the model's runs and figures."""
+    parameters, timing, loop_figures = block_parameters(folder, vdd, run)
     parameters_path = os.path.join(folder, "trackhold.par")
     write_parameters(parameters_path, parameters)
+    start = time.monotonic()
 
     program = build_model(folder)
     short_record = run_model(program, folder, parameters_path, timing, **RECORD)
     short = spectrum.figures(short_record)
-    long_record = run_model(program, folder, parameters_path, timing, noisy=True, seed=LONG_SEED, **LONG_RECORD)
+    start = elapsed("the short record", start)
+    long_record, residue = run_model(program, folder, parameters_path, timing, noisy=True, seed=LONG_SEED,
+                                     residue=True, **LONG_RECORD)
     long = spectrum.figures(long_record)
+    start = elapsed("the long record", start)
 
     # third harmonic of each mechanism alone, on the short record without noise
     split = {}
@@ -517,6 +599,7 @@ def main():
         path = os.path.join(folder, f"trackhold_{mechanism}.par")
         write_parameters(path, mechanism_parameters(parameters, mechanism))
         split[mechanism] = harmonic(run_model(program, folder, path, timing, tag=mechanism, **RECORD))
+    elapsed("the mechanisms' records", start)
 
     ripple = 0.25 * math.hypot(parameters["vcmi_level_per_v2"], parameters["vcmi_cross_per_v2"] / 2)
     figure("ron_ohm", parameters["ron_ohm"])
@@ -540,6 +623,22 @@ def main():
     figure("long_sfdr_db", long["sfdr_db"])
     figure("long_hd3_dbc", dbc(harmonic(long_record)))
     figure("sndr_db", long["sndr_db"])
+    figure("settle12_residue_uv", worst_residue_uv(residue))
+
+
+def main():
+    folder = run_dir()
+    vdd = supply()
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+
+    def run(deck):
+        start = time.monotonic()
+        simulate(deck, folder, header, netlist)
+        elapsed(deck, start)
+
+    model_figures(folder, vdd, run)
 
 
 if __name__ == "__main__":

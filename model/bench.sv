@@ -2,10 +2,10 @@
 
 module bench;
 
-  real inp, inn, out;
+  real inp, inn, out, residue;
   logic track = 0, sample = 0, hold = 0;
 
-  trackhold model (.inp(inp), .inn(inn), .track(track), .sample(sample), .hold(hold), .out(out));
+  trackhold model (.inp(inp), .inn(inn), .track(track), .sample(sample), .hold(hold), .out(out), .residue(residue));
 
   localparam real PERIOD_PS = 100000.0;
   localparam real COMMON_V = 0.6;
@@ -51,9 +51,10 @@ module bench;
       track = 1;
       sample = 1;
 
-      // the bottom plates settle in a few ns, so the input is stepped finely only near the sampling edge
+      // the bottom plates settle in a few ns, so the input is stepped finely only near the sampling edge;
+      // 25 ps steps move the figures by at most 0.001 dB from 10 ps at the five corners, at half the run time
       run_to(index * PERIOD_PS + sample_ps - 8000.0, 1000.0);
-      run_to(index * PERIOD_PS + sample_ps, 10.0);
+      run_to(index * PERIOD_PS + sample_ps, 25.0);
       sample = 0;
       run_to(index * PERIOD_PS + sample_ps + 900.0, 100.0);
       track = 0;
@@ -63,7 +64,7 @@ module bench;
       run_to(index * PERIOD_PS + hold_end_ps, 1000.0);
       hold = 0;
       #1;
-      $fdisplay(file, "%.12e", out);
+      $fdisplay(file, "%.12e %.12e", out, residue);
       run_to((index + 1) * PERIOD_PS, 1000.0);
     end
 

@@ -77,6 +77,18 @@ def test_ron_curvature_gives_the_sampling_equations_hd3(program, tmp_path):
     assert phase == pytest.approx(90, abs=20)
 
 
+def test_input_node_capacitance_curvature_gives_its_hd3(program, tmp_path):
+    # the source drops Rs C2 x^2 dv/dt more on each side, as a curvature of Ron does: Rs C2 A^2 w / 4
+    curvature = 2e-11
+    expected = 20 * math.log10(50 * curvature * AMPLITUDE ** 2 * FIN_RADPS / 4)
+    level, phase = harmonic(record(program, str(tmp_path), parameters(input_farad=0.3e-12, input_farad_per_v2=curvature)))
+    assert level == pytest.approx(expected, abs=1.0)
+    assert phase == pytest.approx(-90, abs=20)
+    level, phase = harmonic(record(program, str(tmp_path), parameters(input_farad=0.3e-12, input_farad_per_v2=-curvature)))
+    assert level == pytest.approx(expected, abs=1.0)
+    assert phase == pytest.approx(90, abs=20)
+
+
 def test_vcmi_ripple_through_the_top_switch_gives_its_hd3(program, tmp_path):
     # vcmi moves by -k (2A)^2 cos 2wt; the top switch's drop rho dvcmi Cs dv/dt on each side
     # leaves rho k (2A)^2 Cs A w at 3w against a fundamental of 2A
@@ -285,6 +297,33 @@ def test_bottom_plate_lag_and_on_resistance_recover_their_laws():
     assert ron == pytest.approx(expected, rel=1e-6)
 
 
+@pytest.mark.parametrize("share", [0.0, 0.2])
+def test_plate_held_at_ground_is_named_as_such(share):
+    # a clamp on in track holds the plate at ground, or, fighting the gate, at a share of the input
+    case = synthetic()
+    level, _, _, _, _, groups, time = sampling_network(case)
+    plate = share * level
+    rate = np.concatenate([np.gradient(side, time) for side in np.split(plate, 2)])
+    with pytest.raises(MeasureError, match="does not follow the input"):
+        model.fit_plate(level, rate, level - plate, groups, case["ron"]["center_v"])
+
+
+def test_input_node_capacitance_law():
+    # the source sees the switch's current and C(x) dv/dt besides, through its 50 ohm
+    case = synthetic()
+    level, _, _, _, current, groups, time = sampling_network(case)
+    x = level - case["ron"]["center_v"]
+    rate = np.concatenate([np.gradient(side, time) for side in np.split(level, 2)])
+    law = (0.28e-12, 0.02e-12, -0.16e-12)
+    other = (law[0] + law[1] * x + law[2] * x * x) * rate
+    source = level + 50 * (current + other)
+    found = model.fit_input(level, source, current, rate, groups, case["ron"]["center_v"], 50)
+    assert found == pytest.approx(law, rel=1e-6)
+    # the drop taken across the source the wrong way round gives a negative capacitance
+    with pytest.raises(MeasureError):
+        model.fit_input(level, level - 50 * (current + other), -current, rate, groups, case["ron"]["center_v"], 50)
+
+
 def test_on_resistance_of_the_wrong_sign_fails():
     case = synthetic()
     level, _, lag, drop, current, groups, _ = sampling_network(case)
@@ -400,3 +439,60 @@ def test_top_switch_sweep_is_read_by_its_column_names(tmp_path):
         model.read_sweep(str(path))
     with pytest.raises(MeasureError):
         model.read_sweep(str(tmp_path / "none.txt"))
+
+
+def residue_record(program, folder, values, samples=64, cycles=31, **options):
+    path = os.path.join(folder, "case.par")
+    model.write_parameters(path, values)
+    return model.run_model(program, folder, path, TIMING, samples, cycles, residue=True, **options)
+
+
+def test_linear_settling_residue_of_every_hold(program, tmp_path):
+    # no slewing: the output reaches (1 - e) of its target in a hold of T, e = exp(-T / tau)
+    ugf = 8e6
+    decay = math.exp(-2 * math.pi * ugf * 1e-12 * (TIMING["hold_end_ps"] - TIMING["hold_start_ps"]))
+    held, residue = residue_record(program, str(tmp_path), parameters(loop_ugf_hz=ugf, slew_v_per_s=1e15))
+    assert residue == pytest.approx(-held * decay / (1 - decay), rel=1e-6)
+    assert np.max(np.abs(residue)) == pytest.approx(0.5 * decay, rel=0.01)
+
+
+def test_slewing_residue_starts_from_the_end_of_the_slew(program, tmp_path):
+    # each side at 10 V/us, so the difference slews at 20 V/us until tau before its target
+    ugf, slew = 30e6, 10e6
+    tau, rate = 1 / (2 * math.pi * ugf), 2 * slew
+    hold = 1e-12 * (TIMING["hold_end_ps"] - TIMING["hold_start_ps"])
+    held, residue = residue_record(program, str(tmp_path), parameters(loop_ugf_hz=ugf, slew_v_per_s=slew))
+    target = held - residue
+    large = np.abs(target) > rate * tau
+    expected = -np.sign(target) * rate * tau * np.exp(-(hold - (np.abs(target) / rate - tau)) / tau)
+    assert large.sum() > 40
+    assert residue[large] == pytest.approx(expected[large], rel=1e-4)
+
+
+def test_hold_noise_leaves_the_residue_alone(program, tmp_path):
+    values = parameters(loop_ugf_hz=8e6, slew_v_per_s=1e15, hold_noise_v=1e-3)
+    clean, clean_residue = residue_record(program, str(tmp_path), values)
+    noisy, noisy_residue = residue_record(program, str(tmp_path), values, noisy=True, seed=3)
+    assert np.std(noisy - clean) > 5e-4
+    assert np.array_equal(noisy_residue, clean_residue)
+
+
+def test_worst_residue_takes_either_sign_in_either_order():
+    assert model.worst_residue_uv([-3e-6, 2e-6]) == pytest.approx(3.0)
+    assert model.worst_residue_uv([2e-6, -3e-6]) == pytest.approx(3.0)
+    assert model.worst_residue_uv([3e-6, -2e-6]) == pytest.approx(3.0)
+    with pytest.raises(MeasureError):
+        model.worst_residue_uv([])
+    with pytest.raises(MeasureError):
+        model.worst_residue_uv([1e-6, float("nan")])
+
+
+def test_record_without_its_residue_column_fails(tmp_path):
+    path = tmp_path / "model_4.txt"
+    path.write_text("0.1 0\n0.2 0\n0.3 0\n0.4 0\n")
+    assert model.read_record(str(path), 4).shape == (4, 2)
+    path.write_text("0.1\n0.2\n0.3\n0.4\n")
+    with pytest.raises(MeasureError):
+        model.read_record(str(path), 4)
+    with pytest.raises(MeasureError):
+        model.read_record(str(tmp_path / "none.txt"), 4)
