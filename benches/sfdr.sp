@@ -25,8 +25,10 @@ xloadn outn 0 cap_cmim w=25.82u l=25.82u mm_ok=1
 
 xdut inp inn outp outn clk vcm vdd 0 trackhold
 
+* the count starts at 2 us, after vcmi has settled from power-up (about 1.9 us at ss_cold); from
+* 1.2 us the record read 2 to 3 dB high at the slow corners
 .save v(inp) v(inn) v(outp) v(outn) v(clk) v(xdut.phi1e) v(xdut.phi2)
-.tran 0.1n 7.63u 0 1n uic
+.tran 0.1n 8.43u 0 1n uic
 .control
 run
 set filetype=binary

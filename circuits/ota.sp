@@ -6,15 +6,15 @@
 * The tail's own diode runs at half the bias unit's density, so the tail keeps its vds clear of
 * vdsat at ss_hot, where the pair's common source leaves it about 0.2 V. The common-mode branch's
 * tail shares it, so the loads' share of the tail current holds over the corners.
-xtbn vbpt vbn vss vss sg13_lv_nmos w=13.1u l=2u ng=2 $ 0.82 of an nmos bias unit, 10.5 uA with its drain near vdd, 440 uA in the tail at tt
+xtbn vbpt vbn vss vss sg13_lv_nmos w=13.4u l=2u ng=2 $ 0.84 of an nmos bias unit, 10.7 uA with its drain near vdd, 450 uA in the tail at tt
 xtbp vbpt vbpt vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ diode at half the unit density
 
 * input stage
-xtail s vbpt vdd vdd sg13_lv_pmos w=336u l=0.5u ng=84 $ 42 diodes' worth, 440 uA at tt and 313 uA at ss_hot, for gm1 and slew
+xtail s vbpt vdd vdd sg13_lv_pmos w=336u l=0.5u ng=84 $ 42 diodes' worth, 450 uA at tt and 320 uA at ss_hot, for gm1 and slew
 xinp ap inp s s sg13_lv_pmos w=120u l=0.4u ng=15 $ width follows the tail, density and vcmi replica kept
 xinn an inn s s sg13_lv_pmos w=120u l=0.4u ng=15 $ matches xinp
-xcpp o1p vss ap vdd sg13_lv_pmos w=134.4u l=0.7u ng=16 $ gate on vss, its vsg sets the pair drain; wide to lift the pair clear of vdsat, 0.7u for the unboosted side's resistance (1u cost 8 deg of pm_dm at ff_hot)
-xcpn o1n vss an vdd sg13_lv_pmos w=134.4u l=0.7u ng=16 $ matches xcpp
+xcpp o1p vpcg ap vdd sg13_lv_pmos w=134.4u l=0.7u ng=16 $ gate 45 mV above vss, its vsg sets the pair drain; wide to lift the pair clear of vdsat, 0.7u for the unboosted side's resistance (1u cost 8 deg of pm_dm at ff_hot)
+xcpn o1n vpcg an vdd sg13_lv_pmos w=134.4u l=0.7u ng=16 $ matches xcpp
 xcnp o1p gatep bp vss sg13_lv_nmos w=190u l=0.25u ng=38 $ short for a low vdsat, its booster gives the gain; the width sets the booster's crossover, 83 MHz at ff_hot
 xcnn o1n gaten bn vss sg13_lv_nmos w=190u l=0.25u ng=38 $ matches xcnp
 xldp bp cm1i vss vss sg13_lv_nmos w=168u l=1u ng=21 $ long for output resistance, wide for vdsat at ff_hot
@@ -29,13 +29,16 @@ xbstn bn vbref boostn vbp vdd vss booster
 
 * load drain reference
 * vbref is a fixed share of a driver finger's gate voltage, which is the first-stage output level,
-* so each load drain sits midway between its load's vdsat and its cascode's at every corner. A bias
+* so each load drain sits midway between its load's vdsat and its cascode's at every corner. The
+* divider's foot also lifts the pmos cascodes' gates by about 45 mV: with them on vss the cascodes
+* kept 24 mV at ss_hot and ff_hot while the pair kept 93 and 204 mV. A bias
 * current through a resistor put it up to 70 mV off at ff or when hot, and a share of vref itself let
 * the benches' operating points settle with vref below ground through the refresh switches.
 xrfs vdrv vbp vdd vdd sg13_lv_pmos w=2u l=0.5u $ half a bias unit, 5 uA
 xrfd vdrv vdrv vss vss sg13_lv_nmos w=1.4u l=1u $ a driver finger's density at 5 uA
 xrft vdrv vbref vss rhigh w=0.5u l=47.7u $ 141 kohm, 2.6 uA at most
-xrfb vbref vss vss rhigh w=0.5u l=53.8u $ 159 kohm, vbref at 0.53 of vdrv
+xrfb vbref vpcg vss rhigh w=0.5u l=41.6u $ 123 kohm, vbref at 0.53 of vdrv
+xrfg vpcg vss vss rhigh w=0.5u l=12.2u $ 36 kohm, the pmos cascodes' gates at 0.12 of vdrv
 
 * first-stage common-mode loop
 * o1p and o1n are held at the cmfb control vctrl, which the sc-cmfb keeps near vref, the gate
@@ -79,10 +82,10 @@ xtrn o1p phi1 o1n vss sg13_lv_nmos w=6u l=0.13u $ clears the held state through 
 xtrp o1p phi1b o1n vdd sg13_lv_pmos w=12u l=0.13u $ pmos half of the gate
 
 * output stage
-xdrp outp o1p vss vss sg13_lv_nmos w=140u l=1u ng=56 $ 56 driver fingers, gm2 for the second pole under the differential capacitor
-xdrn outn o1n vss vss sg13_lv_nmos w=140u l=1u ng=56 $ matches xdrp
-xlop outp vbcm vdd vdd sg13_lv_pmos w=252u l=1u ng=56 $ 56 fingers of xrefp at vbcm, sources the differential capacitor in a full-scale flip
-xlon outn vbcm vdd vdd sg13_lv_pmos w=252u l=1u ng=56 $ matches xlop
+xdrp outp o1p vss vss sg13_lv_nmos w=137.5u l=1u ng=55 $ 55 driver fingers, gm2 for the second pole under the differential capacitor
+xdrn outn o1n vss vss sg13_lv_nmos w=137.5u l=1u ng=55 $ matches xdrp
+xlop outp vbcm vdd vdd sg13_lv_pmos w=247.5u l=1u ng=55 $ 55 fingers of xrefp at vbcm, sources the differential capacitor in a full-scale flip
+xlon outn vbcm vdd vdd sg13_lv_pmos w=247.5u l=1u ng=55 $ matches xlop
 
 * miller compensation
 * Rz is rsil, whose value rises with temperature and at wcs. The zero then adds phase lead at
