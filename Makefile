@@ -69,7 +69,7 @@ doc/img/swpair.png: build/layout/swpair.gds layout/plot.py | kit
 
 # the datasheet's curves, from the run folders of the last signoff run of the whole circuit
 RUNS := build/signoff/trackhold/spec
-PLOT_RUNS := $(RUNS)/sfdr/tt $(RUNS)/step/tt $(RUNS)/loop/tt $(RUNS)/noise/$(NOISE_RUN) $(RUNS)/model/tt
+PLOT_RUNS := $(RUNS)/sfdr/tt $(RUNS)/step/tt $(RUNS)/loop/tt $(RUNS)/noise/$(NOISE_RUN) $(RUNS)/model/tt $(RUNS)/step/ss_hot
 
 runs:
 	@for run in $(PLOT_RUNS); do test -d $$run || \
@@ -77,7 +77,7 @@ runs:
 
 plots: runs kit deps doc/img/swpair.png
 	PYTHONPATH=. python3 doc/plots.py --sfdr $(RUNS)/sfdr/tt --step $(RUNS)/step/tt --loop $(RUNS)/loop/tt \
-	  --noise $(RUNS)/noise/$(NOISE_RUN) --model $(RUNS)/model/tt --out doc/img
+	  --noise $(RUNS)/noise/$(NOISE_RUN) --model $(RUNS)/model/tt --step12 $(RUNS)/step/ss_hot --out doc/img
 
 # the crossing corners, outside CI: make -k -j4 crossings; each run's figures go to
 # build/crossings/BENCH@CORNER.log

@@ -69,6 +69,32 @@ def plot_step(run, vdd, after, folder):
     save(figure, folder, "settling.png")
 
 
+def plot_settle12(run, vdd, after, folder, corner):
+    waves = read_raw(os.path.join(run, "step.raw"))
+    time = waves["time"]
+    output = waves["v(outp)"] - waves["v(outn)"]
+
+    # the hold that sets settle12_ns
+    settling = {hold: step.settling_time(time, output, *hold, step.HALF_LSB_12_V)
+                for hold in step.long_holds(time, waves["v(xdut.phi2)"], vdd, after)}
+    (start, end), settle = max(settling.items(), key=lambda item: item[1])
+    final = np.interp(end - END_OF_HOLD_S, time, output)
+
+    inside = (time > start) & (time < end - END_OF_HOLD_S)
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.semilogy(1e9 * (time[inside] - start), np.maximum(np.abs(output[inside] - final), 1e-7))
+    axes.axhline(step.HALF_LSB_12_V, color="grey", linewidth=0.8)
+    axes.axhline(step.TOLERANCE * abs(final), color="grey", linewidth=0.8, linestyle=":")
+    axes.axvline(1e9 * settle, color="tab:red", linewidth=0.8, linestyle="--")
+    axes.annotate(f"within 122 \u00b5V at {1e9 * settle:.1f} ns", (1e9 * settle, 3e-3), xytext=(6, 0),
+                  textcoords="offset points", color="tab:red", va="center")
+    axes.set_ylim(1e-6, 1)
+    axes.set_xlabel("time from the rise of phi2 (ns)")
+    axes.set_ylabel("|error to final value| (V)")
+    axes.set_title(f"settling to 0.0122 % at {corner}, 0.1 % dotted", fontsize=10)
+    save(figure, folder, "settle12.png")
+
+
 def plot_loop(run, folder):
     loops = (
         ("differential", *loop.loop_gain(run, 1, "dm"), 0),
@@ -134,15 +160,19 @@ def main():
     parser.add_argument("--loop", required=True)
     parser.add_argument("--noise", required=True)
     parser.add_argument("--model", required=True)
+    parser.add_argument("--step12", required=True, help="step run at the corner of the 12-bit settling curve")
+    parser.add_argument("--step12-corner", default="ss_hot")
+    parser.add_argument("--step12-vdd", type=float, default=1.08)
     parser.add_argument("--vdd", type=float, default=1.2)
     parser.add_argument("--out", default="doc/img")
     args = parser.parse_args()
     os.makedirs(args.out, exist_ok=True)
-    plot_spectrum(args.sfdr, args.vdd, 1.2e-6, args.out)
+    plot_spectrum(args.sfdr, args.vdd, 2e-6, args.out)
     plot_step(args.step, args.vdd, 1.2e-6, args.out)
     plot_loop(args.loop, args.out)
     plot_noise(args.noise, args.out)
     plot_model(args.model, args.out)
+    plot_settle12(args.step12, args.step12_vdd, 1.2e-6, args.out, args.step12_corner)
 
 
 if __name__ == "__main__":
