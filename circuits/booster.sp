@@ -7,7 +7,7 @@
 * the body effect lifts the common source, which gives the output device room up to the highest
 * cascode gate (0.64 V at ss_cold).
 xtail common vbp vdd vdd sg13_lv_pmos w=14u l=0.5u ng=4 $ 3.5 bias units, 35 uA; gm for a loop crossover above the main loop's at every corner
-xref mirror ref common vdd sg13_lv_pmos w=16u l=1u ng=4 $ 2u gave 3 dB more gain but a crossover below the main loop's; 0.5u the same crossover and 3 dB less
+xref mirror ref common vdd sg13_lv_pmos w=16u l=1u ng=4 $ at 2u the loop crossed over below the main loop at ff_cold (73 against 91 MHz); 0.5u gave 0.7 dB less gain_min
 xsense out sense common vdd sg13_lv_pmos w=16u l=1u ng=4 $ matches xref
 
 * nmos mirror

@@ -717,3 +717,63 @@ Figures from `signoff sim` runs with the extracted pair on 2026-12-26 (commit 31
   Together with the trial without the trk capacitor (1.3587 V at ff_hot), these are the three
   recorded attempts at the 1.35 V budget, which stays on the pending list; the locked 1.37 V
   holds. The design keeps the 0.45u xc4n, so that the boost row, met before, stays met.
+
+## Gain-boosted first stage
+
+The NMOS cascodes of the first stage are regulated by two single-ended PMOS-input boosters
+(circuits/booster.sp). Each attempt below was run with `signoff sim` on the whole circuit with the
+extracted pair, one bench at one corner, in scratch copies of the tree on 2026-12-26; the run
+names are those of the lead's run folders. Gains are the loop bench's gain_min_db, the lowest
+over ±0.25 V per side.
+
+Before the change the gain was 68.7 dB at ss_hot (72.0 dB at mid-scale). The operating points of
+ota_op split it into a first stage of 43.3 dB and a second stage of 27.6 dB. The NMOS side had
+156 kΩ against 300 kΩ for the PMOS side, and the NMOS cascode kept 1.5 to 12 mV above its Vdsat,
+so its own output resistance was 3.7 kΩ.
+
+- First cut (op1, op2): boosters of 20 µA with vbref from a bias unit through rsil. The boosters
+  held the load drains within 6 mV of vbref, but vbref rose from 0.19 V at ss_cold to 0.30 V at
+  ff_low_hot (rsil's +3100 ppm/K) and put the cascodes 18 to 115 mV into triode at ss_hot and
+  ff_low_hot. rppd in place of rsil gave 0.20 V at ss_hot but 0.25 V at ff_hot, still 55 mV into
+  triode there. rhigh (op6) overcorrected, 0.27 V at ss_cold. vbref is now 0.53 of a driver
+  finger's gate voltage (op7), which is the first-stage output level that the CMFB sets: 0.18 to
+  0.23 V over the corners, midway between the load's and the cascode's Vdsat everywhere. A
+  divider of vref itself (run Z) gave the noise and loop benches a second operating point with
+  both outputs at ground, vctrl driven below ground by their holder and the refresh switches
+  pulling vref with it, so the divider hangs on a replica finger of its own.
+- The pair was in triode at ss_hot (−4 mV) once the tail had its own half-density bias, because
+  the PMOS cascode's Vsg set the pair's drain too high. The PMOS cascode went from 96u/1u to
+  192u/1u (A, gain_min 80.7 dB at ss_hot, pm_dm 53.6° at ff_hot) or 96u/0.5u (B, 78.7 dB,
+  66.1°); 134.4u/0.7u (E) gave 79.8 dB and 61.9°. The cascode's source node carries its gate
+  capacitance, and its pole limits pm_dm.
+- Longer drivers for more second-stage gain and a higher first-stage output level, 1.5u (C) and
+  2u (D), lost gain (77.1 and 74.6 dB at ss_hot) and pm_dm (53.5° and 43.6° at ff_hot) with the
+  larger gate capacitance on the first-stage outputs. The drivers stay at 1u.
+- The output loads at half density (G, 9u fingers) took gain_min to 80.4 dB at ss_hot, but raised
+  the second stage's noise share to 71.5 µV, the noise row to 150.8 µV at ff_hot, the output
+  common-mode error to 25.6 mV and the power to 2.36 mW. They went back to the 4.5u unit.
+- Booster speed. With 20 µA the booster loops crossed over at 34 MHz at ss_hot and 49 MHz at
+  ff_cold (run H), below the differential loop's 50 and 107 MHz, and the boosters were 38.6 µV of
+  the noise at ff_hot. 40 µA each (V1) gave 52 and 73 MHz. Input devices of 1u in place of 2u
+  (x4) gave 69 MHz at the same gain, 0.5u (K1) the same crossover with 0.7 dB less gain, and a
+  narrower cascode (200u, K2; 190u now) a higher crossover for the same current, 97.8 MHz at
+  ff_hot. At 40 µA each the power was 2.13 mW; 35 µA each and the other trims below bring it to
+  2.08 mW at tt.
+- The noise bench's hold operating point came out 8 to 72 mV off the transient at ff_hot (runs W,
+  Q, V). Its operating points came from a transient ramp alone, which did not settle with the
+  boosted cascodes in 2 µs, nor in 8 µs, and left up to 100 µA in the control node's holder. The
+  deck now takes gmin and source stepping first, as the loop bench does, with the ramp as a
+  fallback; at ss_cold and −20 °C it reaches the transient's state (106.5 µV, run N1_cold).
+- The common-mode branch was on vbp while the tail moved to its own bias, so the loads' share of
+  the tail current changed with the corner; the output common-mode error read 25.6 mV at tt (G).
+  The branch's tail now shares the tail's bias (W: 0.3 mV). Eleven units in place of twelve to
+  save power broke its 6:21 ratio to the mirror master and gave 12.7 mV (T).
+- 52 second-stage fingers in place of 56 (S) took pm_dm to 59.7° at ff_hot and settle to 29.4 ns at
+  ss_hot. 55 fingers keep 61.1° and 23.7 ns.
+- The PMOS cascodes' gates on vss left them 23 to 24 mV at ss_hot and ff_hot, while the pair kept
+  93 and 204 mV, because with the gate on ground the cascode's margin is its threshold less the
+  output level. The gates now sit at the foot of the vbref divider, about 45 mV (PG): 65 and 60 mV
+  for the cascodes, 53 and 168 mV for the pair, and gain_min up by 1.1 and 1.8 dB.
+
+The window of the booster loops is narrowest at ff_hot: the differential loop crosses over at
+80 MHz and its phase reaches −135° at 121 MHz, and the boosters cross over at 83 to 85 MHz.
