@@ -1,7 +1,9 @@
-"""Figures of the function bench: held error, output common mode, device stress, power."""
+"""Figures of the function bench: held error, output common mode, booster regulation, device stress,
+power."""
 
 import argparse
 import os
+import sys
 
 import numpy as np
 
@@ -11,6 +13,8 @@ from measure.waves import MeasureError, command, crossings, figure, read_raw, ru
 
 VCM = 0.6
 POWER_PERIODS = 16
+BOOSTER_REFERENCE = "v(xdut.xota.vbref)"
+BOOSTER_DRAINS = ("v(xdut.xota.bp)", "v(xdut.xota.bn)")
 
 
 def average_power(time, current, clock, vdd, periods=POWER_PERIODS):
@@ -37,6 +41,22 @@ def vocm_error_mv(waves, instants):
     return 1e3 * np.max(np.abs(common - VCM))
 
 
+def booster_errors_mv(waves, instants, drains=BOOSTER_DRAINS, reference=BOOSTER_REFERENCE):
+    """Largest distance of each load drain from vbref at the given instants, in mV.
+
+    A booster that has reached its operating point holds its drain within a few mV of vbref, and a
+    railed one leaves it far off.
+    """
+    missing = [name for name in (reference, *drains) if name not in waves]
+    if missing:
+        raise MeasureError(f"{', '.join(missing)} not saved")
+    errors = []
+    for drain in drains:
+        offset = waves[drain] - waves[reference]
+        errors.append(1e3 * np.max(np.abs(np.interp(instants, waves["time"], offset))))
+    return errors
+
+
 def measure(waves, vdd, after):
     time = waves["time"]
     input_diff = waves["v(inp)"] - waves["v(inn)"]
@@ -46,6 +66,7 @@ def measure(waves, vdd, after):
     return {
         "held_err_mv": held_error_mv(sampled, held),
         "vocm_err_mv": vocm_error_mv(waves, instants),
+        "boost_err_mv": booster_errors_mv(waves, instants),
         "power_mw": 1e3 * average_power(time, waves["i(vdd)"], waves["v(clk)"], vdd),
         "samples": sampled.size,
     }
@@ -64,6 +85,9 @@ def main(argv=None):
         raise MeasureError(f"{result['samples']} samples found, {args.samples} expected")
     for name in ("held_err_mv", "vocm_err_mv", "power_mw"):
         figure(name, result[name])
+    bp, bn = result["boost_err_mv"]
+    print(f"function: load drains off vbref by up to {bp:.3f} mV (bp) and {bn:.3f} mV (bn)", file=sys.stderr)
+    figure("boost_reg_mv", max(bp, bn))
     stress.figures(os.path.join(folder, "run.sp"), waves, args.after)
 
 

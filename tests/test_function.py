@@ -16,6 +16,8 @@ def case(offset=0.0, common=0.6, current=-1e-3):
         "v(inp)": 0.6 + signal, "v(inn)": 0.6 - signal,
         "v(outp)": common + held + offset / 2, "v(outn)": common - held - offset / 2,
         "i(vdd)": np.full(time.size, current),
+        "v(xdut.xota.vbref)": np.full(time.size, 0.2),
+        "v(xdut.xota.bp)": np.full(time.size, 0.2), "v(xdut.xota.bn)": np.full(time.size, 0.2),
     }
 
 
@@ -46,3 +48,30 @@ def test_short_record_fails():
     waves = case()
     with pytest.raises(MeasureError):
         function.average_power(waves["time"], waves["i(vdd)"], waves["v(clk)"], VDD, periods=40)
+
+
+def drains(waves, p_offset, n_offset):
+    waves["v(xdut.xota.bp)"] = np.full(waves["time"].size, 0.2 + p_offset)
+    waves["v(xdut.xota.bn)"] = np.full(waves["time"].size, 0.2 + n_offset)
+    return waves
+
+
+@pytest.mark.parametrize("offsets", [(3e-3, -0.2), (-0.2, 3e-3)])
+def test_booster_regulation_reads_each_drain(offsets):
+    result = function.measure(drains(case(), *offsets), VDD, after=0.0)
+    expected = [abs(offset) * 1e3 for offset in offsets]
+    assert result["boost_err_mv"] == pytest.approx(expected, rel=1e-6)
+
+
+def test_drain_off_only_before_start_up_is_left_out():
+    waves = drains(case(), 2e-3, -2e-3)
+    waves["v(xdut.xota.bp)"] = np.where(waves["time"] < 1e-6, 0.0, waves["v(xdut.xota.bp)"])
+    result = function.measure(waves, VDD, after=1e-6)
+    assert result["boost_err_mv"] == pytest.approx([2.0, 2.0], rel=1e-6)
+
+
+def test_missing_booster_node_fails():
+    waves = drains(case(), 0.0, 0.0)
+    del waves["v(xdut.xota.vbref)"]
+    with pytest.raises(MeasureError):
+        function.measure(waves, VDD, after=0.0)
