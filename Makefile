@@ -15,7 +15,8 @@ PYTHON_EXE ?= $(BASE_PYTHON)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CROSSINGS := ff_low_hot ss_bcs ff_wcs ss_high_hot
-CROSSING_BENCHES := function loop swpair_track swpair_step holdsw_ron ota_ac ota_op ota_tran bias_op clkgen_tran startup step
+CROSSING_BENCHES := function loop swpair_track swpair_step holdsw_ron ota_ac ota_op ota_tran bias_op clkgen_tran startup step \
+  boost_start_gnd boost_start_vdd
 
 .PHONY: all deps kit runs bench model mismatch layout plots crossings unit test clean
 
