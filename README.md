@@ -25,7 +25,8 @@ on the kit's PCells in `layout/`, and every whole-circuit bench simulates its ex
 | swpair | circuits/swpair.sp, layout/swpair.py | the drawn core: both gate-boosted sampling NMOS, Cs = 12 × 250 fF and Cb = 6 × 250 fF per side in one common-centroid array with a dummy ring, the Cb charging and series PMOS with their n-wells on Cb's top plate, the discharge cascodes |
 | swtiming | circuits/swtiming.sp | the boost sequencing chain, the clock-level transmission gates that lift Cb's bottom plate and drive the series PMOS gate, the bottom-plate clamps |
 | holdsw | circuits/holdsw.sp | top-plate switches to vcmi on phi1e, flip-around transmission gates on phi2 (PMOS well switched to the output in hold), output short on phi1 |
-| ota | circuits/ota.sp | PMOS-input telescopic first stage with a local common-mode loop, NMOS-driver second stage, RC Miller compensation, 2.5 pF across the outputs, SC-CMFB on the reference of the first-stage common-mode loop, output loads on vbcm |
+| ota | circuits/ota.sp | PMOS-input telescopic first stage with regulated NMOS cascodes and a local common-mode loop, NMOS-driver second stage, RC Miller compensation, 2.5 pF across the outputs, SC-CMFB on the reference of the first-stage common-mode loop, output loads on vbcm |
+| booster | circuits/booster.sp | the single-ended PMOS-input amplifier that regulates each NMOS cascode of the first stage, one per side |
 | model | model/trackhold.sv, measure/model.py | real-number SystemVerilog model in Icarus, its parameters taken from block simulations at the corner it runs |
 | bias | circuits/bias.sp | beta multiplier on rsil with its start-up device, mirrors, vbcm and the vcmi replica with its decoupling capacitor |
 | clkgen | circuits/clkgen.sp | NAND-latch non-overlap generator with poly-MIM RC delays, the early phase phi1e, complements and drivers |
@@ -59,9 +60,11 @@ bench's figures (`sfdr_db`, `sndr_db`, `thd_db`, `vocm_err_mv`), the rows that r
 limits, and a last line that starts with "Not a sign-off". On a clean clone of commit f68ea23 with
 an empty HOME it took 3 min 38 s of wall time (2026-12-25) and printed sfdr_db=84.096.
 
-`make test` runs the measurement tests, for which pytest prints the count passed, draws the switch
-pair, and runs `signoff run` on the drawn pair and then on the whole circuit. Each run prints its
-table of rows and ends with its verdict line, and only SIGNOFF PASS is a sign-off. Without
+`make test` draws the switch pair, then runs the measurement tests, `signoff run` on the drawn pair
+and `signoff run` on the whole circuit at the same time. Their outputs go to build/unit.log,
+build/swpair.log and build/trackhold.log and are printed in that order once all three are done:
+the count of tests passed, then each run's table of rows and its verdict line. Only SIGNOFF PASS is a
+sign-off, and make test fails if any of the three fails. Without
 `PDK_ROOT`, and for `make plots` before any `make test`, make stops with one line that says what to
 do.
 
@@ -141,10 +144,11 @@ kit's main and maximal decks, which contain both rules, and the layout keeps sub
 list under the key rule_script with that reason.
 
     make            # the sfdr bench at typical with the extracted pair, printing its figures (3 min 38 s, `make` on a clean clone of f68ea23, 2026-12-25; the budget is 10 min)
-    make model      # the model bench at typical: block simulations, then the model (6 min 42 s to 7 min 59 s at tt on one thread, signoff sim at 9355b61, 2026-12-25)
+    make model      # the model bench at typical: block simulations, then the model (6 min 25 s at tt on one thread, signoff sim at 4255160, 2026-12-26)
     make test       # what CI runs: the measurement tests, the layout, then signoff run on both configurations
     make bench BENCH=step CORNER=ss_cold
     make bench BENCH=sfdr SAMPLES=8   # with the fixed-seed mismatch run
+    make mismatch CORNER=ss_hot       # the sfdr bench's 8 fixed seeds at one corner, outside CI; log in build/mismatch_ss_hot.log
     make -k -j4 crossings             # the crossing corners, outside CI
     make plots                        # the datasheet's curves, from the last signoff run
 

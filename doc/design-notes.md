@@ -777,3 +777,161 @@ so its own output resistance was 3.7 kΩ.
 
 The window of the booster loops is narrowest at ff_hot: the differential loop crosses over at
 80 MHz and its phase reaches −135° at 121 MHz, and the boosters cross over at 83 to 85 MHz.
+
+## Step bench and the mismatch target
+
+### 12-bit settling at ss_hot reads 28.4 ns, not 44.0 ns
+
+The plan and the fourth design review (F4) give 44.0 ns to 122 µV at ss_hot, with about 11 ns of
+slewing and a 13.5 mV overshoot. The step bench on the circuit of 9cacfc0 reads 28.38 ns, in the CI
+run's own step.raw and in a rerun at 6789fbe alike. The slewing agrees (the output is within 10 mV
+after 14.9 ns), but at ss_hot it approaches the final value from below and passes it by 74 µV at
+most. Overshoots of 10 to 23 mV are seen only at tt, ss_cold, ff_hot and ff_cold, which settle faster.
+The 44.0 ns figure was not reproduced on any corner (worst 28.38 ns), so it may come from the
+earlier amplifier of the three-corner set (0.1 % in 42.2 ns at 30.6 MHz) or from another bench. The
+boosters were sized against this baseline.
+
+### The 0.1 % settling figure reads up to one time step late
+
+settle_ns and settle12_ns are the first waveform point after the last one outside the band, and the
+step bench's largest time step is 1 ns, which the simulator takes once the output is settled. So
+both figures read late by up to 1 ns. At ss_hot a 0.1 ns step gives settle_ns 24.04 ns against
+25.03 ns, and settle12_ns 27.94 ns against 28.38 ns. The reading errs on the safe side of the row,
+so the bench and the measurement are left as they are.
+
+### signoff sim relabels rows under --corner
+
+`signoff sim ... sfdr --corner ss_hot --samples 8` runs every row that reads the sfdr bench at
+ss_hot, and prints them under their own names. The log of make mismatch therefore lists
+sfdr_ss_cold, sfdr_ff_hot and vocm_mismatch_ss_cold with ss_hot's figures. The table that
+measure.mismatch prints below them is the record of the set.
+
+## Real-number model: the clamp fault, run time, 12-bit residue and the cold corners
+
+Figures below come from `signoff sim` runs of the model bench (`--samples 0`) with the extracted
+pair on 2026-12-26, from ngspice runs of the model's switch deck on the whole circuit with its
+outputs saved, and from the block records of the CI run of commit 9cacfc0 where so stated. The
+transistor SFDR figures are those of the sfdr bench in that CI run.
+
+### The planted clamp fault
+
+Under tests/faults/clamp_phase.patch the bottom-plate clamps of Cb conduct in track. At tt the
+clamp (16u) fights the input transmission gates (12u each), and Cb's bottom plate sits at 90 to
+151 mV while the input node moves from 0.25 to 0.70 V. The current that the gates and the clamp
+draw, 2 to 3 mA, drops 100 to 153 mV across the 50 Ω source. The plate's lag behind the input is
+then a static function of the level: a cubic in the level explains all but 0.07 mV of its
+371 mV rms. In the unfaulted circuit the same cubic explains 0.004 to 0.11 % of the lag at the
+five corners, because a plate that follows lags by the input's slope over its conductance.
+
+The plate's rate law has almost no effect under the fault, so its record never counts as settled.
+Two laws that describe the faulted plate were tried on the faulted switch record at tt: its static
+shortfall and the sag of the input node, each a polynomial in the level. Both settle from the
+first period and leave 0.05 % and 0.6 % of their effect unexplained. The sampling switch has no
+law, though. Its on-resistance, fitted period by period, runs from a few hundred ohms to 83 kΩ.
+No law in the level, in the plate's lag, or in the lag plus the plate's voltage in the previous
+hold settles, whether written as a resistance or as a conductance. Under the fault the plate
+floats in hold (0.21 to 1.16 V before track), so Cb's charge, and with it the switch's gate drive,
+depends on earlier samples. The settled-fit rule refuses these records, as it should. A model
+figure under this fault needs a model of Cb's charge from one period to the next.
+
+Two changes were made. Before the plate's rate law is fitted, the share of the lag that a cubic
+in the level explains is computed, and from 90 % on the bench stops with "Cb's bottom plate does
+not follow the input in track". Each deck's parameters are also fitted before the next deck is
+simulated, so under the fault the bench stops after the switch deck, in 212 s at tt (run
+c_fault_tt, commit 4255160) against 366 s in the CI run of 9cacfc0 and 366 s on this machine
+at f470f13 (run fault_tt). The fault is still not
+counted as caught on model_sfdr and stays on the pending list. The drawn pair's boost row catches
+it.
+
+### 12-bit settling residue
+
+The model prints settle12_residue_uv: the largest difference over the long record between the
+held output at the end of hold and the value that the same hold settles to, noise left out. The
+model's hold is slewing followed by one pole at the loop's unity-gain frequency, and its residue
+is 0.003 µV at tt, 0.26 µV at ss_cold, 3.7 µV at ss_hot and below 0.001 µV at ff. The step bench
+of the CI run of 9cacfc0 gives the transistors' counterpart: at the end of a normal hold (47.4 to
+48.6 ns) the output lies 11.4 µV from the value at the end of the 200 ns hold at tt, 35 µV at
+ss_cold and ss_hot, 2.1 µV at ff_hot and 0.5 µV at ff_cold. From 40 ns on, the error at ss_cold
+changes by only about 2 µV in 90 ns, so most of it is a shift late in the long hold rather than a
+settling tail. The model's figure is no estimate of the settle_12b row, which needs the step
+bench.
+
+### Run time
+
+Time of each part of the model bench, in seconds. Before: the CI run of 9cacfc0 (8 cores, the
+whole configuration at once), from the times of its files. After: runs of commit caf1253 (ss_cold,
+ff_cold) and 4255160 (the other corners and the fault), which hold the same tree, two model
+benches or decks at once on the shared machine.
+
+| part | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| switch deck | 221 → 210 | 218 → 209 | 205 → 198 | 211 → 212 | 221 → 211 |
+| hold deck | 34 → 35 | 37 → 43 | 34 → 34 | 34 → 38 | 36 → 44 |
+| loop deck | 55 → 54 | 148 → 162 | 53 → 55 | 49 → 51 | 55 → 62 |
+| noise deck | 51 → 54 | 53 → 55 | 50 → 55 | 51 → 56 | 55 → 57 |
+| fitting and the model's build | 3 → 4 | 3 → 4 | 3 → 4 | 4 → 4 | 3 → 4 |
+| short record | 1 → 0.5 | 1 → 0.4 | 1 → 0.5 | 1 → 0.4 | 1 → 0.5 |
+| long record | 44 → 26 | 45 → 27 | 43 → 26 | 42 → 25 | 44 → 30 |
+| the mechanisms' records | 3 → 3 | 3 → 4 | 4 → 3 | 4 → 2 | 3 → 4 |
+| whole bench | 412 → 385 | 508 → 504 | 393 → 375 | 396 → 388 | 418 → 413 |
+| under the clamp fault | 366 → 212 | | | | |
+
+The switch record is 84 periods instead of 91: vcmi's window starts at sample 14 at most on the
+CI records, and its law needs 64 samples after that. In two-bench conditions the switch deck took
+208 s for 91 periods and 210 s for 84, so the saving lies within the spread of this shared
+machine. The model's input steps near the sampling edge are 25 ps instead of 10 ps, which moves
+every figure by at most 0.001 dB at the five corners and takes the long record from 44 to about
+26 s. Each deck is fitted before the next is simulated, which ends a faulted run after its first
+deck. The loop and noise decks are the project's own benches and were left as they are; the loop
+deck's gain sweep takes about 100 s more at ss_cold than elsewhere. KLU was tried on the switch
+deck and took 270 s, as the default solver did beside it.
+
+### Agreement at ss_cold and ff_cold
+
+| corner | model sfdr_db | transistors, sfdr bench of 9cacfc0 | gap, dB |
+|---|---|---|---|
+| tt | 90.70 (c_tt) | 89.70 | 1.00 |
+| ss_cold | 78.20 (a_ss_cold) | 81.62 | 3.43 |
+| ss_hot | 78.91 (c_ss_hot) | 79.75 | 0.84 |
+| ff_hot | 102.77 (c_ff_hot) | 102.94 | 0.18 |
+| ff_cold | 103.04 (a_ff_cold) | 99.41 | 3.63 |
+
+The transistors' third harmonic led the model's by 30 to 40° at every corner (transistors 134 to
+151°, model 168 to 179°, in the phase of the harmonic less three times the fundamental's). Three
+attempts:
+
+1. The input node draws more than the sampling switch's current through the 50 Ω source: Cb's
+   plate branch and the wires, 0.27 to 0.28 pF with a curvature of −0.16 and −0.17 pF/V² at tt
+   and ff_cold and +0.09 pF/V² at ss_cold. The
+   model now takes that current as C(x) dv/dt with C quadratic in the level, fitted under the
+   settled rule, as a mechanism of its own (hd3_input_dbc, −108 dBc at tt and ff_cold, at +90°
+   where the switch's Ron(v) sits at −93°). Gaps 3.43 dB at ss_cold and 3.63 dB at ff_cold (were
+   3.43 and 5.47), runs a_ss_cold and a_ff_cold. Kept.
+2. The switch deck on the whole circuit, with the amplifier, the output loads and the wire loads,
+   in case the charge that the top plates trade with vcmi depends on the amplifier's inputs and
+   its virtual ground in hold. The laws moved by under 2 % (vcmi law −1.128 and −5.849 mV/V²
+   against −1.145 and −5.896 at ss_cold). Model sfdr 78.09 dB at ss_cold and 102.74 dB at
+   ff_cold, gaps 3.54 and 3.33 dB (runs b_ss_cold and b_ff_cold, commit 4a51e98), with the deck at
+   280 s against 210 s. Not kept.
+3. The whole-circuit switch deck with its outputs saved (runs diag_ss_cold and diag_ff_cold, the
+   deck of 4a51e98). At ss_cold the output at the end of hold has a third harmonic of −78.8 dBc
+   at 166°, where the model gives −78.2 dBc at 174°. Counted as the sfdr bench counts it, 64
+   samples from 1.2 µs, the same record reads 81.75 dB; from 1.6, 2.0 and 2.4 µs it reads 78.47,
+   78.67 and 79.01 dB. The vcmi law settles at sample 14 at ss_cold (1.9 µs), so the sfdr bench
+   counts samples while vcmi still settles, and its 81.6 dB is about 3 dB above the settled
+   circuit, which the model matches within 0.3 to 0.8 dB. At ff_cold the record reads 101.1 dB
+   from 1.2 µs, with a 0.5 ns step limit where the sfdr bench has 1 ns, and 100.9, 101.8 and
+   103.5 dB from 1.6, 2.0 and 2.4 µs. Near −100 dBc the transistor figure moves by 2 to 4 dB with
+   the step limit and the window, which is the size of the gap. No model change. The same deck at
+   ss_hot (run diag_ss_hot, header of c_ss_hot) reads 79.26 dB from 1.2 µs, against the sfdr
+   bench's 79.75 dB, and 77.00, 77.30 and 77.88 dB from 1.6, 2.0 and 2.4 µs. The worst corner's
+   settled SFDR is therefore about 77.3 dB rather than 79.8 dB, still 11 dB above the limit, and
+   the model's 78.9 dB lies 1.0 to 1.9 dB above the settled windows.
+
+Both goals stay on the pending list with the kept model's figures: 3.43 dB at ss_cold and 3.63 dB
+at ff_cold. Starting the sfdr bench's count after vcmi has settled (2.0 µs or later, about 0.8 µs
+more of simulation) would lower the transistor figure to about 78.7 dB at ss_cold and 77.3 dB at
+ss_hot, still above 66 dB, and the figures still creep by up to 0.6 dB between the windows from
+2.0 and 2.4 µs. The sfdr bench now counts its 64 samples from 2 µs; on the gain-boosted circuit
+it reads 77.1 dB at ss_hot and 77.9 dB at ss_cold (signoff sim at 8696d41), against 79.6 dB at
+ss_hot from 1.2 µs on the same circuit.
