@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before any circuit existed (R1 to R10), a second reading of the plan
 added three cases later (C1 to C3), a review of the plan for the drawn core, the model and the
 hold-phase noise added D1 to D6, and a review of the signed-off design at the edges of its ranges
-added E1 to E11. F1 to F5 review the plan for the gain-boosted first stage, which is
-not built yet; only F3 bears on the present design. Each finding below has its failing case, its severity, the fix
-taken and the test or run of this project that covers it. Where no test covers a finding yet, the reason is given.
+added E1 to E11. F1 to F5 review the plan for the gain-boosted first stage, which is now built.
+Each finding below has its failing case, its severity, the fix taken and the test or run of this
+project that covers it. Where no test covers a finding yet, the reason is given.
 
 .. list-table::
    :header-rows: 1
@@ -307,31 +307,46 @@ taken and the test or run of this project that covers it. Where no test covers a
      - ff at 1.08 V and 85 °C: the five stacked Vdsats of the first stage add to 1.00 V, so 50 mV of
        margin on each needs 1.25 V; at ss_hot the tail and the NMOS cascode keep under 3 mV.
      - serious
-     - Belongs to the gain-boosted first stage, which is not built yet. The present stack's
-       margins at the five corners are in the datasheet (Amplifier).
-     - Not covered yet; the ota_op block bench reads the margins.
+     - Every stacked device budgeted again: the tail on a half-density bias of its own, a wider
+       PMOS cascode with its gates lifted 45 mV, short NMOS cascodes, the load drains held by the
+       boosters at 0.53 of the first-stage output level. At ss_hot every device keeps 45 mV or
+       more; the exceptions (NMOS cascode and load at ff_hot, four devices at ff_low_hot, the
+       booster's output PMOS at the slow corners) are named in the datasheet with their reason.
+     - The stack table of the datasheet (Stack budget), from ota_op runs at the five corners and
+       ff_low_hot on commit 8696d41; rows gain_min and noise at every corner in the ``.ci/run``
+       of commit debd09d (82.0 dB and 146.4 µV at worst).
    * - F2
      - Boosting the PMOS cascodes needs their gates well above vss, which costs the pair 136 to
        217 mV at the slow and hot corners; the NMOS side alone reaches 80.5 dB at ss_hot only with
        an ideal booster.
      - serious
-     - Belongs to the gain-boosted first stage, which is not built yet.
-     - Not covered yet.
+     - Only the NMOS cascodes are boosted, by two single-ended PMOS-input boosters; the PMOS side
+       is made higher in resistance (the pair clear of its Vdsat, a 0.7u cascode); gain row at
+       80 dB.
+     - Row gain_min at every corner (82.0 to 89.6 dB in the ``.ci/run`` of commit debd09d). At
+       ff_low_hot, a crossing, it reads 74.6 dB (loop bench, ``signoff sim`` at 169c649), recorded in the
+       datasheet's crossings and not a row.
    * - F3
      - A PTAT resistor (rppd) in the beta multiplier holds the pair's gm only by raising the hot
        current, which puts the pair 23 mV into triode at ss_hot and moves vcmi up at ss_cold.
      - serious
      - The bias keeps rsil; the bandwidth at ss_hot comes from the pair's width and current (E1).
      - Rows settle, pm_dm and ugf at ss_hot and ss_cold and sfdr at ss_cold in the ``.ci/run`` of
-       commit 9cacfc0 (25.0 ns, 69.1° and 42.7 MHz at ss_hot; 81.6 dB at ss_cold).
+       commit debd09d (23.7 ns, 68.2° and 41.8 MHz at ss_hot; 78.0 dB at ss_cold).
    * - F4
      - 12-bit settling at ss_hot: the output slews for about 11 ns and reaches 122 µV at 44.0 ns.
      - serious
-     - Belongs to the gain-boosted first stage, which is not built yet.
-     - Not covered yet.
+     - Budgeted as slewing, booster recovery and linear settling; the booster loops cross over
+       above the differential loop and below its second pole at every corner; the step bench
+       reads settling to 122 µV. The 44.0 ns were not reproduced: the circuit before the boosters
+       read 28.4 ns at ss_hot (design notes).
+     - Rows settle_12b, pm_boost, boost_above_loop and boost_below_pole at every corner (31.0 ns
+       at worst, ss_cold) and ugf_12b at ss_hot, which reads 41.8 MHz against 45 MHz and stands on
+       the pending list, in the ``.ci/run`` of commit debd09d.
    * - F5
      - A third mismatch set at ss_hot and the booster benches push CI past 30 minutes.
      - moderate
-     - The ss_hot mismatch SFDR is to be a make target. CI already takes 33 minutes without it
-       (README).
-     - Not covered yet.
+     - The ss_hot mismatch SFDR is the make target ``make mismatch CORNER=ss_hot``; the tests and
+       both sign-offs start together; the model-corner rows run in the first wave; the booster
+       rail cases run at ss_cold and ss_hot.
+     - CI time in the README; the make target's result in the datasheet (12-bit settling).

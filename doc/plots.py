@@ -100,6 +100,7 @@ def plot_loop(run, folder):
         ("differential", *loop.loop_gain(run, 1, "dm"), 0),
         ("output common mode", *loop.loop_gain(run, 1, "cm"), 0),
         ("first-stage common mode", *loop.first_stage_loop_gain(run, 1), 1),
+        ("booster, p side", *loop.booster_loop_gain(run, 1, "p"), 0),
     )
     figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(5.0, 5.0), sharex=True)
     for label, frequency, gain, rhp_poles in loops:
@@ -140,7 +141,8 @@ def plot_model(run, folder):
     path = os.path.join(run, "model_4096_noise.txt")
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: missing")
-    held = np.loadtxt(path, ndmin=1)
+    # the model writes each held sample beside its settling residue
+    held = np.loadtxt(path, ndmin=2)[:, 0]
     level = levels_dbc(held)
     figures = spectrum.figures(held)
     figure, axes = plt.subplots(figsize=SIZE)

@@ -935,3 +935,50 @@ ss_hot, still above 66 dB, and the figures still creep by up to 0.6 dB between t
 2.0 and 2.4 µs. The sfdr bench now counts its 64 samples from 2 µs; on the gain-boosted circuit
 it reads 77.1 dB at ss_hot and 77.9 dB at ss_cold (signoff sim at 8696d41), against 79.6 dB at
 ss_hot from 1.2 µs on the same circuit.
+
+## Gain-boosted stage: start-up
+
+Figures from `signoff sim` runs with the extracted pair on 2026-12-26, on commits adeda5f and
+52a31c6, whose amplifier is that of 77a84ca, before the PMOS cascodes' gates were lifted.
+
+- The boosters come up from the supply ramp at every corner and crossing. After start-up the load
+  drains sit 0.46 mV (ff_hot) to 8.3 mV (ss_bcs) below vbref, which is the boosters' systematic
+  offset, not a railed booster (that would leave a drain 0.2 V off).
+- With both booster outputs held at ground through the first five holds, the cascodes are off,
+  both first-stage outputs sit at the supply and the drivers pull both outputs to about 10 mV, so
+  the stage and its common-mode loop have no gain. Held at the supply, the load drains follow the
+  first-stage outputs to 0.35 to 0.43 V. After the release both boosters are back within 5 mV of
+  their settled output in 131 to 283 ns, and the drains end where the function bench finds them.
+  No start-up device is needed on the boosters.
+- The booster outputs are kicked by up to 26 mV at every clock edge in steady state, so recovery
+  is read at the end of each hold and at each sampling edge, never on the continuous waveform,
+  which would read the kicks as a stage that never settles.
+- On the present amplifier the `.ci/run` of commit debd09d reads 432 and 383 ns from ground and
+  132 and 83 ns from the supply at ss_cold and ss_hot.
+
+## Gain-boosted stage: what is left open
+
+- The loop's 45 MHz at ss_hot (row ugf_12b). Each step of the tail current was also a step of
+  power at tt, whose 12-bit plan allows 2.1 mW. Recorded attempts, loop bench at ss_hot, power from
+  the function bench at tt: a tail at 333 µA at ss_hot gave 40.3 MHz (run V1); 470 µA at tt with
+  56 second-stage fingers gave 43.0 MHz at 2.127 mW (R); 450 µA at tt with 55 fingers gives
+  42.2 MHz at 2.081 mW (PG2, `.ci/run` of 169c649: 41.8 MHz). 45 MHz needs about 8 % more tail
+  current, about 43 µW. Fewer second-stage fingers to pay for it lowered pm_dm at ff_hot below
+  60° at 52 fingers (S). Settling to 122 µV reads 25.7 ns at ss_hot all the same.
+- The model's agreement at ff_hot. The `.ci/run` of commit 169c649 reads 105.5 dB for the model
+  and 99.8 dB for the sfdr bench (5.73 dB). The sfdr bench with a 0.5 ns step limit in place of
+  1 ns reads 103.3 dB at ff_hot and 88.4 dB at tt (88.4 dB with 1 ns), `signoff sim` on a copy of
+  169c649 (runs FS): near −100 dBc the transient's step sets the transistor figure, which would
+  leave a 2.2 dB gap. A 0.5 ns step on every sfdr run (five corners and sixteen mismatch seeds)
+  would take CI past its 30 minutes, so the bench keeps 1 ns and the goal stands on the pending
+  list. At ss_cold the agreement is now met (0.37 dB), with the sfdr bench counting from 2 µs.
+- The first-stage common-mode loop at the crossings. On the amplifier of 77a84ca pm_cm1 read 59.5°
+  at ff_low_hot and 57.5° at ss_bcs. Part of the loss comes through vbref, which both boosters'
+  reference gates load: in a copy of the loop bench with an ideal 2 pF from vbref to ground it
+  rose to 61.6 and 58.6°, but the booster loops crossed over at 107 and 143 MHz and
+  boost_below_pole fell to 0.99 and 0.72. 1 pF of cap_cmim on vbref with 30 µA boosters (run CV)
+  gave 62.0° at ff_low_hot but 59.2° at ss_bcs, where boost_below_pole fell to 0.79, and was not
+  kept. With the PMOS cascodes' gates lifted, pm_cm1 reads 61.1° at ff_low_hot (run CX).
+- The loop bench at ss_bcs. On the amplifier of the CI run its hold operating point lands 39 mV
+  off the transient's output common mode (run CX), so it gives no figure there; on the amplifier
+  of 77a84ca it did.
