@@ -57,8 +57,8 @@ matplotlib from `requirements.txt` into it, because a distribution's python3 ref
 Every python3 that make, `.ci/run` and the benches' post scripts call is the one in build/venv. `make`
 then draws the switch pair and runs the sfdr bench at tt with the extracted pair. It prints the
 bench's figures (`sfdr_db`, `sndr_db`, `thd_db`, `vocm_err_mv`), the rows that read them with their
-limits, and a last line that starts with "Not a sign-off". On a clean clone of commit f68ea23 with
-an empty HOME it took 3 min 38 s of wall time (2026-12-25) and printed sfdr_db=84.096.
+limits, and a last line that starts with "Not a sign-off". On a clean clone of commit debd09d with
+an empty HOME it took 4 min 16 s of wall time (2026-12-26) and printed sfdr_db=88.354.
 
 `make test` draws the switch pair, then runs the measurement tests, `signoff run` on the drawn pair
 and `signoff run` on the whole circuit at the same time. Their outputs go to build/unit.log,
@@ -154,7 +154,7 @@ kit's main and maximal decks, which contain both rules, and the layout keeps sub
 10 µm of every N+ area and 0.6 µm beside every wide line by construction. It stands on the pending
 list under the key rule_script with that reason.
 
-    make            # the sfdr bench at typical with the extracted pair, printing its figures (3 min 38 s, `make` on a clean clone of f68ea23, 2026-12-25; the budget is 10 min)
+    make            # the sfdr bench at typical with the extracted pair, printing its figures (4 min 16 s, `make` on a clean clone of debd09d, 2026-12-26; the budget is 10 min)
     make model      # the model bench at typical: block simulations, then the model (6 min 25 s at tt on one thread, signoff sim at 4255160, 2026-12-26)
     make test       # what CI runs: the measurement tests, the layout, then signoff run on both configurations
     make bench BENCH=step CORNER=ss_cold

@@ -234,7 +234,7 @@ its source node's pole cost 8° of pm_dm at ff_hot (design notes).
 
 | device | size | what sets it |
 |---|---|---|
-| tail | 14u/0.5u, 4 fingers, 35 µA | gm for a loop crossover above the main loop's at every corner, within 80 µA for both |
+| tail | 14u/0.5u, 4 fingers, 3.5 bias units (37 µA at tt) | gm for a loop crossover above the main loop's at every corner, within 80 µA for both |
 | input pair (xref, xsense) | 16u/1u, 4 fingers each, wells on vdd | the input sits near 0.2 V, so the pair is PMOS; the body effect lifts its common source for the output's swing |
 | mirror (xdiode, xsink) | 4u/2u | output resistance |
 
@@ -244,7 +244,9 @@ gate (casp, casn). vbref is 0.53 of a driver finger's gate voltage, the first-st
 that the CMFB sets, so each load drain sits midway between its load's Vdsat and its cascode's at
 every corner (0.18 to 0.23 V). The output swings only as far as the cascode's gate needs: the
 booster's common source lies one Vsg above vbref, and the mirror pulls no lower than the gate
-that keeps the load drain at vbref. The two boosters and their reference draw 75 µA.
+that keeps the load drain at vbref. The two boosters draw about 74 µA at tt (3.5 bias units each,
+whose unit runs near 10.5 µA there), within the 80 µA that the plan allows them, and vbref's branch
+5 µA more.
 
 The window of each booster loop lies above the differential loop's unity-gain frequency (β·f_u)
 and below the amplifier's second pole, read as the frequency where the differential loop's phase
@@ -343,8 +345,8 @@ What limits each figure:
   above its Vdsat (Stack budget), and the unboosted PMOS side, whose resistance bounds what the
   boosted NMOS side adds. At ff_low_hot, a crossing, it reads 74.6 dB (Crossings).
 - The booster window: at ff_hot the boosters cross over only 4 % above the differential loop and
-  the second pole lies 43 % above them. A faster booster would need more than the 35 µA each that
-  keeps the IP at 2.08 mW.
+  the second pole lies 43 % above them. A faster booster would need more than the 37 µA each at tt
+  that keeps the IP at 2.08 mW.
 - sfdr_12b: the track phase, not the amplifier. The model's split at ss_hot puts the third
   harmonic at −79.8 dBc from the top-plate switches against vcmi and at −115 dBc from the
   amplifier's gain curve (Behavioural model).
@@ -509,10 +511,10 @@ layout has not changed since). The two sides agree within 0.6 fF.
 ## Crossings
 
 The specification's ranges also allow corners that cross the locked ones, so each block's
-shortest bench, the whole-circuit function, step and loop benches and the bias start-up were run
-once at the four corners below, outside CI. They are set in `crossings/trackhold.toml`, which CI
-does not read, and `make -k -j4 crossings` runs the set. No HBT is used, so the HBT models stay at
-typical.
+shortest bench, the whole-circuit function, step, loop and booster start-up benches and the bias
+start-up are run once at the four corners below, outside CI. They are set in
+`crossings/trackhold.toml`, which CI does not read, and `make -k -j4 crossings` runs the set. No
+HBT is used, so the HBT models stay at typical.
 
 | corner | devices | supply | temperature | resistors and capacitors |
 |---|---|---|---|---|
@@ -521,49 +523,51 @@ typical.
 | ff_wcs | ff | 1.32 V | 85 °C | wcs |
 | ss_high_hot | ss | 1.32 V | 85 °C | wcs |
 
-The block tables below come from `make -k -j4 crossings` on commit bb546f5 (2026-12-26), and
-the whole-circuit table from `signoff sim crossings/trackhold.toml` runs of the function, step
-and loop benches on commit 313dc0b, which carries the crossing repairs below. Three later changes
-were not run at the crossings: the 16 pF vcmi decoupling, the 2 pF on vbcm in the bias tables
-(bias_op and startup ran before it) and the stronger track gate delay in swtiming. The switch pair
-is the extracted pair; the tables of the other blocks are schematic. A limit is a row of the
-locked limits, of the project or of the crossings configuration, and a budget is from the plan.
+Every table below comes from `make -k -j7 crossings` on commit debd09d (the circuit of the CI
+run, 2026-12-26). The switch pair and the whole circuit use the extracted pair; the tables of the
+other blocks are schematic. A limit is a row of the locked limits, of the project or of the
+crossings configuration, and a budget is from the plan.
 
-Two crossing cases missed a row and are mended, and each is kept as a row of the crossings
-configuration. At ss_high_hot the outputs went 0.098 V below ground during power-up, which put
-1.4189 V on the output load's drain-source (stress_ss_high_hot, limit 1.37 V); 2 pF on vbcm keeps
-the loads conducting through the ramp (design notes, Five corners: the crossings). At ff_low_hot
-pm_cm1 read 59.2° (pm_cm1_ff_low_hot, limit 60°); the first-stage common-mode branch at 120 µA with
-its mirror master scaled gives 63.3°. Earlier, vocm_ss_bcs was kept for the output common mode at
-ss_bcs. At ss_bcs the loop bench gives no figure: its operating point lands 31 mV off the
-transient's output common mode, on this circuit and on the one before, so the bench's holders do
-not reproduce that state. This is open.
+The crossings configuration keeps six rows, each met: vocm_ss_bcs (8.2 mV, limit 20 mV),
+stress_ss_high_hot (1.3641 V, limit 1.37 V, the largest device voltage of any run here),
+pm_cm1_ff_low_hot (61.1°), and pm_boost_ff_low_hot, boost_above_loop_ff_low_hot and
+boost_below_pole_ff_low_hot (71.0°, 1.22 and 1.34). Two figures are recorded and not rows. At
+ff_low_hot the lowest gain over the swing reads 74.6 dB against the project's 80 dB, because the
+five stacked Vdsats take 908 mV of 1.08 V there (Stack budget). At ss_bcs the loop bench gives no
+figure: its hold operating point lands 39 mV off the transient's output common mode, so its holders
+do not reproduce that state. This is open.
 
 ### Whole circuit
 
-Extracted pair, `signoff sim crossings/trackhold.toml function`, `step` and `loop`.
+Extracted pair, `signoff sim crossings/trackhold.toml` function, step, loop, boost_start_gnd and
+boost_start_vdd.
 
 | figure | limit or budget | ff_low_hot | ss_bcs | ff_wcs | ss_high_hot |
 |---|---|---|---|---|---|
-| held output minus sampled input (function, held_err_mv), mV | ≤ 10 | 1.27 | 1.34 | 1.16 | 1.34 |
-| output common mode (function, vocm_err_mv), mV | ≤ 20, budget 10 | 6.7 | 3.1 | 3.0 | 2.9 |
-| power (function, power_mw), mW | | 2.27 | 1.84 | 2.33 | 2.08 |
-| largest device voltage (function, vmax_v), V | ≤ 1.37, budget 1.35 | 1.1462 | 1.1598 | 1.3575 | 1.3547 |
+| held output minus sampled input (function, held_err_mv), mV | ≤ 10 | 1.10 | 1.28 | 1.09 | 1.28 |
+| output common mode (function, vocm_err_mv), mV | ≤ 20, budget 10 | 6.8 | 8.2 | 2.7 | 1.0 |
+| power (function, power_mw), mW |  | 2.25 | 1.77 | 2.39 | 2.09 |
+| load drains off vbref (function, boost_reg_mv), mV | ≤ 10 | 0.83 | 8.44 | 1.47 | 4.27 |
+| largest device voltage (function, vmax_v), V | ≤ 1.37, budget 1.35 | 1.1462 | 1.1594 | 1.3580 | 1.3641 |
 | largest forward junction bias (function, vfwd_v), V | ≤ 0.3 | 0.158 | 0.188 | 0.158 | 0.171 |
 | rail overshoot (function, vover_mv), mV | budget 20 | 27.3 | 44.0 | 25.4 | 26.8 |
-| settling to 0.1 % (step, settle_ns), ns | ≤ 40 | 19.0 | 20.7 | 25.8 | 21.6 |
-| largest device voltage (step, vmax_v), V | ≤ 1.37, budget 1.35 | 1.1363 | 1.1461 | 1.3577 | 1.3547 |
-| loop unity-gain frequency (loop, ugf_mhz), MHz | ≥ 41 | 59.6 | no figure | 62.5 | 53.7 |
-| phase margin, differential (loop, pm_dm_deg), ° | ≥ 60 | 65.1 | no figure | 68.5 | 69.0 |
-| phase margin, CMFB (loop, pm_cm_deg), ° | ≥ 60 | 75.5 | no figure | 82.8 | 82.9 |
-| phase margin, first-stage CM loop (loop, pm_cm1_deg), ° | ≥ 60 | 63.3 | no figure | 75.9 | 75.6 |
-| DC gain at mid-scale (loop, gain_mid_db), dB | budget 72 | 67.0 | no figure | 72.9 | 74.8 |
-| lowest DC gain over ±0.25 V per side (loop, gain_min_db), dB | budget 66 | 62.0 | no figure | 72.1 | 74.1 |
+| settling to 0.1 % (step, settle_ns), ns | ≤ 40 | 19.5 | 22.0 | 19.3 | 20.3 |
+| settling to 122 µV (step, settle12_ns), ns | ≤ 40 | 23.9 | 28.0 | 24.3 | 29.1 |
+| largest device voltage (step, vmax_v), V | ≤ 1.37, budget 1.35 | 1.1333 | 1.1471 | 1.3566 | 1.3641 |
+| loop unity-gain frequency (loop, ugf_mhz), MHz | ≥ 41 | 63.6 | no figure | 64.3 | 53.2 |
+| phase margin, differential (loop, pm_dm_deg), ° | ≥ 60 | 62.4 | no figure | 66.9 | 68.3 |
+| phase margin, CMFB (loop, pm_cm_deg), ° | ≥ 60 | 75.5 | no figure | 83.6 | 83.7 |
+| phase margin, first-stage CM loop (loop, pm_cm1_deg), ° | ≥ 60 | 61.1 | no figure | 72.0 | 74.1 |
+| lowest DC gain over ±0.25 V per side (loop, gain_min_db), dB | project 80 | 74.6 | no figure | 88.7 | 89.7 |
+| booster loops' phase margin (loop, pm_boost_deg), ° | ≥ 60 | 71.0 | no figure | 72.1 | 71.7 |
+| booster crossover over the loop's (loop, boost_above_loop) | ≥ 1 | 1.22 | no figure | 1.07 | 1.38 |
+| second pole over the booster crossover (loop, boost_below_pole) | ≥ 1 | 1.34 | no figure | 1.52 | 1.35 |
+| boosters held at ground: recovery (boost_start_gnd, recover_ns), ns | ≤ 1000 | 282 | 282 | 482 | 431 |
+| boosters held at the supply: recovery (boost_start_vdd, recover_ns), ns | ≤ 1000 | 131 | 132 | 182 | 182 |
 
-The largest device voltage exceeds the plan's 1.35 V at ff_wcs (the series PMOS's gate-source,
-x63) and at ss_high_hot (clkgen's xme1a, whose stack node is kicked below ground when the
-non-overlap latch resolves during the ramp), within the 1.37 V limit. Rail overshoot exceeds the
-plan's 20 mV at every crossing, as at the corners.
+The largest device voltage exceeds the plan's 1.35 V at ff_wcs and ss_high_hot, within the
+1.37 V limit. Rail overshoot exceeds the plan's 20 mV at every crossing, as at the corners. At
+ff_wcs the booster loops cross over 7 % above the differential loop.
 
 ### Bias start-up
 
@@ -571,7 +575,7 @@ Schematic, `signoff sim crossings/trackhold.toml startup`.
 
 | figure | limit or budget | ff_low_hot | ss_bcs | ff_wcs | ss_high_hot |
 |---|---|---|---|---|---|
-| start-up, slowest of three cases (time_us), µs | ≤ 10, budget 1 | 0.088 | 0.049 | 0.033 | 0.042 |
+| start-up, slowest of three cases (time_us), µs | ≤ 10, budget 1 | 0.081 | 0.050 | 0.032 | 0.043 |
 
 ### Switch pair
 
@@ -580,19 +584,17 @@ and `swpair_step`.
 
 | figure | limit or budget | ff_low_hot | ss_bcs | ff_wcs | ss_high_hot |
 |---|---|---|---|---|---|
-| lowest boosted Vgs as a share of VDD (vgs_min_vdd) | ≥ 0.85 | 0.956 | 0.901 | 0.968 | 0.969 |
-| on-resistance at mid-rail (ron_mid_ohm), Ω | ≤ 150 | 60.2 | 86.8 | 44.3 | 47.4 |
-| Cb bottom plate behind the input (gate_lag_mv), mV | budget ≤ 5 | 0.92 | 56.66 | 0.38 | 1.27 |
-| gate-drain at the start of track (vgd_max_v), V | budget ≤ 1.3 | 1.077 | 1.091 | 1.325 | 1.324 |
+| lowest boosted Vgs as a share of VDD (vgs_min_vdd) | ≥ 0.85 | 0.956 | 0.942 | 0.968 | 0.969 |
+| on-resistance at mid-rail (ron_mid_ohm), Ω | ≤ 150 | 60.2 | 74.7 | 44.3 | 47.4 |
+| Cb bottom plate behind the input (gate_lag_mv), mV | budget ≤ 5 | 0.90 | 38.57 | 0.38 | 1.13 |
+| gate-drain at the start of track (vgd_max_v), V | budget ≤ 1.3 | 1.077 | 1.091 | 1.324 | 1.323 |
 | series PMOS open before the pull-down (pd_gap_ps), ps | ≥ 200 | 508 | 863 | 405 | 623 |
 | largest device voltage (swpair_step, vmax_v), V | ≤ 1.37 | 1.1400 | 1.1418 | 1.3472 | 1.3559 |
 | largest forward junction bias (swpair_step, vfwd_v), V | ≤ 0.3 | 0.145 | 0.159 | 0.153 | 0.159 |
 
-At ss_bcs Cb's bottom plate lags the input by up to 57 mV in the row's window and the boost falls
-to 0.90 VDD, because the track gate came up late at slow devices (the slower boost ramp of the
-five-corner repair, before the track gate delay was shortened). At ff_wcs and ss_high_hot the
-gate-drain voltage at the start of track is 1.32 V against the plan's 1.3 V, within the 1.37 V
-limit.
+At ss_bcs Cb's bottom plate lags the input by up to 39 mV in the row's window against the plan's
+5 mV, and the boost stays at 0.94 VDD. At ff_wcs and ss_high_hot the gate-drain voltage at the
+start of track is 1.32 V against the plan's 1.3 V, within the 1.37 V limit.
 
 ### Flip-around and top-plate switches
 
@@ -601,21 +603,22 @@ Schematic, `signoff sim crossings/trackhold.toml holdsw_ron`.
 | figure | limit or budget | ff_low_hot | ss_bcs | ff_wcs | ss_high_hot |
 |---|---|---|---|---|---|
 | flip switch, worst over 0.35 to 0.85 V (ron_max_ohm), Ω | ≤ 400, budget 200 | 35.5 | 173.3 | 22.6 | 40.4 |
-| top-plate switch (ron_top_ohm), Ω | | 102.6 | 169.8 | 60.3 | 71.2 |
+| top-plate switch (ron_top_ohm), Ω |  | 102.6 | 169.8 | 60.3 | 71.2 |
 
 ### Amplifier
 
 Schematic, `signoff sim crossings/trackhold.toml ota_ac` and `ota_tran` (the amplifier with its
-own flip-around load, not the whole circuit).
+own flip-around load, not the whole circuit). The phase margin of this bench lies below its 65°
+target at ff_low_hot and ss_bcs; the whole circuit's pm_dm at ff_low_hot reads 62.4°.
 
 | figure | limit or budget | ff_low_hot | ss_bcs | ff_wcs | ss_high_hot |
 |---|---|---|---|---|---|
-| DC gain at mid-swing (gain_db), dB | budget ≥ 72 | 67.5 | 73.9 | 72.9 | 74.9 |
-| DC gain at ±0.25 V per side (gain_end_db), dB | budget ≥ 66 | 62.0 | 71.4 | 72.1 | 74.1 |
-| phase margin (pm_deg), ° | target 65 | 62.4 | 60.3 | 65.4 | 67.2 |
-| slew rate per side, 20 to 80 % (slew_vus), V/µs | | 31.1 | 29.3 | 31.0 | 24.3 |
-| settling to 0.1 % (ota_tran, settle_ns), ns | | 17.3 | 17.5 | 24.3 | 20.2 |
-| amplifier current (iota_ua), µA | | 1975 | 1605 | 1648 | 1474 |
+| DC gain at mid-swing (gain_db), dB |  | 80.0 | 84.1 | 89.7 | 90.6 |
+| DC gain at ±0.25 V per side (gain_end_db), dB |  | 74.7 | 81.7 | 88.2 | 88.8 |
+| phase margin (pm_deg), ° | target 65 | 59.9 | 60.7 | 63.7 | 66.6 |
+| slew rate per side, 20 to 80 % (slew_vus), V/µs |  | 34.1 | 29.4 | 28.3 | 21.8 |
+| settling to 0.1 % (ota_tran, settle_ns), ns |  | 16.9 | 19.2 | 17.4 | 19.1 |
+| amplifier current (iota_ua), µA |  | 1988 | 1557 | 1712 | 1500 |
 
 ### Bias
 
@@ -623,10 +626,10 @@ Schematic, `signoff sim crossings/trackhold.toml bias_op`.
 
 | figure | limit or budget | ff_low_hot | ss_bcs | ff_wcs | ss_high_hot |
 |---|---|---|---|---|---|
-| reference current (iref_ua), µA | | 12.90 | 11.78 | 9.99 | 9.52 |
+| reference current (iref_ua), µA |  | 12.90 | 11.78 | 9.99 | 9.52 |
 | block current (ibias_ua), µA | budget ≤ 60 | 66.4 | 56.2 | 55.4 | 50.3 |
 | start-up path once started (istart_ua), µA | budget ≤ 1 | 0.23 | 0.21 | 0.36 | 0.27 |
-| input common-mode replica (vcmi_v), V | | 0.390 | 0.319 | 0.624 | 0.566 |
+| input common-mode replica (vcmi_v), V |  | 0.390 | 0.319 | 0.624 | 0.566 |
 
 ### Clock generator
 
