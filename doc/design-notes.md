@@ -723,7 +723,7 @@ Figures from `signoff sim` runs with the extracted pair on 2026-12-26 (commit 31
 The NMOS cascodes of the first stage are regulated by two single-ended PMOS-input boosters
 (circuits/booster.sp). Each attempt below was run with `signoff sim` on the whole circuit with the
 extracted pair, one bench at one corner, in scratch copies of the tree on 2026-12-26; the run
-names are those of the lead's run folders. Gains are the loop bench's gain_min_db, the lowest
+names are those of the scratch run folders. Gains are the loop bench's gain_min_db, the lowest
 over ±0.25 V per side.
 
 Before the change the gain was 68.7 dB at ss_hot (72.0 dB at mid-scale). The operating points of
