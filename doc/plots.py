@@ -42,16 +42,21 @@ def plot_spectrum(run, vdd, after, folder):
     save(figure, folder, "spectrum.png")
 
 
-def plot_step(run, vdd, after, folder):
+def slowest_hold(run, vdd, after, band=None):
+    """(time, output difference, start and end of the hold that sets the settling row, its settling
+    time, the output's final value) of the step bench's record."""
     waves = read_raw(os.path.join(run, "step.raw"))
     time = waves["time"]
     output = waves["v(outp)"] - waves["v(outn)"]
-
-    # the hold that sets the row's figure
-    settling = {hold: step.settling_time(time, output, *hold)
+    settling = {hold: step.settling_time(time, output, *hold, band)
                 for hold in step.long_holds(time, waves["v(xdut.phi2)"], vdd, after)}
     (start, end), settle = max(settling.items(), key=lambda item: item[1])
     final = np.interp(end - END_OF_HOLD_S, time, output)
+    return time, output, start, end, settle, final
+
+
+def plot_step(run, vdd, after, folder):
+    time, output, start, end, settle, final = slowest_hold(run, vdd, after)
     band = 1e3 * step.TOLERANCE * abs(final)
 
     inside = (time > start - 5e-9) & (time < end - END_OF_HOLD_S)
@@ -70,15 +75,7 @@ def plot_step(run, vdd, after, folder):
 
 
 def plot_settle12(run, vdd, after, folder, corner):
-    waves = read_raw(os.path.join(run, "step.raw"))
-    time = waves["time"]
-    output = waves["v(outp)"] - waves["v(outn)"]
-
-    # the hold that sets settle12_ns
-    settling = {hold: step.settling_time(time, output, *hold, step.HALF_LSB_12_V)
-                for hold in step.long_holds(time, waves["v(xdut.phi2)"], vdd, after)}
-    (start, end), settle = max(settling.items(), key=lambda item: item[1])
-    final = np.interp(end - END_OF_HOLD_S, time, output)
+    time, output, start, end, settle, final = slowest_hold(run, vdd, after, step.HALF_LSB_12_V)
 
     inside = (time > start) & (time < end - END_OF_HOLD_S)
     figure, axes = plt.subplots(figsize=SIZE)
