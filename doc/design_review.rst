@@ -350,3 +350,8 @@ project that covers it. Where no test covers a finding yet, the reason is given.
        both sign-offs start together; the model-corner rows run in the first wave; the booster
        rail cases run at ss_cold and ss_hot.
      - CI time in the README; the make target's result in the datasheet (12-bit settling).
+   * - G1
+     - A 10 ns supply ramp puts the bias start-up pull-up (xsup) past 1.37 V, drain to source.
+     - moderate
+     - Rated for ramps of 200 ns or slower (Datasheet, Conditions).
+     - Not run here; benches ramp in 200 ns or 1 µs.

@@ -22,6 +22,7 @@ analysis.
 |---|---|
 | devices | sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd, rsil, rhigh |
 | supply | 1.2 V (1.08 to 1.32 V) |
+| supply ramp from 0 V | 200 ns or slower; a 10 ns ramp fails the 1.37 V device-voltage limit at the bias start-up device (Design review, G1) |
 | temperature | −20 to 85 °C |
 | clock | 10 MHz, 50 % duty, from the bench through 50 Ω |
 | input | 0.6 V common mode, 1 Vpp differential, through 50 Ω |
@@ -170,9 +171,10 @@ is largest with slow devices at −20 °C. No start-up device is needed on the b
 ## Hold-phase noise
 
 The noise row is the root sum of the sampled noise of the track state and the amplifier noise of
-the hold state, each integrated from `.noise` at 85 °C. The noise bench also splits the hold-state
-term by source group, adding the output noise of every noise source of every device, and fails
-unless the groups add up to the total within 10 %. Extracted pair, the same CI run, in µV rms.
+the hold state, each integrated from `.noise` at 85 °C from 1 kHz to 100 GHz. The noise bench also
+splits the hold-state term by source group, adding the output noise of every noise source of every
+device, and fails unless the groups add up to the total within 10 %. Extracted pair, the same CI
+run, in µV rms.
 
 | term | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
